@@ -1,0 +1,31 @@
+.subckt amplifier vdd vss vip vin vop von vocm power_on preset
+
+xbias vdd vss power_on nbias pbias ncas pcas vref_hi vref_lo vbn vpre naux paux bias
+
+xinput vdd vss vip vin o1p o1n xp xn yp yn gcn_p gcn_n gcp_p gcp_n cm_ctrl nbias pbias preset input_stage
+
+xauxn vdd vss xp xn vref_hi gcn_p gcn_n ncas pcas naux paux aux_n
+xauxp vdd vss yp yn vref_lo gcp_p gcp_n ncas pcas naux paux aux_p
+
+xoutput vdd vss o1p o1n vop von vbn vpre vocm preset power_on output_stage
+
+xcmfb vdd vss vop von vocm cm_ctrl nbias pbias cmfb
+
+* wire estimates between blocks
+cw1 nbias vss 20f
+cw2 pbias vss 20f
+cw3 ncas vss 10f
+cw4 pcas vss 10f
+cw5 vref_hi vss 10f
+cw6 vref_lo vss 10f
+cw7 vbn vss 10f
+cw8 vpre vss 10f
+cw9 naux vss 10f
+cw10 paux vss 10f
+cw11 gcn_p vss 5f
+cw12 gcn_n vss 5f
+cw13 gcp_p vss 5f
+cw14 gcp_n vss 5f
+cw15 cm_ctrl vss 10f
+
+.ends amplifier

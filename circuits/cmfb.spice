@@ -1,0 +1,33 @@
+.subckt cmfb vdd vss vop von vocm cm_ctrl nbias pbias
+
+* output common-mode sense, 60 kOhm per side against the 40 kOhm feedback load
+xrsp vop vcms vss sky130_fd_pr__res_high_po_0p35 l=55
+xrsn von vcms vss sky130_fd_pr__res_high_po_0p35 l=55
+
+* sense bypass keeps the sense flat past the loop crossover
+xcsp vop vcms sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcsn von vcms sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* tail, 6 N units
+xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=121 ps=121
+
+* pair, same density as the main input pair
+xmcs dsense vcms tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
+xmcr cm_ctrl vocm tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
+
+* loads; cm_ctrl sits one VSG below vdd so the half-size copies in stage 2 carry 15 uA
+xml1 dsense cmm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=81 ps=81
+xml2 cm_ctrl cmm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=81 ps=81
+
+* resistive local common-mode feedback, R_CM about 4 kOhm
+xrcm1 dsense cmm vss sky130_fd_pr__res_high_po_0p69 l=7.6
+xrcm2 cm_ctrl cmm vss sky130_fd_pr__res_high_po_0p69 l=7.6
+
+* wire estimates
+cw1 vcms vss 10f
+cw2 tail vss 10f
+cw3 dsense vss 8f
+cw4 cmm vss 5f
+cw5 cm_ctrl vss 15f
+
+.ends cmfb

@@ -1,0 +1,32 @@
+.subckt driver vdd vss inp inn outp outn vocm power_on preset
+
+xamp vdd vss sp sn outp outn vocm power_on preset amplifier
+
+* inverting loop: inp through Rin to the summing node of outp, Rf back from outp
+xrinp1 inp rip1 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrinp2 rip1 rip2 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrinp3 rip2 rip3 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrinp4 rip3 sn vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrfp1 sn rfp1 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrfp2 rfp1 rfp2 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrfp3 rfp2 rfp3 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrfp4 rfp3 outp vss sky130_fd_pr__res_high_po_0p69 l=9.5
+
+xrinn1 inn rin1 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrinn2 rin1 rin2 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrinn3 rin2 rin3 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrinn4 rin3 sp vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrfn1 sp rfn1 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrfn2 rfn1 rfn2 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrfn3 rfn2 rfn3 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrfn4 rfn3 outn vss sky130_fd_pr__res_high_po_0p69 l=9.5
+
+* lead capacitors, Rf Cf = Rin Cin with Cin the summing node's own capacitance
+xcfp sn outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcfn sp outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* wire estimates
+cw1 sp vss 10f
+cw2 sn vss 10f
+
+.ends driver

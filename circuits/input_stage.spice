@@ -1,0 +1,72 @@
+.subckt input_stage vdd vss vip vin o1p o1n xp xn yp yn gcn_p gcn_n gcp_p gcp_n cm_ctrl nbias pbias preset
+
+* tail, 6 N units for 2 Ib = 60 uA; wide so that vdsat stays near 70 mV at ss_cold
+xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=121 ps=121
+
+* input pair, W/L 160 in weak inversion for gm/Id near 25 and a low VGS at 0.81 V input common mode
+xminp m_n vip tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
+xminm m_p vin tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
+
+* loads, gates on the local common-mode node; L=0.35 keeps VSG near 1.0 V so that M stays above the pair's drain floor
+xminl1 m_n cm1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=81 ps=81
+xminl2 m_p cm1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=81 ps=81
+
+* resistive local common-mode feedback, R_CMIN about 4 kOhm for a first-stage gain near 3
+xrcm1 m_n cm1 vss sky130_fd_pr__res_high_po_0p69 l=7.6
+xrcm2 m_p cm1 vss sky130_fd_pr__res_high_po_0p69 l=7.6
+
+* stage 2 drivers, copies of the loads at 30 uA
+xmnp xp m_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=81 ps=81
+xmnn xn m_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=81 ps=81
+
+* regulated cascodes, gates from AuxN
+xmcnp o1p gcn_p xp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=81 ps=81
+xmcnn o1n gcn_n xn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=81 ps=81
+
+* regulated cascodes, gates from AuxP
+xmcpp o1p gcp_p yp vss sky130_fd_pr__nfet_01v8 w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=41 ps=41
+xmcpn o1n gcp_n yn vss sky130_fd_pr__nfet_01v8 w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=41 ps=41
+
+* class-AB sinks, 3 N units
+xmpp yp dp vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=61 ps=61
+xmpn yn dn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=61 ps=61
+
+* sink diodes, matched to the sinks
+xmdp dp dp vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=61 ps=61
+xmdn dn dn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=61 ps=61
+
+* half copies of the drivers on the opposite M node, 15 uA into each diode
+xmncp dp m_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=41 ps=41
+xmncn dn m_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=41 ps=41
+
+* common-mode current into the diodes, 15 uA nominal from cm_ctrl
+xmcmp dp cm_ctrl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=41 ps=41
+xmcmn dn cm_ctrl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=41 ps=41
+
+* preset buffer
+xmi1n preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi1p preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmi2n preset_on preset_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi2p preset_on preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input short during preset; the nfet carries it at mid-rail, about 300 Ohm against 10 kOhm of source
+xmshn vip preset_on vin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21 ps=21
+xmshp vip preset_b vin vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21 ps=21
+
+* wire estimates
+cw1 tail vss 10f
+cw2 m_n vss 8f
+cw3 m_p vss 8f
+cw4 cm1 vss 5f
+cw5 xp vss 5f
+cw6 xn vss 5f
+cw7 yp vss 5f
+cw8 yn vss 5f
+cw9 dp vss 5f
+cw10 dn vss 5f
+cw11 preset_b vss 2f
+cw12 preset_on vss 2f
+cw13 o1p vss 10f
+cw14 o1n vss 10f
+
+.ends input_stage

@@ -1,0 +1,67 @@
+.subckt output_stage vdd vss o1p o1n vop von vbn vpre vocm preset power_on
+
+* control buffers
+xmb1n preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb1p preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb2n preset_on preset_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb2p preset_on preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb3n power_b power_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb3p power_b power_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb4n power_ok power_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb4p power_ok power_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output pmos, 16 fingers at 7.5 uA for 120 uA; L=0.25 for a low VSG so that o1 keeps headroom
+xmopp vop o1p vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=16 ad=46.4 as=46.4 pd=321 ps=321
+xmopn von o1n vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=16 ad=46.4 as=46.4 pd=321 ps=321
+
+* output nmos, 12 N units at 120 uA
+xmonp vop gnp vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=241 ps=241
+xmonn von gnn vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=241 ps=241
+
+* battery, about 5 times the gate capacitance of MON so that o1 steps reach its gate
+xcbp o1p gnp sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+xcbn o1n gnn sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+
+* large bias resistor, about 400 kOhm; with Cbat a 1 us time constant
+xrlp gnp vbn vss sky130_fd_pr__res_high_po_0p35 l=366
+xrln gnn vbn vss sky130_fd_pr__res_high_po_0p35 l=366
+
+* miller compensation, Cc about 4 pF for a 20 MHz loop crossover, Rc near 1/gm of the output pair
+xccp o1p ccp sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xccn o1n ccn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xrcp ccp vop vss sky130_fd_pr__res_high_po_2p85 l=3
+xrcn ccn von vss sky130_fd_pr__res_high_po_2p85 l=3
+
+* preset: battery resistor shorted
+xmrsp gnp preset_on vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrsn gnn preset_on vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* preset: o1 held at the MOP gate replica
+xmo1p o1p preset_on vpre vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+xmo1n o1n preset_on vpre vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+
+* preset: outputs held at vocm
+xmvpn vop preset_on vocm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+xmvpp vop preset_b vocm vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+xmvnn von preset_on vocm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+xmvnp von preset_b vocm vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+
+* power-down: o1 to vdd turns MOP off, MON gate to vss
+xmpdop o1p power_ok vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpdon o1n power_ok vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpdgp gnp power_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpdgn gnn power_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire estimates
+cw1 gnp vss 10f
+cw2 gnn vss 10f
+cw3 ccp vss 10f
+cw4 ccn vss 10f
+cw5 preset_b vss 5f
+cw6 preset_on vss 5f
+cw7 power_b vss 5f
+cw8 power_ok vss 5f
+cw9 vop vss 20f
+cw10 von vss 20f
+
+.ends output_stage
