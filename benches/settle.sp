@@ -31,31 +31,10 @@ csn samn 0 10p
 
 .control
 run
-let vod = v(samp) - v(samn)
 let vid = v(inp) - v(inn)
-meas tran vid_lo find vid at=99n
-meas tran vid_hi find vid at=599n
-meas tran vod_hi find vod at=598n
-meas tran vod_lo find vod at=1098n
-let step_v = vid_hi - vid_lo
-echo "step_v = $&step_v"
-echo "vod_after_rise_v = $&vod_hi"
-echo "vod_after_fall_v = $&vod_lo"
-
-* 0.05 % of the 1.6 V step
-let band = 0.8e-3
-let err_r = abs(vod - vod_hi)
-let err_f = abs(vod - vod_lo)
-meas tran t_r when err_r=0.8e-3 cross=last from=100.5n to=598n
-meas tran t_f when err_f=0.8e-3 cross=last from=600.5n to=1098n
-let settle_rise_ns = (t_r - 100.5e-9) * 1e9
-let settle_fall_ns = (t_f - 600.5e-9) * 1e9
-echo "settle_rise_ns = $&settle_rise_ns"
-echo "settle_fall_ns = $&settle_fall_ns"
-let settle_ns = settle_rise_ns
-if settle_fall_ns > settle_rise_ns
-  let settle_ns = settle_fall_ns
-end
-echo "settle_ns = $&settle_ns"
+let vod = v(samp) - v(samn)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt vid vod
 .endc
 .end

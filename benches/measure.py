@@ -1,0 +1,129 @@
+"""Settling and distortion figures from waveforms that the benches write with wrdata."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, names):
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header[: len(names)] != names:
+            raise MeasureError(f"{path}: expected columns {names}, found {header}")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from None
+    if len(rows) < 10:
+        raise MeasureError(f"{path}: only {len(rows)} samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return [data[:, index] for index in range(len(names))]
+
+
+def step_edges(time, stimulus):
+    """Times where the stimulus crosses its mid level, by linear interpolation."""
+    middle = 0.5 * (stimulus.max() + stimulus.min())
+    above = stimulus > middle
+    edges = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        t0, t1 = time[index], time[index + 1]
+        s0, s1 = stimulus[index], stimulus[index + 1]
+        edges.append(t0 + (middle - s0) * (t1 - t0) / (s1 - s0))
+    return edges
+
+
+def settling(time, stimulus, response, band, hold=2e-9):
+    """Settling time after each stimulus edge: the last exit from +/-band around the
+    value that the response holds just before the next edge (or the end)."""
+    edges = step_edges(time, stimulus)
+    if not edges:
+        raise MeasureError("the stimulus has no step")
+    results = []
+    # a segment ends one hold time ahead of the next edge, whose ramp it must not see
+    bounds = [edge - hold for edge in edges[1:]] + [time[-1]]
+    for edge, end in zip(edges, bounds):
+        final_window = (time > end - hold) & (time <= end)
+        if end - edge < 4 * hold or not final_window.any():
+            raise MeasureError(f"no settled window after the edge at {edge:.4g} s")
+        final = response[final_window].mean()
+        window = (time > edge) & (time < end - hold)
+        outside = np.nonzero(np.abs(response[window] - final) > band)[0]
+        if outside.size == 0:
+            raise MeasureError(f"the response never leaves the band after the edge at {edge:.4g} s")
+        last = np.nonzero(window)[0][outside[-1]]
+        # interpolate the re-entry between the last sample outside and the next one
+        e0 = abs(response[last] - final) - band
+        e1 = abs(response[last + 1] - final) - band
+        t_exit = time[last] + (time[last + 1] - time[last]) * e0 / (e0 - e1) if e0 != e1 else time[last]
+        before = np.interp(edge - hold, time, stimulus)
+        after = stimulus[final_window].mean()
+        results.append({"edge": edge, "settle": t_exit - edge, "step": after - before, "final": final})
+    return results
+
+
+def thd(time, signal, frequency, harmonics=9):
+    """Distortion in dBc from a least-squares fit over the last whole periods."""
+    period = 1.0 / frequency
+    periods = math.floor((time[-1] - time[0]) / period)
+    if periods < 2:
+        raise MeasureError("fewer than two periods of the tone")
+    start = time[-1] - (periods - 1) * period
+    grid = np.linspace(start, time[-1], (periods - 1) * 512, endpoint=False)
+    samples = np.interp(grid, time, signal)
+    columns = [np.ones_like(grid)]
+    for order in range(1, harmonics + 1):
+        phase = 2 * np.pi * order * frequency * grid
+        columns += [np.sin(phase), np.cos(phase)]
+    coefficients, *_ = np.linalg.lstsq(np.array(columns).T, samples, rcond=None)
+    amplitudes = np.hypot(coefficients[1::2], coefficients[2::2])
+    if amplitudes[0] <= 0:
+        raise MeasureError("no fundamental")
+    distortion = math.sqrt(float(np.sum(amplitudes[1:] ** 2)))
+    return 20 * math.log10(max(distortion, 1e-30) / amplitudes[0]), amplitudes
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] not in ("settle", "thd"):
+        print("usage: measure.py settle|thd FILE", file=sys.stderr)
+        return 2
+    kind, path = argv[1], argv[2]
+    if not os.path.isabs(path):
+        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), path)
+    try:
+        if kind == "settle":
+            time, stimulus, response = read_columns(path, ["time", "vid", "vod"])
+            results = settling(time, stimulus, response, band=0.8e-3)
+            for index, result in enumerate(results):
+                print(f"settle_edge{index + 1}_ns = {result['settle'] * 1e9:.3f}")
+                print(f"step_edge{index + 1}_v = {result['step']:.4f}")
+            print(f"settle_ns = {max(result['settle'] for result in results) * 1e9:.3f}")
+        else:
+            time, signal = read_columns(path, ["time", "vod"])
+            value, amplitudes = thd(time, signal, frequency=100e3)
+            print(f"fundamental_vpp = {2 * amplitudes[0]:.4f}")
+            print(f"thd_dbc = {value:.2f}")
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,103 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "measure.py")
+
+
+def two_steps(tau_rise, tau_fall, step=1.6):
+    time = np.arange(0, 1100e-9, 0.1e-9)
+    stimulus = np.where((time >= 100e-9) & (time < 600e-9), step / 2, -step / 2)
+    response = np.full_like(time, step / 2)
+    rise = (time >= 100e-9) & (time < 600e-9)
+    response[rise] = step / 2 - step * (1 - np.exp(-(time[rise] - 100e-9) / tau_rise))
+    fall = time >= 600e-9
+    response[fall] = -step / 2 + step * (1 - np.exp(-(time[fall] - 600e-9) / tau_fall))
+    return time, stimulus, response
+
+
+def write(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def test_settling_of_a_known_exponential():
+    tau = 10e-9
+    time, stimulus, response = two_steps(tau, tau)
+    results = measure.settling(time, stimulus, response, band=0.8e-3)
+    expected = tau * math.log(1.6 / 0.8e-3)
+    assert len(results) == 2
+    for result in results:
+        assert result["settle"] == pytest.approx(expected, rel=0.01)
+    assert results[0]["step"] == pytest.approx(1.6)
+    assert results[1]["step"] == pytest.approx(-1.6)
+
+
+@pytest.mark.parametrize("tau_rise, tau_fall", [(8e-9, 16e-9), (16e-9, 8e-9)])
+def test_worst_edge_in_both_orders(tmp_path, tau_rise, tau_fall):
+    time, stimulus, response = two_steps(tau_rise, tau_fall)
+    path = tmp_path / "settle.txt"
+    write(path, ["time", "vid", "vod"], [time, stimulus, response])
+    output = subprocess.run([sys.executable, SCRIPT, "settle", str(path)], capture_output=True, text=True, check=True).stdout
+    figures = dict(line.split(" = ") for line in output.splitlines())
+    expected = 16e-9 * math.log(1.6 / 0.8e-3) * 1e9
+    assert float(figures["settle_ns"]) == pytest.approx(expected, rel=0.01)
+
+
+def test_inverted_response_is_settled_as_well():
+    time, stimulus, response = two_steps(10e-9, 20e-9)
+    results = measure.settling(time, stimulus, -response, band=0.8e-3)
+    assert max(result["settle"] for result in results) == pytest.approx(20e-9 * math.log(2000), rel=0.01)
+
+
+def test_flat_response_is_an_error():
+    time, stimulus, _ = two_steps(10e-9, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settling(time, stimulus, np.zeros_like(time), band=0.8e-3)
+
+
+def test_thd_of_a_known_third_harmonic():
+    time = np.arange(0, 50e-6, 5e-9)
+    signal = 0.8 * np.sin(2 * np.pi * 100e3 * time) + 0.8e-3 * np.sin(2 * np.pi * 300e3 * time + 0.3)
+    value, amplitudes = measure.thd(time, signal, 100e3)
+    assert value == pytest.approx(-60.0, abs=0.05)
+    assert 2 * amplitudes[0] == pytest.approx(1.6, rel=1e-3)
+
+
+def test_thd_counts_every_harmonic():
+    time = np.arange(0, 50e-6, 5e-9)
+    tone = 2 * np.pi * 100e3 * time
+    signal = np.sin(tone) + 1e-3 * np.sin(2 * tone) + 1e-3 * np.cos(5 * tone)
+    value, _ = measure.thd(time, signal, 100e3)
+    assert value == pytest.approx(20 * math.log10(math.sqrt(2) * 1e-3), abs=0.05)
+
+
+def test_missing_file_fails(tmp_path):
+    result = subprocess.run([sys.executable, SCRIPT, "settle", str(tmp_path / "absent.txt")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "settle_ns" not in result.stdout
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "thd.txt"
+    path.write_text("time vod\n0 0.1\n1e-9 oops\n")
+    result = subprocess.run([sys.executable, SCRIPT, "thd", str(path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "thd_dbc" not in result.stdout
+
+
+def test_wrong_columns_fail(tmp_path):
+    time, stimulus, response = two_steps(10e-9, 10e-9)
+    path = tmp_path / "settle.txt"
+    write(path, ["time", "vod", "vid"], [time, response, stimulus])
+    result = subprocess.run([sys.executable, SCRIPT, "settle", str(path)], capture_output=True, text=True)
+    assert result.returncode != 0
