@@ -16,8 +16,8 @@ xmcs dsense vcms tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.
 xmcr cm_ctrl vocm tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
 
 * loads; cm_ctrl sits one VSG below vdd so the half-size copies in stage 2 carry 15 uA
-xml1 dsense cmm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=81 ps=81
-xml2 cm_ctrl cmm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=81 ps=81
+xml1 dsense cmm vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
+xml2 cm_ctrl cmm vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
 
 * resistive local common-mode feedback, R_CM about 4 kOhm
 xrcm1 dsense cmm vss sky130_fd_pr__res_high_po_0p69 l=7.6

@@ -7,17 +7,17 @@ xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=17.4 as=17.
 xminp m_n vip tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
 xminm m_p vin tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
 
-* loads, gates on the local common-mode node; L=0.35 keeps VSG near 1.0 V so that M stays above the pair's drain floor
-xminl1 m_n cm1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=81 ps=81
-xminl2 m_p cm1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=81 ps=81
+* loads, gates on the local common-mode node; their mismatch dominates the offset, so 40 um2 each at a VSG near 1.0 V
+xminl1 m_n cm1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
+xminl2 m_p cm1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
 
 * resistive local common-mode feedback, R_CMIN about 4 kOhm for a first-stage gain near 3
 xrcm1 m_n cm1 vss sky130_fd_pr__res_high_po_0p69 l=7.6
 xrcm2 m_p cm1 vss sky130_fd_pr__res_high_po_0p69 l=7.6
 
 * stage 2 drivers, copies of the loads at 30 uA
-xmnp xp m_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=81 ps=81
-xmnn xn m_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=81 ps=81
+xmnp xp m_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
+xmnn xn m_n vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
 
 * regulated cascodes, gates from AuxN
 xmcnp o1p gcn_p xp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=81 ps=81
@@ -36,12 +36,12 @@ xmdp dp dp vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=61 p
 xmdn dn dn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=61 ps=61
 
 * half copies of the drivers on the opposite M node, 15 uA into each diode
-xmncp dp m_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=41 ps=41
-xmncn dn m_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=41 ps=41
+xmncp dp m_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=81 ps=81
+xmncn dn m_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=81 ps=81
 
 * common-mode current into the diodes, 15 uA nominal from cm_ctrl
-xmcmp dp cm_ctrl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=41 ps=41
-xmcmn dn cm_ctrl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=41 ps=41
+xmcmp dp cm_ctrl vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=81 ps=81
+xmcmn dn cm_ctrl vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=81 ps=81
 
 * preset buffer
 xmi1n preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

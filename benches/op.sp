@@ -1,0 +1,138 @@
+operating point of the driver at rest, headroom of every stacked device
+* typed out by scripts/make_op_bench.py
+.include $ROOT/circuits/amplifier.spice
+.include $ROOT/circuits/driver.spice
+
+vdd vdd 0 {vdd}
+vpon pon 0 {vdd}
+vpre pre 0 0
+
+vcm src_cm 0 {vdd/2}
+rsp src_cm inp 100
+rsn src_cm inn 100
+
+vocm ocm_src 0 {vdd/2}
+rocm ocm_src vocm 1k
+
+xdut vdd 0 inp inn outp outn vocm pon pre driver
+
+rswp outp samp 100
+csp samp 0 10p
+rswn outn samn 100
+csn samn 0 10p
+
+.control
+op
+
+let vds = abs(@m.xdut.xamp.xinput.xmtail.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xinput.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
+let xinput_xmtail_margin_mv = (vds - vdsat) * 1000
+let xinput_xmtail_vth_mv = abs(@m.xdut.xamp.xinput.xmtail.msky130_fd_pr__nfet_01v8[vth]) * 1000
+echo "op_xinput_xmtail_margin_mv = $&xinput_xmtail_margin_mv"
+echo "op_xinput_xmtail_vth_mv = $&xinput_xmtail_vth_mv"
+let vds = abs(@m.xdut.xamp.xinput.xminp.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xinput.xminp.msky130_fd_pr__nfet_01v8[vdsat])
+let xinput_xminp_margin_mv = (vds - vdsat) * 1000
+let xinput_xminp_vth_mv = abs(@m.xdut.xamp.xinput.xminp.msky130_fd_pr__nfet_01v8[vth]) * 1000
+echo "op_xinput_xminp_margin_mv = $&xinput_xminp_margin_mv"
+echo "op_xinput_xminp_vth_mv = $&xinput_xminp_vth_mv"
+let vds = abs(@m.xdut.xamp.xinput.xminl1.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xinput.xminl1.msky130_fd_pr__pfet_01v8[vdsat])
+let xinput_xminl1_margin_mv = (vds - vdsat) * 1000
+let xinput_xminl1_vth_mv = abs(@m.xdut.xamp.xinput.xminl1.msky130_fd_pr__pfet_01v8[vth]) * 1000
+echo "op_xinput_xminl1_margin_mv = $&xinput_xminl1_margin_mv"
+echo "op_xinput_xminl1_vth_mv = $&xinput_xminl1_vth_mv"
+let vds = abs(@m.xdut.xamp.xinput.xmnp.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xinput.xmnp.msky130_fd_pr__pfet_01v8[vdsat])
+let xinput_xmnp_margin_mv = (vds - vdsat) * 1000
+let xinput_xmnp_vth_mv = abs(@m.xdut.xamp.xinput.xmnp.msky130_fd_pr__pfet_01v8[vth]) * 1000
+echo "op_xinput_xmnp_margin_mv = $&xinput_xmnp_margin_mv"
+echo "op_xinput_xmnp_vth_mv = $&xinput_xmnp_vth_mv"
+let vds = abs(@m.xdut.xamp.xinput.xmcnp.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xinput.xmcnp.msky130_fd_pr__pfet_01v8[vdsat])
+let xinput_xmcnp_margin_mv = (vds - vdsat) * 1000
+let xinput_xmcnp_vth_mv = abs(@m.xdut.xamp.xinput.xmcnp.msky130_fd_pr__pfet_01v8[vth]) * 1000
+echo "op_xinput_xmcnp_margin_mv = $&xinput_xmcnp_margin_mv"
+echo "op_xinput_xmcnp_vth_mv = $&xinput_xmcnp_vth_mv"
+let vds = abs(@m.xdut.xamp.xinput.xmcpp.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xinput.xmcpp.msky130_fd_pr__nfet_01v8[vdsat])
+let xinput_xmcpp_margin_mv = (vds - vdsat) * 1000
+let xinput_xmcpp_vth_mv = abs(@m.xdut.xamp.xinput.xmcpp.msky130_fd_pr__nfet_01v8[vth]) * 1000
+echo "op_xinput_xmcpp_margin_mv = $&xinput_xmcpp_margin_mv"
+echo "op_xinput_xmcpp_vth_mv = $&xinput_xmcpp_vth_mv"
+let vds = abs(@m.xdut.xamp.xinput.xmpp.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xinput.xmpp.msky130_fd_pr__nfet_01v8[vdsat])
+let xinput_xmpp_margin_mv = (vds - vdsat) * 1000
+let xinput_xmpp_vth_mv = abs(@m.xdut.xamp.xinput.xmpp.msky130_fd_pr__nfet_01v8[vth]) * 1000
+echo "op_xinput_xmpp_margin_mv = $&xinput_xmpp_margin_mv"
+echo "op_xinput_xmpp_vth_mv = $&xinput_xmpp_vth_mv"
+let vds = abs(@m.xdut.xamp.xinput.xmdp.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xinput.xmdp.msky130_fd_pr__nfet_01v8[vdsat])
+let xinput_xmdp_margin_mv = (vds - vdsat) * 1000
+let xinput_xmdp_vth_mv = abs(@m.xdut.xamp.xinput.xmdp.msky130_fd_pr__nfet_01v8[vth]) * 1000
+echo "op_xinput_xmdp_margin_mv = $&xinput_xmdp_margin_mv"
+echo "op_xinput_xmdp_vth_mv = $&xinput_xmdp_vth_mv"
+let vds = abs(@m.xdut.xamp.xinput.xmncp.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xinput.xmncp.msky130_fd_pr__pfet_01v8[vdsat])
+let xinput_xmncp_margin_mv = (vds - vdsat) * 1000
+let xinput_xmncp_vth_mv = abs(@m.xdut.xamp.xinput.xmncp.msky130_fd_pr__pfet_01v8[vth]) * 1000
+echo "op_xinput_xmncp_margin_mv = $&xinput_xmncp_margin_mv"
+echo "op_xinput_xmncp_vth_mv = $&xinput_xmncp_vth_mv"
+let vds = abs(@m.xdut.xamp.xinput.xmcmp.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xinput.xmcmp.msky130_fd_pr__pfet_01v8[vdsat])
+let xinput_xmcmp_margin_mv = (vds - vdsat) * 1000
+let xinput_xmcmp_vth_mv = abs(@m.xdut.xamp.xinput.xmcmp.msky130_fd_pr__pfet_01v8[vth]) * 1000
+echo "op_xinput_xmcmp_margin_mv = $&xinput_xmcmp_margin_mv"
+echo "op_xinput_xmcmp_vth_mv = $&xinput_xmcmp_vth_mv"
+let vds = abs(@m.xdut.xamp.xoutput.xmopp.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xoutput.xmopp.msky130_fd_pr__pfet_01v8[vdsat])
+let xoutput_xmopp_margin_mv = (vds - vdsat) * 1000
+let xoutput_xmopp_vth_mv = abs(@m.xdut.xamp.xoutput.xmopp.msky130_fd_pr__pfet_01v8[vth]) * 1000
+echo "op_xoutput_xmopp_margin_mv = $&xoutput_xmopp_margin_mv"
+echo "op_xoutput_xmopp_vth_mv = $&xoutput_xmopp_vth_mv"
+let vds = abs(@m.xdut.xamp.xoutput.xmonp.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xoutput.xmonp.msky130_fd_pr__nfet_01v8[vdsat])
+let xoutput_xmonp_margin_mv = (vds - vdsat) * 1000
+let xoutput_xmonp_vth_mv = abs(@m.xdut.xamp.xoutput.xmonp.msky130_fd_pr__nfet_01v8[vth]) * 1000
+echo "op_xoutput_xmonp_margin_mv = $&xoutput_xmonp_margin_mv"
+echo "op_xoutput_xmonp_vth_mv = $&xoutput_xmonp_vth_mv"
+let vds = abs(@m.xdut.xamp.xcmfb.xmtail.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xcmfb.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
+let xcmfb_xmtail_margin_mv = (vds - vdsat) * 1000
+let xcmfb_xmtail_vth_mv = abs(@m.xdut.xamp.xcmfb.xmtail.msky130_fd_pr__nfet_01v8[vth]) * 1000
+echo "op_xcmfb_xmtail_margin_mv = $&xcmfb_xmtail_margin_mv"
+echo "op_xcmfb_xmtail_vth_mv = $&xcmfb_xmtail_vth_mv"
+let vds = abs(@m.xdut.xamp.xcmfb.xmcs.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xcmfb.xmcs.msky130_fd_pr__nfet_01v8[vdsat])
+let xcmfb_xmcs_margin_mv = (vds - vdsat) * 1000
+let xcmfb_xmcs_vth_mv = abs(@m.xdut.xamp.xcmfb.xmcs.msky130_fd_pr__nfet_01v8[vth]) * 1000
+echo "op_xcmfb_xmcs_margin_mv = $&xcmfb_xmcs_margin_mv"
+echo "op_xcmfb_xmcs_vth_mv = $&xcmfb_xmcs_vth_mv"
+let vds = abs(@m.xdut.xamp.xcmfb.xml1.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xcmfb.xml1.msky130_fd_pr__pfet_01v8[vdsat])
+let xcmfb_xml1_margin_mv = (vds - vdsat) * 1000
+let xcmfb_xml1_vth_mv = abs(@m.xdut.xamp.xcmfb.xml1.msky130_fd_pr__pfet_01v8[vth]) * 1000
+echo "op_xcmfb_xml1_margin_mv = $&xcmfb_xml1_margin_mv"
+echo "op_xcmfb_xml1_vth_mv = $&xcmfb_xml1_vth_mv"
+let node_o1p = v(xdut.xamp.o1p) * 1000
+echo "op_o1p_mv = $&node_o1p"
+let node_xp = v(xdut.xamp.xp) * 1000
+echo "op_xp_mv = $&node_xp"
+let node_yp = v(xdut.xamp.yp) * 1000
+echo "op_yp_mv = $&node_yp"
+let node_gcn_p = v(xdut.xamp.gcn_p) * 1000
+echo "op_gcn_p_mv = $&node_gcn_p"
+let node_gcp_p = v(xdut.xamp.gcp_p) * 1000
+echo "op_gcp_p_mv = $&node_gcp_p"
+let node_vref_hi = v(xdut.xamp.vref_hi) * 1000
+echo "op_vref_hi_mv = $&node_vref_hi"
+let node_vref_lo = v(xdut.xamp.vref_lo) * 1000
+echo "op_vref_lo_mv = $&node_vref_lo"
+let node_vpre = v(xdut.xamp.vpre) * 1000
+echo "op_vpre_mv = $&node_vpre"
+let node_m_p = v(xdut.xamp.xinput.m_p) * 1000
+echo "op_m_p_mv = $&node_m_p"
+let node_tail = v(xdut.xamp.xinput.tail) * 1000
+echo "op_tail_mv = $&node_tail"
+.endc
+.end
