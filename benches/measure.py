@@ -78,6 +78,20 @@ def settling(time, stimulus, response, band, hold=2e-9):
     return results
 
 
+def wake(time, enable, response, ready, band):
+    """Wake time from the enable edge, and the worst error from the ready edge on."""
+    edges = step_edges(time, enable)
+    if len(edges) != 1 or enable[-1] < enable[0]:
+        raise MeasureError(f"expected one rising enable edge, found {len(edges)}")
+    result = settling(time, enable, response, band)[0]
+    ready_edges = [edge for edge in step_edges(time, ready) if edge > edges[0]]
+    if not ready_edges or ready[-1] < 0.5 * ready.max():
+        raise MeasureError("ready never rises after enable")
+    after = time >= ready_edges[0]
+    error = np.abs(response[after] - result["final"]).max()
+    return result["settle"], ready_edges[0] - edges[0], error
+
+
 def thd(time, signal, frequency, harmonics=9):
     """Distortion in dBc from a least-squares fit over the last whole periods."""
     period = 1.0 / frequency
@@ -100,8 +114,8 @@ def thd(time, signal, frequency, harmonics=9):
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("settle", "thd"):
-        print("usage: measure.py settle|thd FILE", file=sys.stderr)
+    if len(argv) != 3 or argv[1] not in ("settle", "wake", "thd"):
+        print("usage: measure.py settle|wake|thd FILE", file=sys.stderr)
         return 2
     kind, path = argv[1], argv[2]
     if not os.path.isabs(path):
@@ -114,6 +128,12 @@ def main(argv):
                 print(f"settle_edge{index + 1}_ns = {result['settle'] * 1e9:.3f}")
                 print(f"step_edge{index + 1}_v = {result['step']:.4f}")
             print(f"settle_ns = {max(result['settle'] for result in results) * 1e9:.3f}")
+        elif kind == "wake":
+            time, enable, response, ready = read_columns(path, ["time", "en", "vod", "rdy"])
+            wake_time, ready_time, error = wake(time, enable, response, ready, band=0.8e-3)
+            print(f"wake_ns = {wake_time * 1e9:.3f}")
+            print(f"ready_ns = {ready_time * 1e9:.3f}")
+            print(f"ready_error_mv = {error * 1e3:.4f}")
         else:
             time, signal = read_columns(path, ["time", "vod"])
             value, amplitudes = thd(time, signal, frequency=100e3)

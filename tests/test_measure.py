@@ -101,3 +101,37 @@ def test_wrong_columns_fail(tmp_path):
     write(path, ["time", "vod", "vid"], [time, response, stimulus])
     result = subprocess.run([sys.executable, SCRIPT, "settle", str(path)], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def wake_record(tau, ready_at):
+    time = np.arange(0, 2600e-9, 0.2e-9)
+    enable = np.where(time >= 103e-9, 1.8, 0.0)
+    response = np.zeros_like(time)
+    live = time >= 1300e-9
+    response[live] = -0.8 * (1 - np.exp(-(time[live] - 1300e-9) / tau))
+    ready = np.where(time >= ready_at, 1.8, 0.0)
+    return time, enable, response, ready
+
+
+def test_wake_of_a_known_recovery():
+    tau = 10e-9
+    time, enable, response, ready = wake_record(tau, 1600e-9)
+    wake_time, ready_time, error = measure.wake(time, enable, response, ready, band=0.8e-3)
+    assert wake_time == pytest.approx(1300e-9 - 103e-9 + tau * math.log(1000), rel=0.01)
+    assert ready_time == pytest.approx(1600e-9 - 103e-9, rel=1e-3)
+    assert error < 0.8e-3
+
+
+def test_early_ready_shows_the_error():
+    time, enable, response, ready = wake_record(10e-9, 1310e-9)
+    _, _, error = measure.wake(time, enable, response, ready, band=0.8e-3)
+    assert error == pytest.approx(0.8 * math.exp(-1), rel=0.02)
+
+
+def test_ready_that_never_rises_fails(tmp_path):
+    time, enable, response, _ = wake_record(10e-9, 1600e-9)
+    path = tmp_path / "wake.txt"
+    write(path, ["time", "en", "vod", "rdy"], [time, enable, response, np.zeros_like(time)])
+    result = subprocess.run([sys.executable, SCRIPT, "wake", str(path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "wake_ns" not in result.stdout
