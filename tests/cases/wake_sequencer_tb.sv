@@ -1,0 +1,210 @@
+`timescale 1ns/1ps
+
+module wake_sequencer_tb;
+
+    parameter int COUNT = 56;
+    parameter int READY_DELAY = 12;
+
+    localparam realtime PERIOD = 20.0;
+    localparam realtime TOLERANCE = 0.001;
+
+    logic clk = 1'b0;
+    logic rst_n;
+    logic enable;
+    logic power_on;
+    logic preset;
+    logic ready;
+    logic [2:0] outputs;
+
+    int failures = 0;
+    int unknowns = 0;
+    bit reset_seen = 1'b0;
+
+    realtime last_clock = -1.0;
+    realtime last_reset = -1.0;
+    realtime enable_edge;
+    realtime wake_start;
+    realtime power_on_rise;
+    realtime power_on_fall;
+    realtime preset_rise;
+    realtime preset_fall;
+    realtime ready_rise;
+
+    wake_sequencer #(
+        .COUNT(COUNT),
+        .READY_DELAY(READY_DELAY)
+    ) dut (
+        .clk(clk),
+        .rst_n(rst_n),
+        .enable(enable),
+        .power_on(power_on),
+        .preset(preset),
+        .ready(ready)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // $isunknown is given a vector because it always returns 1 on a concatenation in Icarus 13
+    assign outputs = {power_on, preset, ready};
+
+    // edge times
+    always @(posedge clk) last_clock = $realtime;
+    always @(negedge rst_n) last_reset = $realtime;
+    always @(posedge power_on) power_on_rise = $realtime;
+    always @(negedge power_on) power_on_fall = $realtime;
+    always @(posedge preset) preset_rise = $realtime;
+    always @(negedge preset) preset_fall = $realtime;
+    always @(posedge ready) ready_rise = $realtime;
+
+    // registered outputs move only on a clock or reset edge
+    always @(power_on, preset, ready) begin
+        if (reset_seen && $realtime != last_clock && $realtime != last_reset)
+            fail($sformatf("output changed at %.3f ns, away from a clock or reset edge", $realtime));
+    end
+
+    // unknown outputs once reset has been asserted
+    always @(negedge clk) begin
+        if (reset_seen && $isunknown(outputs)) begin
+            unknowns++;
+            fail("output is x or z");
+        end
+    end
+
+    function automatic void fail(input string message);
+        failures++;
+        $display("FAIL at %.3f ns: %s", $realtime, message);
+    endfunction
+
+    function automatic bit near(input realtime value, input realtime expected);
+        return (value > expected - TOLERANCE) && (value < expected + TOLERANCE);
+    endfunction
+
+    task automatic expect_outputs(input logic power_on_value, input logic preset_value,
+                                  input logic ready_value, input string where);
+        if ({power_on, preset, ready} !== {power_on_value, preset_value, ready_value})
+            fail($sformatf("%s: power_on preset ready = %b%b%b, expected %b%b%b", where,
+                           power_on, preset, ready, power_on_value, preset_value, ready_value));
+    endtask
+
+    // enable changes 7 ns after a rising edge, away from the sampling edge
+    task automatic set_enable(input logic value);
+        @(posedge clk);
+        #7;
+        enable = value;
+        enable_edge = $realtime;
+    endtask
+
+    task automatic full_wake(input string where);
+        set_enable(1'b1);
+        repeat (3 + COUNT + READY_DELAY + 2) @(posedge clk);
+        #1;
+        expect_outputs(1'b1, 1'b0, 1'b1, {where, ", after wake"});
+
+        if (power_on_rise - enable_edge < 2 * PERIOD || power_on_rise - enable_edge > 3 * PERIOD)
+            fail($sformatf("%s: power_on rose %.3f ns after enable", where, power_on_rise - enable_edge));
+        if (!near(preset_rise, power_on_rise))
+            fail($sformatf("%s: preset and power_on rose apart", where));
+        if (!near(preset_fall - preset_rise, COUNT * PERIOD))
+            fail($sformatf("%s: preset width %.3f ns", where, preset_fall - preset_rise));
+        if (!near(ready_rise - preset_fall, READY_DELAY * PERIOD))
+            fail($sformatf("%s: ready rose %.3f ns after preset fell", where, ready_rise - preset_fall));
+
+        // ready holds while enabled
+        repeat (20) begin
+            @(negedge clk);
+            expect_outputs(1'b1, 1'b0, 1'b1, {where, ", holding"});
+        end
+    endtask
+
+    task automatic power_down(input string where);
+        set_enable(1'b0);
+        repeat (3) @(posedge clk);
+        #1;
+        expect_outputs(1'b0, 1'b0, 1'b0, where);
+        if (power_on_fall - enable_edge < 2 * PERIOD || power_on_fall - enable_edge > 3 * PERIOD)
+            fail($sformatf("%s: power_on fell %.3f ns after enable", where, power_on_fall - enable_edge));
+        repeat (5) begin
+            @(negedge clk);
+            expect_outputs(1'b0, 1'b0, 1'b0, {where, ", staying off"});
+        end
+    endtask
+
+    int abort_cycles[6];
+
+    initial begin
+        // reset with enable unknown
+        enable = 1'bx;
+        #1;
+        rst_n = 1'b0;
+        reset_seen = 1'b1;
+        #1;
+        if ($isunknown(outputs))
+            unknowns++;
+        expect_outputs(1'b0, 1'b0, 1'b0, "reset before the first clock");
+        repeat (3) @(posedge clk);
+        #1;
+        expect_outputs(1'b0, 1'b0, 1'b0, "reset with enable unknown");
+
+        // release reset with enable low
+        enable = 1'b0;
+        @(negedge clk);
+        rst_n = 1'b1;
+        repeat (5) @(negedge clk);
+        expect_outputs(1'b0, 1'b0, 1'b0, "idle after reset");
+
+        full_wake("first wake");
+        power_down("enable low while ready");
+
+        // enable falls at every stage, then a full wake shows the counter cleared
+        abort_cycles = '{1, 2, 3, 3 + COUNT / 2, 3 + COUNT, 3 + COUNT + READY_DELAY / 2};
+        foreach (abort_cycles[i]) begin
+            wake_start = $realtime;
+            set_enable(1'b1);
+            repeat (abort_cycles[i]) @(posedge clk);
+            power_down($sformatf("enable low after %0d cycles", abort_cycles[i]));
+
+            // an abort within the synchroniser latency of ready can let ready rise
+            if (abort_cycles[i] < COUNT + READY_DELAY && ready_rise > wake_start)
+                fail($sformatf("ready rose in the wake aborted after %0d cycles", abort_cycles[i]));
+
+            full_wake($sformatf("wake after the abort at %0d cycles", abort_cycles[i]));
+            power_down("enable low after the wake");
+        end
+
+        // reset mid-count clears everything at once
+        set_enable(1'b1);
+        repeat (3 + COUNT / 2) @(posedge clk);
+        #5;
+        rst_n = 1'b0;
+        #1;
+        expect_outputs(1'b0, 1'b0, 1'b0, "reset mid-count");
+        enable = 1'b0;
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (5) @(negedge clk);
+        expect_outputs(1'b0, 1'b0, 1'b0, "idle after reset mid-count");
+        full_wake("wake after reset mid-count");
+
+        // reset while ready, with enable still high, restarts the wake
+        #5;
+        rst_n = 1'b0;
+        #1;
+        expect_outputs(1'b0, 1'b0, 1'b0, "reset while ready");
+        @(negedge clk);
+        rst_n = 1'b1;
+        wake_start = $realtime;
+        repeat (3 + COUNT + READY_DELAY + 2) @(posedge clk);
+        #1;
+        expect_outputs(1'b1, 1'b0, 1'b1, "wake after reset release");
+        if (power_on_rise - wake_start < 2 * PERIOD || power_on_rise - wake_start > 3 * PERIOD)
+            fail($sformatf("power_on rose %.3f ns after reset release", power_on_rise - wake_start));
+        if (!near(preset_fall - preset_rise, COUNT * PERIOD))
+            fail($sformatf("wake after reset release: preset width %.3f ns", preset_fall - preset_rise));
+        power_down("enable low after reset release");
+
+        $display("bench_failures = %0d", failures);
+        $display("reset_unknowns = %0d", unknowns);
+        $finish;
+    end
+
+endmodule
