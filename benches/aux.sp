@@ -5,50 +5,60 @@ vss vss 0 0
 vddauxn vddn 0 {vdd}
 vddauxp vddp 0 {vdd}
 
-* fixture: bias block stand-in
-vrefhi vdd vref_hi dc 0.25
-vreflo vref_lo vss dc 0.25
-inaux vdd naux dc 2u
-xmnaux naux naux vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ipaux paux vss dc 2u
-xmpaux paux paux vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-inunit vdd nunit dc 10u
-xmnunit nunit nunit vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-vncas ncas nunit dc 0.2
-ipunit punit vss dc 10u
-xmpunit punit punit vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-vpcas punit pcas dc 0.2
-
-* fixture: stage-2 branches, stand-in for the input stage
-* mn and mp gates come from 30 uA replica diodes. o1 is held at vdd - vsg(p unit) through
-* 1 GH, so it floats above a few hertz, and carries the 10 pF Miller capacitor of the real circuit.
-ibm m vss dc 30u
-xmmdiode m m vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-ibmp vdd mpgate dc 30u
-xmpdiode mpgate mpgate vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=4.35 as=4.35 pd=32.9 ps=32.9
-eo1 o1ref vss punit vss 1
-
-xmnp xp m vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xmcnp o1p gcnp_gate xp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=5.8 as=5.8 pd=46.32 ps=46.32
-xmcpp o1p gcpp_gate yp vss sky130_fd_pr__nfet_01v8 w=20 l=0.35 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xmpp yp mpgate vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=4.35 as=4.35 pd=32.9 ps=32.9
-lo1p o1p o1ref 1g
-cmillerp o1p vss 10p
-cxp xp vss 10f
-cyp yp vss 10f
-
-xmnn xn m vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xmcnn o1n gcn_n xn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=5.8 as=5.8 pd=46.32 ps=46.32
-xmcpn o1n gcp_n yn vss sky130_fd_pr__nfet_01v8 w=20 l=0.35 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xmpn yn mpgate vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=4.35 as=4.35 pd=32.9 ps=32.9
-lo1n o1n o1ref 1g
-cmillern o1n vss 10p
-cxn xn vss 10f
-cyn yn vss 10f
-
-* devices under test
+* the driver, wired as in amplifier.spice and driver.spice, with the aux amplifiers on their own
+* supplies and the side-p aux outputs broken for injection
+xbias vdd vss vdd nbias pbias ncas pcas vref_hi vref_lo vbn vpre naux paux bias
+xinput vdd vss ap an o1p o1n xp xn yp yn gcnp_gate gcn_n gcpp_gate gcp_n cm_ctrl nbias pbias vss input_stage
 xauxn vddn vss xp xn vref_hi gcn_p gcn_n ncas pcas naux paux aux_n
 xauxp vddp vss yp yn vref_lo gcp_p gcp_n ncas pcas naux paux aux_p
+xoutput vdd vss o1p o1n outp outn vbn vpre vocm vss vdd output_stage
+xcmfb vdd vss outp outn vocm cm_ctrl nbias pbias cmfb
+cw1 nbias vss 20f
+cw2 pbias vss 20f
+cw3 ncas vss 10f
+cw4 pcas vss 10f
+cw5 vref_hi vss 10f
+cw6 vref_lo vss 10f
+cw7 vbn vss 10f
+cw8 vpre vss 10f
+cw9 naux vss 10f
+cw10 paux vss 10f
+cw11 gcn_p vss 5f
+cw12 gcn_n vss 5f
+cw13 gcp_p vss 5f
+cw14 gcp_n vss 5f
+cw15 cm_ctrl vss 10f
+
+xrinp1 inp rip1 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrinp2 rip1 rip2 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrinp3 rip2 rip3 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrinp4 rip3 an vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrfp1 an rfp1 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrfp2 rfp1 rfp2 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrfp3 rfp2 rfp3 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrfp4 rfp3 outp vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrinn1 inn rin1 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrinn2 rin1 rin2 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrinn3 rin2 rin3 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrinn4 rin3 ap vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrfn1 ap rfn1 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrfn2 rfn1 rfn2 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrfn3 rfn2 rfn3 vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xrfn4 rfn3 outn vss sky130_fd_pr__res_high_po_0p69 l=9.5
+xcfp an outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcfn ap outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+cw16 ap vss 10f
+cw17 an vss 10f
+
+vcm src_cm vss {vdd/2}
+rsp src_cm inp 100
+rsn src_cm inn 100
+vocm ocm_src vss {vdd/2}
+rocm ocm_src vocm 1k
+rswp outp samp 100
+csp samp vss 10p
+rswn outn samn 100
+csn samn vss 10p
 
 * injection on side p
 * each aux output gets a series voltage source and a shunt current source (Middlebrook). The follower
