@@ -36,5 +36,15 @@ let vod = v(samp) - v(samn)
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt vid vod
+
+* follower node P must be quiet once the output has settled
+meas tran pn_rise pp v(xdut.xamp.xauxn.p) from=400n to=598n
+meas tran pn_fall pp v(xdut.xamp.xauxn.p) from=900n to=1098n
+meas tran pp_rise pp v(xdut.xamp.xauxp.p) from=400n to=598n
+meas tran pp_fall pp v(xdut.xamp.xauxp.p) from=900n to=1098n
+let aux_n_p_ring_mv = max(pn_rise, pn_fall) * 1000
+let aux_p_p_ring_mv = max(pp_rise, pp_fall) * 1000
+echo "aux_n_p_ring_mv = $&aux_n_p_ring_mv"
+echo "aux_p_p_ring_mv = $&aux_p_p_ring_mv"
 .endc
 .end
