@@ -114,6 +114,78 @@ let xcmfb_xml1_margin_mv = (vds - vdsat) * 1000
 let xcmfb_xml1_vth_mv = abs(@m.xdut.xamp.xcmfb.xml1.msky130_fd_pr__pfet_01v8[vth]) * 1000
 echo "op_xcmfb_xml1_margin_mv = $&xcmfb_xml1_margin_mv"
 echo "op_xcmfb_xml1_vth_mv = $&xcmfb_xml1_vth_mv"
+let vds = abs(@m.xdut.xamp.xauxn.xmfol.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xauxn.xmfol.msky130_fd_pr__nfet_01v8[vdsat])
+let xauxn_xmfol_margin_mv = (vds - vdsat) * 1000
+let xauxn_xmfol_vth_mv = abs(@m.xdut.xamp.xauxn.xmfol.msky130_fd_pr__nfet_01v8[vth]) * 1000
+echo "op_xauxn_xmfol_margin_mv = $&xauxn_xmfol_margin_mv"
+echo "op_xauxn_xmfol_vth_mv = $&xauxn_xmfol_vth_mv"
+let vds = abs(@m.xdut.xamp.xauxn.xmfcas.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xauxn.xmfcas.msky130_fd_pr__pfet_01v8[vdsat])
+let xauxn_xmfcas_margin_mv = (vds - vdsat) * 1000
+let xauxn_xmfcas_vth_mv = abs(@m.xdut.xamp.xauxn.xmfcas.msky130_fd_pr__pfet_01v8[vth]) * 1000
+echo "op_xauxn_xmfcas_margin_mv = $&xauxn_xmfcas_margin_mv"
+echo "op_xauxn_xmfcas_vth_mv = $&xauxn_xmfcas_vth_mv"
+let vds = abs(@m.xdut.xamp.xauxn.xmshunt.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xauxn.xmshunt.msky130_fd_pr__nfet_01v8[vdsat])
+let xauxn_xmshunt_margin_mv = (vds - vdsat) * 1000
+let xauxn_xmshunt_vth_mv = abs(@m.xdut.xamp.xauxn.xmshunt.msky130_fd_pr__nfet_01v8[vth]) * 1000
+echo "op_xauxn_xmshunt_margin_mv = $&xauxn_xmshunt_margin_mv"
+echo "op_xauxn_xmshunt_vth_mv = $&xauxn_xmshunt_vth_mv"
+let vds = abs(@m.xdut.xamp.xauxn.xminp.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xauxn.xminp.msky130_fd_pr__nfet_01v8[vdsat])
+let xauxn_xminp_margin_mv = (vds - vdsat) * 1000
+let xauxn_xminp_vth_mv = abs(@m.xdut.xamp.xauxn.xminp.msky130_fd_pr__nfet_01v8[vth]) * 1000
+echo "op_xauxn_xminp_margin_mv = $&xauxn_xminp_margin_mv"
+echo "op_xauxn_xminp_vth_mv = $&xauxn_xminp_vth_mv"
+let vds = abs(@m.xdut.xamp.xauxn.xmncp.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xauxn.xmncp.msky130_fd_pr__nfet_01v8[vdsat])
+let xauxn_xmncp_margin_mv = (vds - vdsat) * 1000
+let xauxn_xmncp_vth_mv = abs(@m.xdut.xamp.xauxn.xmncp.msky130_fd_pr__nfet_01v8[vth]) * 1000
+echo "op_xauxn_xmncp_margin_mv = $&xauxn_xmncp_margin_mv"
+echo "op_xauxn_xmncp_vth_mv = $&xauxn_xmncp_vth_mv"
+let vds = abs(@m.xdut.xamp.xauxn.xmnbp.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xauxn.xmnbp.msky130_fd_pr__nfet_01v8[vdsat])
+let xauxn_xmnbp_margin_mv = (vds - vdsat) * 1000
+let xauxn_xmnbp_vth_mv = abs(@m.xdut.xamp.xauxn.xmnbp.msky130_fd_pr__nfet_01v8[vth]) * 1000
+echo "op_xauxn_xmnbp_margin_mv = $&xauxn_xmnbp_margin_mv"
+echo "op_xauxn_xmnbp_vth_mv = $&xauxn_xmnbp_vth_mv"
+let vds = abs(@m.xdut.xamp.xauxp.xmfol.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xauxp.xmfol.msky130_fd_pr__pfet_01v8[vdsat])
+let xauxp_xmfol_margin_mv = (vds - vdsat) * 1000
+let xauxp_xmfol_vth_mv = abs(@m.xdut.xamp.xauxp.xmfol.msky130_fd_pr__pfet_01v8[vth]) * 1000
+echo "op_xauxp_xmfol_margin_mv = $&xauxp_xmfol_margin_mv"
+echo "op_xauxp_xmfol_vth_mv = $&xauxp_xmfol_vth_mv"
+let vds = abs(@m.xdut.xamp.xauxp.xmfcas.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xauxp.xmfcas.msky130_fd_pr__nfet_01v8[vdsat])
+let xauxp_xmfcas_margin_mv = (vds - vdsat) * 1000
+let xauxp_xmfcas_vth_mv = abs(@m.xdut.xamp.xauxp.xmfcas.msky130_fd_pr__nfet_01v8[vth]) * 1000
+echo "op_xauxp_xmfcas_margin_mv = $&xauxp_xmfcas_margin_mv"
+echo "op_xauxp_xmfcas_vth_mv = $&xauxp_xmfcas_vth_mv"
+let vds = abs(@m.xdut.xamp.xauxp.xmshunt.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xauxp.xmshunt.msky130_fd_pr__pfet_01v8[vdsat])
+let xauxp_xmshunt_margin_mv = (vds - vdsat) * 1000
+let xauxp_xmshunt_vth_mv = abs(@m.xdut.xamp.xauxp.xmshunt.msky130_fd_pr__pfet_01v8[vth]) * 1000
+echo "op_xauxp_xmshunt_margin_mv = $&xauxp_xmshunt_margin_mv"
+echo "op_xauxp_xmshunt_vth_mv = $&xauxp_xmshunt_vth_mv"
+let vds = abs(@m.xdut.xamp.xauxp.xminp.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xauxp.xminp.msky130_fd_pr__pfet_01v8[vdsat])
+let xauxp_xminp_margin_mv = (vds - vdsat) * 1000
+let xauxp_xminp_vth_mv = abs(@m.xdut.xamp.xauxp.xminp.msky130_fd_pr__pfet_01v8[vth]) * 1000
+echo "op_xauxp_xminp_margin_mv = $&xauxp_xminp_margin_mv"
+echo "op_xauxp_xminp_vth_mv = $&xauxp_xminp_vth_mv"
+let vds = abs(@m.xdut.xamp.xauxp.xmpcp.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xauxp.xmpcp.msky130_fd_pr__pfet_01v8[vdsat])
+let xauxp_xmpcp_margin_mv = (vds - vdsat) * 1000
+let xauxp_xmpcp_vth_mv = abs(@m.xdut.xamp.xauxp.xmpcp.msky130_fd_pr__pfet_01v8[vth]) * 1000
+echo "op_xauxp_xmpcp_margin_mv = $&xauxp_xmpcp_margin_mv"
+echo "op_xauxp_xmpcp_vth_mv = $&xauxp_xmpcp_vth_mv"
+let vds = abs(@m.xdut.xamp.xauxp.xmpbp.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xauxp.xmpbp.msky130_fd_pr__pfet_01v8[vdsat])
+let xauxp_xmpbp_margin_mv = (vds - vdsat) * 1000
+let xauxp_xmpbp_vth_mv = abs(@m.xdut.xamp.xauxp.xmpbp.msky130_fd_pr__pfet_01v8[vth]) * 1000
+echo "op_xauxp_xmpbp_margin_mv = $&xauxp_xmpbp_margin_mv"
+echo "op_xauxp_xmpbp_vth_mv = $&xauxp_xmpbp_vth_mv"
 let node_o1p = v(xdut.xamp.o1p) * 1000
 echo "op_o1p_mv = $&node_o1p"
 let node_xp = v(xdut.xamp.xp) * 1000
@@ -134,5 +206,13 @@ let node_m_p = v(xdut.xamp.xinput.m_p) * 1000
 echo "op_m_p_mv = $&node_m_p"
 let node_tail = v(xdut.xamp.xinput.tail) * 1000
 echo "op_tail_mv = $&node_tail"
+let node_auxn_p = v(xdut.xamp.xauxn.p) * 1000
+echo "op_auxn_p_mv = $&node_auxn_p"
+let node_auxn_shunt_gate = v(xdut.xamp.xauxn.gs) * 1000
+echo "op_auxn_shunt_gate_mv = $&node_auxn_shunt_gate"
+let node_auxp_p = v(xdut.xamp.xauxp.p) * 1000
+echo "op_auxp_p_mv = $&node_auxp_p"
+let node_auxp_shunt_gate = v(xdut.xamp.xauxp.gs) * 1000
+echo "op_auxp_shunt_gate_mv = $&node_auxp_shunt_gate"
 .endc
 .end

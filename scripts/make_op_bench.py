@@ -23,6 +23,18 @@ DEVICES = [
     ("xcmfb.xmtail", NFET, "CMFB tail"),
     ("xcmfb.xmcs", NFET, "CMFB pair"),
     ("xcmfb.xml1", PFET, "CMFB load"),
+    ("xauxn.xmfol", NFET, "AuxN follower (R2)"),
+    ("xauxn.xmfcas", PFET, "AuxN follower cascode (R2)"),
+    ("xauxn.xmshunt", NFET, "AuxN shunt"),
+    ("xauxn.xminp", NFET, "AuxN input"),
+    ("xauxn.xmncp", NFET, "AuxN output cascode (R8)"),
+    ("xauxn.xmnbp", NFET, "AuxN output sink (R8)"),
+    ("xauxp.xmfol", PFET, "AuxP follower (R2)"),
+    ("xauxp.xmfcas", NFET, "AuxP follower cascode (R2)"),
+    ("xauxp.xmshunt", PFET, "AuxP shunt"),
+    ("xauxp.xminp", PFET, "AuxP input"),
+    ("xauxp.xmpcp", PFET, "AuxP output cascode (R8)"),
+    ("xauxp.xmpbp", PFET, "AuxP output source (R8)"),
 ]
 
 # nodes of the headroom table
@@ -37,6 +49,10 @@ NODES = [
     ("vpre", "vpre"),
     ("xinput.m_p", "m_p"),
     ("xinput.tail", "tail"),
+    ("xauxn.p", "auxn_p"),
+    ("xauxn.gs", "auxn_shunt_gate"),
+    ("xauxp.p", "auxp_p"),
+    ("xauxp.gs", "auxp_shunt_gate"),
 ]
 
 HEAD = """operating point of the driver at rest, headroom of every stacked device

@@ -1,0 +1,39 @@
+Design notes
+============
+
+Each entry is a failure met while the first-cut driver was built, with its cause and its fix. The figures come from ``signoff sim signoff/driver.toml BENCH --corner CORNER`` runs on the schematic.
+
+PMOS threshold
+--------------
+
+A diode-connected pfet_01v8 of W=20 L=0.5 at 10 uA needs a VSG of 1.02 V at tt and 1.16 V at ss, -40 C (measured with a DC sweep of the kit's models). Every node one VSG below vdd therefore sits near 0.5 V at ss_cold and 1.62 V, which is far lower than the hand estimates of the plan assumed. The first-stage loads, MN and the output PMOS were given short channels (L of 0.25 to 0.5) and moderate current density to keep the M nodes and o1 above the NMOS stacks beneath them. The operating-point table confirms the margins at all four corners.
+
+Slewing with an 8 pF Miller capacitor
+-------------------------------------
+
+With Cc near 8 pF the loop crossed over at 10.9 MHz with 91 degrees of margin, and the settle bench read 131 ns at tt, of which about 100 ns was slewing (16 V/us differential). The class-AB boost of stage 2 is bounded by Ib R_CMIN, about 0.12 V on the M nodes, so the slew current could not grow. Cc was cut to about 4 pF (44 um square). The crossover rose to about 21 MHz with 75 degrees of margin, and settling fell to 81 ns at tt.
+
+Offset of the first-stage loads
+-------------------------------
+
+The offset bench read a sigma of 3.9 mV at the driver's input with 40/0.35 loads. Quadrupling the input pair's area changed it by only 0.1 mV, so the loads and their copies in stage 2 dominate. They were moved to 80/0.5 (40 um2 each), which brought the sigma to 2.8 mV. A larger pair at L=1 was tried and dropped, because its gate capacitance at the summing node slowed settling to 168 ns.
+
+AuxN output floor at ss_cold
+----------------------------
+
+The AuxN output sat at 0.185 V at ss_cold, below the 0.25 V floor of its output cascode, and its gain fell to 38 dB. MCN needed a VSG of 1.14 V at 30 uA. MCN was widened to 80/0.35, which brought the AuxN output to 0.258 V. Tying MCN's body to X as well was tried first: it added the well capacitance to node X, and the AuxN loop then rang at 118 MHz at ff_cold (settle bench 497 ns, aux bench phase margin of -3 degrees on the real leaves). The body was returned to vdd.
+
+Aux bench fixture
+-----------------
+
+The first aux bench loaded the aux amplifiers with a copy of stage 2 at the planned sizes. It read 72 degrees at ff_cold while the real driver rang, because stage 2 had changed since. The bench now composes the driver from its leaves and breaks the aux outputs by injection, so it always sees the current stage 2.
+
+Follower loop compensation
+--------------------------
+
+With 100 fF at the shunt gate the flipped voltage followers' own loops had 14 to 16 degrees of margin, because the aux loops move node P. A 35 um square MIM capacitor (about 2.5 pF) at each shunt gate brings that margin to 68 degrees or more at all four corners, with a crossover of 7 to 12 MHz.
+
+Simulator limits
+----------------
+
+ngspice does not expand control variables inside ``@device[param]`` probes, so the operating-point bench is typed out by ``scripts/make_op_bench.py``. Its ``meas`` command does not read noise plots, so the noise bench takes the density from a one-point sweep at 100 kHz. The co-simulated sequencer cannot be reset between two transients in one ngspice session, so the wake bench runs one transient.

@@ -1,0 +1,61 @@
+"""Runs the op bench at each corner given and prints the headroom table as reStructuredText."""
+
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(__file__))
+from make_op_bench import DEVICES, NODES  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+FIGURE = re.compile(r"^(op_\w+) = (-?[0-9.eE+-]+)$")
+
+
+def run(corner):
+    subprocess.run(["signoff", "sim", "signoff/driver.toml", "op", "--corner", corner], cwd=ROOT, check=True, capture_output=True)
+    log = os.path.join(ROOT, "build", "signoff", "driver.sim.op", "spec", "op", corner, "run.log")
+    figures = {}
+    with open(log) as handle:
+        for line in handle:
+            match = FIGURE.match(line.strip())
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    expected = [f"op_{path.replace('.', '_')}_margin_mv" for path, _, _ in DEVICES]
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        raise SystemExit(f"{corner}: missing {', '.join(missing)} in {log}")
+    return figures
+
+
+def table(header, rows):
+    widths = [max(len(str(row[index])) for row in [header] + rows) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
+    return "\n".join(lines + [rule])
+
+
+def main(corners):
+    results = {corner: run(corner) for corner in corners}
+    print("Operating point")
+    print("===============")
+    print()
+    print("Made by ``make op-table``, which runs ``signoff sim signoff/driver.toml op --corner CORNER``")
+    print("on the schematic at each corner. Margin is abs(VDS) - VDSsat of one device of each kind, in mV,")
+    print("with VT beside it.")
+    print()
+    header = ["device"] + [f"{corner} margin / VT" for corner in corners]
+    rows = []
+    for path, _, label in DEVICES:
+        name = path.replace(".", "_")
+        rows.append([label] + [f"{results[c][f'op_{name}_margin_mv']:.0f} / {results[c][f'op_{name}_vth_mv']:.0f}" for c in corners])
+    print(table(header, rows))
+    print()
+    header = ["node (mV)"] + list(corners)
+    rows = [[label] + [f"{results[c].get(f'op_{label}_mv', float('nan')):.0f}" for c in corners] for _, label in NODES]
+    print(table(header, rows))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:] or ["tt", "ss_cold", "ss_hot", "ff_cold"])
