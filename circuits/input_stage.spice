@@ -53,6 +53,10 @@ xmi2p preset_on preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 xmshn vip preset_on vin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21 ps=21
 xmshp vip preset_b vin vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21 ps=21
 
+* M nodes shorted during preset; at ss_cold the input gate above stops conducting at mid-rail, while
+* the M nodes sit one VSG below vdd, low enough for an nfet
+xmshm m_p preset_on m_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21 ps=21
+
 * wire estimates
 cw1 tail vss 10f
 cw2 m_n vss 8f

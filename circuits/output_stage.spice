@@ -37,14 +37,17 @@ xmrsp gnp preset_on vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 xmrsn gnn preset_on vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * preset: o1 held at the MOP gate replica
-xmo1p o1p preset_on vpre vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
-xmo1n o1n preset_on vpre vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+* transmission gates, because at 1.62 V neither device alone conducts at mid-rail with its body effect
+xmo1pn o1p preset_on vpre vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+xmo1pp o1p preset_b vpre vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33 ps=33
+xmo1nn o1n preset_on vpre vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+xmo1np o1n preset_b vpre vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33 ps=33
 
 * preset: outputs held at vocm
 xmvpn vop preset_on vocm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
-xmvpp vop preset_b vocm vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+xmvpp vop preset_b vocm vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33 ps=33
 xmvnn von preset_on vocm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
-xmvnp von preset_b vocm vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+xmvnp von preset_b vocm vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33 ps=33
 
 * power-down: o1 to vdd turns MOP off, MON gate to vss
 xmpdop o1p power_ok vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
