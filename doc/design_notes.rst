@@ -33,6 +33,21 @@ Follower loop compensation
 
 With 100 fF at the shunt gate the flipped voltage followers' own loops had 14 to 16 degrees of margin, because the aux loops move node P. A 35 um square MIM capacitor (about 2.5 pF) at each shunt gate brings that margin to 68 degrees or more at all four corners, with a crossover of 7 to 12 MHz.
 
+Preset switches at 1.62 V
+-------------------------
+
+At ss_hot the wake bench read o1 611 mV away from vpre at the release edge, and 385 mV at ss_cold. The o1 preset switch was a single nfet. With its body effect it is off at mid-rail on a 1.62 V supply, so stage 2 pulled o1 towards vdd. A pfet beside it, forming a transmission gate, fixed ss_hot (27 mV). At ss_cold the input short gate fails for the same reason: a nfet with its body effect and a pfet with a VSG threshold near 1.15 V cannot both conduct at 0.81 V. The M nodes sit one VSG below vdd, about 0.49 V at ss_cold, where a nfet conducts well, so a switch across them now removes the first stage's differential drive during preset. The wake bench then reads o1 within 4 mV of vpre and the MON gate within 2 mV of vbn at every corner.
+
+Ringing after release at ss_cold
+--------------------------------
+
+With the preset fixed, the wake bench still reads 2494 ns at ss_cold. After release the differential output rings at about 15 MHz with a slowly decaying envelope for about 1.2 us, while the AuxN output swings around its 0.25 V floor. The settle bench at the same corner settles in 88 ns, so the ringing belongs to the state in which the loop closes after preset. Widening MCN to 160/0.35 raised the AuxN output but did not change the wake figure. This is still open.
+
+AuxP phase margin at ff_cold
+----------------------------
+
+With the real bias block the AuxP loop has 39.7 degrees of margin at ff_cold, against 61 to 75 degrees at the other corners. Two attempts changed the AuxP output compensation capacitor from 33 fF: 74 fF lowered the crossover to 24 MHz and the margin to 33.3 degrees, and 18 fF gave 35.3 degrees with a crossing near 180 MHz. The loop gain has more than one 0 dB crossing there, because the follower's own loop interacts with it. The 33 fF value is kept, and the row stays open.
+
 Simulator limits
 ----------------
 
