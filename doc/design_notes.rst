@@ -41,7 +41,7 @@ At ss_hot the wake bench read o1 611 mV away from vpre at the release edge, and 
 Ringing after release at ss_cold
 --------------------------------
 
-With the preset fixed, the wake bench still reads 2494 ns at ss_cold. After release the differential output rings at about 15 MHz with a slowly decaying envelope for about 1.2 us, while the AuxN output swings around its 0.25 V floor. The settle bench at the same corner settles in 88 ns, so the ringing belongs to the state in which the loop closes after preset. Widening MCN to 160/0.35 raised the AuxN output but did not change the wake figure. This is still open.
+With the preset fixed, the wake bench still reads 2494 ns at ss_cold. After release the differential output rings at about 15 MHz with a slowly decaying envelope for about 1.2 us, while the AuxN output swings around its 0.25 V floor. The settle bench at the same corner settles in 88 ns, so the ringing belongs to the state in which the loop closes after preset. Two attempts raised the AuxN output without changing the wake figure: MCN at 160/0.35 (2490 ns), and MCN at 80/0.25, which lifts the AuxN output to 288 mV at ss_cold (2491 ns). The AuxN floor is therefore not the cause. During preset Cbat stores vpre - vbn, and after release the MON gate sits about 50 mV below vbn while o1 settles about 190 mV above vpre, so the output stage runs well below its quiescent current until Rlarge recharges Cbat. The low output transconductance in that state is the likely cause of the ringing. It is still open.
 
 AuxP phase margin at ff_cold
 ----------------------------

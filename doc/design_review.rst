@@ -63,7 +63,7 @@ First review
      - minor
      - low-voltage output cascodes; MCN widened to 80/0.35
      - open
-     - make op-table: AuxN output 225 mV at ss_cold, its cascode only 14 mV above VDSsat; wake bench rings at ss_cold (listed)
+     - make op-table: AuxN output 225 mV at ss_cold, its cascode only 14 mV above VDSsat (listed with the wake ringing at ss_cold)
    * - R9
      - loop gain read at 10 Hz
      - minor
