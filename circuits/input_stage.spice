@@ -19,9 +19,9 @@ xrcm2 m_p cm1 vss sky130_fd_pr__res_high_po_0p69 l=7.6
 xmnp xp m_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
 xmnn xn m_n vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
 
-* regulated cascodes, gates from AuxN; wide for a low VSG, so the gate stays above the AuxN floor at ss_cold
-xmcnp o1p gcn_p xp vdd sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=8 ad=23.2 as=23.2 pd=161 ps=161
-xmcnn o1n gcn_n xn vdd sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=8 ad=23.2 as=23.2 pd=161 ps=161
+* regulated cascodes, gates from AuxN; wide and short for a low VSG, so the gate stays above the AuxN floor at ss_cold
+xmcnp o1p gcn_p xp vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=23.2 as=23.2 pd=161 ps=161
+xmcnn o1n gcn_n xn vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=23.2 as=23.2 pd=161 ps=161
 
 * regulated cascodes, gates from AuxP
 xmcpp o1p gcp_p yp vss sky130_fd_pr__nfet_01v8 w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=41 ps=41

@@ -21,7 +21,7 @@ The offset bench read a sigma of 3.9 mV at the driver's input with 40/0.35 loads
 AuxN output floor at ss_cold
 ----------------------------
 
-The AuxN output sat at 0.185 V at ss_cold, below the 0.25 V floor of its output cascode, and its gain fell to 38 dB. MCN needed a VSG of 1.14 V at 30 uA. MCN was widened to 80/0.35, which brought the AuxN output to 0.258 V. Tying MCN's body to X as well was tried first: it added the well capacitance to node X, and the AuxN loop then rang at 118 MHz at ff_cold (settle bench 497 ns, aux bench phase margin of -3 degrees on the real leaves). The body was returned to vdd.
+The AuxN output sat at 0.185 V at ss_cold, below the 0.25 V floor of its output cascode, and its gain fell to 38 dB. MCN needed a VSG of 1.14 V at 30 uA. MCN was widened to 80/0.35, which brought the AuxN output to 0.258 V, and later shortened to 80/0.25, where the kit's pfet threshold is about 80 mV lower. The AuxN output now sits at 288 mV at ss_cold with its cascode 76 mV above VDSsat. Tying MCN's body to X as well was tried first: it added the well capacitance to node X, and the AuxN loop then rang at 118 MHz at ff_cold (settle bench 497 ns, aux bench phase margin of -3 degrees on the real leaves). The body was returned to vdd.
 
 Aux bench fixture
 -----------------
@@ -41,7 +41,7 @@ At ss_hot the wake bench read o1 611 mV away from vpre at the release edge, and 
 Ringing after release at ss_cold
 --------------------------------
 
-With the preset fixed, the wake bench still reads 2494 ns at ss_cold. After release the differential output rings at about 15 MHz with a slowly decaying envelope for about 1.2 us, while the AuxN output swings around its 0.25 V floor. The settle bench at the same corner settles in 88 ns, so the ringing belongs to the state in which the loop closes after preset. Two attempts raised the AuxN output without changing the wake figure: MCN at 160/0.35 (2490 ns), and MCN at 80/0.25, which lifts the AuxN output to 288 mV at ss_cold (2491 ns). The AuxN floor is therefore not the cause. During preset Cbat stores vpre - vbn, and after release the MON gate sits about 50 mV below vbn while o1 settles about 190 mV above vpre, so the output stage runs well below its quiescent current until Rlarge recharges Cbat. The low output transconductance in that state is the likely cause of the ringing. It is still open.
+With the preset fixed, the wake bench still reads 2494 ns at ss_cold. After release the differential output rings at about 15 MHz with a slowly decaying envelope for about 1.2 us, while the AuxN output swings around its 0.25 V floor. The settle bench at the same corner settles in 88 ns, so the ringing belongs to the state in which the loop closes after preset. Two attempts raised the AuxN output without changing the wake figure: MCN at 160/0.35 (2490 ns), and MCN at 80/0.25, which lifts the AuxN output to 288 mV at ss_cold (2491 ns). The AuxN floor is therefore not the cause. The second size is kept for its headroom. During preset Cbat stores vpre - vbn, and after release the MON gate sits about 50 mV below vbn while o1 settles about 190 mV above vpre, so the output stage runs well below its quiescent current until Rlarge recharges Cbat. The low output transconductance in that state is the likely cause of the ringing. It is still open.
 
 AuxP phase margin at ff_cold
 ----------------------------

@@ -39,7 +39,7 @@ First review
      - serious
      - lead capacitor Cf of about 0.25 pF across each Rf
      - fixed
-     - loop bench: pm_diff_deg 70.9 (ff_cold) to 80.7, pm_cm_deg 70.0 to 75.0. A pole table is not written yet
+     - loop bench: pm_diff_deg 71.6 (ff_cold) to 81.3, pm_cm_deg 70.0 to 75.0. A pole table is not written yet
    * - R5
      - power-down keeps MOP on through vpre
      - serious
@@ -61,9 +61,9 @@ First review
    * - R8
      - aux output range caps the class-AB current at ss_cold
      - minor
-     - low-voltage output cascodes; MCN widened to 80/0.35
-     - open
-     - make op-table: AuxN output 225 mV at ss_cold, its cascode only 14 mV above VDSsat (listed with the wake ringing at ss_cold)
+     - low-voltage output cascodes; MCN at 80/0.25 for a low VSG
+     - fixed
+     - make op-table: AuxN output 288 mV at ss_cold, its cascode 76 mV above VDSsat; AuxP output cascode 405 mV or more
    * - R9
      - loop gain read at 10 Hz
      - minor
@@ -81,7 +81,7 @@ First review
      - minor
      - Cc of about 4 pF, class-AB stage 2
      - fixed
-     - settle bench: settle_ns 87.6 at ss_cold, 67.6 at tt
+     - settle bench: settle_ns 85.9 at ss_cold, 67.9 at tt
    * - R12
      - offset margin smaller than the sampling error
      - minor
@@ -109,7 +109,7 @@ Both cases held for the plan.
      - serious
      - ready rises 12 cycles after preset falls and falls with power_on; the wake bench bounds the output error from ready on
      - open
-     - wake bench, row ready_accuracy: 0.03 mV at tt, ss_hot and ff_cold, 146.8 mV at ss_cold (listed)
+     - wake bench, row ready_accuracy: 0.03 mV at tt, ss_hot and ff_cold, 145.6 mV at ss_cold (listed)
    * - S2
      - the followers' own loops are never shown stable
      - serious

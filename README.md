@@ -35,16 +35,16 @@ Every figure below is from the schematic with estimated wire loads and junction 
 
 | Figure | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| settling, 1.6 V step, typical | 200 ns | 67.6 ns | tt | met, schematic |
-| settling, 1.6 V step | 200 ns | 87.6 ns | ss_cold | met, schematic |
-| wake-up from enable | 2000 ns | 2494 ns | ss_cold | missed at ss_cold, schematic (1216 ns at tt) |
-| output error from ready on | 0.8 mV | 146.8 mV | ss_cold | missed at ss_cold, schematic (0.03 mV at tt) |
+| settling, 1.6 V step, typical | 200 ns | 67.9 ns | tt | met, schematic |
+| settling, 1.6 V step | 200 ns | 85.9 ns | ss_cold | met, schematic |
+| wake-up from enable | 2000 ns | 2491 ns | ss_cold | missed at ss_cold, schematic (1216 ns at tt) |
+| output error from ready on | 0.8 mV | 145.6 mV | ss_cold | missed at ss_cold, schematic (0.03 mV at tt) |
 | DC open-loop gain | 105 dB | 137.1 dB | ss_hot | met, schematic |
-| differential phase margin | 60 deg | 70.9 deg | ff_cold | met, schematic |
+| differential phase margin | 60 deg | 71.6 deg | ff_cold | met, schematic |
 | common-mode phase margin | 60 deg | 70.0 deg | ff_cold | met, schematic |
-| AuxN loop phase margin | 45 deg | 71.8 deg | ff_cold | met, schematic |
+| AuxN loop phase margin | 45 deg | 72.1 deg | ff_cold | met, schematic |
 | AuxP loop phase margin | 45 deg | 39.7 deg | ff_cold | missed at ff_cold, schematic |
-| AuxN, AuxP doublet settling | 100 ns | 44.4, 61.5 ns | ss_hot | met, schematic |
+| AuxN, AuxP doublet settling | 100 ns | 42.7, 61.5 ns | ss_hot | met, schematic |
 | AuxN, AuxP follower loop phase margin | 45 deg | 64.7, 47.2 deg | ff_cold | met, schematic |
 | bias start-up after enable | 1000 ns | 490 ns | ss_hot | met, schematic |
 | bias start-up after a 10 us supply ramp | 1000 ns | 0 ns | all | met, schematic (within 1% before the ramp reaches 90%) |
