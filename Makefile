@@ -1,5 +1,6 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/driver.toml
+CELL_CONFIGS := signoff/input_stage.toml signoff/aux_n.toml signoff/aux_p.toml
 CORNERS := tt ss_cold ss_hot ff_cold
 
 include logic/logic.mk
@@ -19,7 +20,7 @@ unit: logic
 	bash tests/test_sequencer_cosim.sh
 
 signoff: logic
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(CONFIG) $(CELL_CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: unit signoff
 	@echo "signoff/pending:"

@@ -1,4 +1,5 @@
 auxiliary amplifier loops
+.include $ROOT/circuits/amplifier.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -1,3 +1,10 @@
+.include bias.spice
+.include input_stage.spice
+.include aux_n.spice
+.include aux_p.spice
+.include output_stage.spice
+.include cmfb.spice
+
 .subckt amplifier vdd vss vip vin vop von vocm power_on preset
 
 xbias vdd vss power_on nbias pbias ncas pcas vref_hi vref_lo vbn vpre naux paux bias
