@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 
 include logic/logic.mk
 
-.PHONY: all settle test unit signoff op-table corners clean
+.PHONY: all settle test unit signoff op-table offset-split crossings corners clean
 
 all: logic
 
@@ -28,6 +28,12 @@ test: unit signoff
 
 op-table: logic
 	python3 scripts/op_table.py $(CORNERS) > doc/operating_point.rst
+
+offset-split: logic
+	python3 scripts/offset_split.py --report tt > doc/offset_split.rst
+
+crossings: logic
+	python3 scripts/crossings.py > doc/crossings.rst
 
 corners: logic
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) settle --corner $$corner; done

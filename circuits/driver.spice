@@ -22,8 +22,8 @@ xrfn3 rfn2 rfn3 vss sky130_fd_pr__res_high_po_0p69 l=9.5
 xrfn4 rfn3 outn vss sky130_fd_pr__res_high_po_0p69 l=9.5
 
 * lead capacitors, Rf Cf = Rin Cin with Cin the summing node's own capacitance
-xcfp sn outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcfn sp outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcfp sn outp sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xcfn sp outn sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 
 * wire estimates
 cw1 sp vss 10f

@@ -3,21 +3,22 @@
 * tail, 6 N units for 2 Ib = 60 uA; wide so that vdsat stays near 70 mV at ss_cold
 xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=121 ps=121
 
-* input pair, W/L 160 in weak inversion for gm/Id near 25 and a low VGS at 0.81 V input common mode
-xminp m_n vip tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
-xminm m_p vin tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
+* input pair, W/L 320 in weak inversion for gm/Id near 25 and a low VGS at 0.81 V input common mode;
+* 80 um2 each, because the pair holds the largest share of the offset
+xminp m_n vip tail vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
+xminm m_p vin tail vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
 
-* loads, gates on the local common-mode node; their mismatch dominates the offset, so 40 um2 each at a VSG near 1.0 V
-xminl1 m_n cm1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
-xminl2 m_p cm1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
+* loads, gates on the local common-mode node; L of 1 lowers their gm/Id and so their share of the offset
+xminl1 m_n cm1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=81 ps=81
+xminl2 m_p cm1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=81 ps=81
 
 * resistive local common-mode feedback, R_CMIN about 4 kOhm for a first-stage gain near 3
 xrcm1 m_n cm1 vss sky130_fd_pr__res_high_po_0p69 l=7.6
 xrcm2 m_p cm1 vss sky130_fd_pr__res_high_po_0p69 l=7.6
 
-* stage 2 drivers, copies of the loads at 30 uA
-xmnp xp m_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
-xmnn xn m_n vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
+* stage 2 drivers, copies of the loads at 30 uA; their gate area sets the M node pole, so it is kept at 40 um2
+xmnp xp m_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=81 ps=81
+xmnn xn m_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=81 ps=81
 
 * regulated cascodes, gates from AuxN; wide and short for a low VSG, so the gate stays above the AuxN floor at ss_cold
 xmcnp o1p gcn_p xp vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=23.2 as=23.2 pd=161 ps=161
@@ -27,17 +28,17 @@ xmcnn o1n gcn_n xn vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=23.2 as=23.2 
 xmcpp o1p gcp_p yp vss sky130_fd_pr__nfet_01v8 w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=41 ps=41
 xmcpn o1n gcp_n yn vss sky130_fd_pr__nfet_01v8 w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=41 ps=41
 
-* class-AB sinks, 3 N units
-xmpp yp dp vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=61 ps=61
-xmpn yn dn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=61 ps=61
+* class-AB sinks, 6 N units at L of 1 for matching
+xmpp yp dp vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=121 ps=121
+xmpn yn dn vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=121 ps=121
 
 * sink diodes, matched to the sinks
-xmdp dp dp vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=61 ps=61
-xmdn dn dn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=61 ps=61
+xmdp dp dp vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=121 ps=121
+xmdn dn dn vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=121 ps=121
 
 * half copies of the drivers on the opposite M node, 15 uA into each diode
-xmncp dp m_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=81 ps=81
-xmncn dn m_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=81 ps=81
+xmncp dp m_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41 ps=41
+xmncn dn m_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41 ps=41
 
 * common-mode current into the diodes, 15 uA nominal from cm_ctrl
 xmcmp dp cm_ctrl vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=81 ps=81
