@@ -49,9 +49,10 @@ def step_edges(time, stimulus):
     return edges
 
 
-def settling(time, stimulus, response, band, hold=2e-9):
-    """Settling time after each stimulus edge: the last exit from +/-band around the
-    value that the response holds just before the next edge (or the end)."""
+def settling(time, stimulus, response, band, hold=2e-9, finals=None):
+    """Settling time after each stimulus edge: the last exit from +/-band around the final value.
+    The final value is finals[0] after a rising and finals[1] after a falling edge where finals is
+    given (the DC solution), or else the value that the response holds just before the next edge."""
     edges = step_edges(time, stimulus)
     if not edges:
         raise MeasureError("the stimulus has no step")
@@ -62,7 +63,13 @@ def settling(time, stimulus, response, band, hold=2e-9):
         final_window = (time > end - hold) & (time <= end)
         if end - edge < 4 * hold or not final_window.any():
             raise MeasureError(f"no settled window after the edge at {edge:.4g} s")
-        final = response[final_window].mean()
+        held = response[final_window].mean()
+        before = np.interp(edge - hold, time, stimulus)
+        after = stimulus[final_window].mean()
+        if finals is None:
+            final = held
+        else:
+            final = finals[0] if after > before else finals[1]
         window = (time > edge) & (time < end - hold)
         outside = np.nonzero(np.abs(response[window] - final) > band)[0]
         if outside.size == 0:
@@ -72,10 +79,24 @@ def settling(time, stimulus, response, band, hold=2e-9):
         e0 = abs(response[last] - final) - band
         e1 = abs(response[last + 1] - final) - band
         t_exit = time[last] + (time[last + 1] - time[last]) * e0 / (e0 - e1) if e0 != e1 else time[last]
-        before = np.interp(edge - hold, time, stimulus)
-        after = stimulus[final_window].mean()
-        results.append({"edge": edge, "settle": t_exit - edge, "step": after - before, "final": final})
+        results.append({"edge": edge, "settle": t_exit - edge, "step": after - before, "final": final,
+                        "held": held})
     return results
+
+
+def read_finals(path):
+    """Final differential outputs after a rising and a falling step, as the bench's DC solutions wrote them."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no final values in {path}")
+    with open(path) as handle:
+        fields = handle.read().split()
+    try:
+        finals = [float(field) for field in fields]
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if len(finals) != 2 or not all(math.isfinite(value) for value in finals):
+        raise MeasureError(f"{path}: expected two final values, found {fields}")
+    return finals
 
 
 def wake(time, enable, response, ready, band):
@@ -123,10 +144,12 @@ def main(argv):
     try:
         if kind == "settle":
             time, stimulus, response = read_columns(path, ["time", "vid", "vod"])
-            results = settling(time, stimulus, response, band=0.8e-3)
+            finals = read_finals(os.path.join(os.path.dirname(path), "finals.txt"))
+            results = settling(time, stimulus, response, band=0.8e-3, finals=finals)
             for index, result in enumerate(results):
                 print(f"settle_edge{index + 1}_ns = {result['settle'] * 1e9:.3f}")
                 print(f"step_edge{index + 1}_v = {result['step']:.4f}")
+                print(f"tail_edge{index + 1}_mv = {(result['held'] - result['final']) * 1e3:.4f}")
             print(f"settle_ns = {max(result['settle'] for result in results) * 1e9:.3f}")
         elif kind == "wake":
             time, enable, response, ready = read_columns(path, ["time", "en", "vod", "rdy"])

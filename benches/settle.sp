@@ -11,7 +11,8 @@ vpre pre 0 0
 vcm src_cm 0 {vdd/2}
 einp src_p src_cm dif 0 0.5
 einn src_n src_cm dif 0 -0.5
-vdif dif 0 pwl(0 -0.8 100n -0.8 101n 0.8 600n 0.8 601n -0.8)
+vbase dif step 0
+vstep step 0 pwl(0 -0.8 100n -0.8 101n 0.8 600n 0.8 601n -0.8)
 rsp src_p inp 100
 rsn src_n inn 100
 
@@ -30,6 +31,18 @@ csn samn 0 10p
 .tran 0.1n 1100n 0 0.2n
 
 .control
+* final values from the DC solution at either input level, because Cbat and Rlarge leave a tail
+* of about 0.2 mV that lasts several microseconds after each step
+op
+let final_low = v(samp) - v(samn)
+set final_low = "$&final_low"
+alter vbase dc=1.6
+op
+let final_high = v(samp) - v(samn)
+set final_high = "$&final_high"
+alter vbase dc=0
+echo "$final_high $final_low" > finals.txt
+
 run
 let vid = v(inp) - v(inn)
 let vod = v(samp) - v(samn)

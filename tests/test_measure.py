@@ -47,10 +47,32 @@ def test_worst_edge_in_both_orders(tmp_path, tau_rise, tau_fall):
     time, stimulus, response = two_steps(tau_rise, tau_fall)
     path = tmp_path / "settle.txt"
     write(path, ["time", "vid", "vod"], [time, stimulus, response])
+    (tmp_path / "finals.txt").write_text("-0.8 0.8\n")
     output = subprocess.run([sys.executable, SCRIPT, "settle", str(path)], capture_output=True, text=True, check=True).stdout
     figures = dict(line.split(" = ") for line in output.splitlines())
     expected = 16e-9 * math.log(1.6 / 0.8e-3) * 1e9
     assert float(figures["settle_ns"]) == pytest.approx(expected, rel=0.01)
+
+
+def test_final_value_from_the_dc_solution():
+    # a 0.6 mV tail that the held value before the next edge has not shed
+    tau = 10e-9
+    time, stimulus, response = two_steps(tau, tau)
+    tail = -0.6e-3 * np.exp(-(time % 500e-9) / 5e-6) * np.sign(response)
+    tail[time < 100e-9] = 0
+    results = measure.settling(time, stimulus, response + tail, band=0.8e-3, finals=[-0.8, 0.8])
+    for result in results:
+        assert result["settle"] > 1.1 * tau * math.log(1.6 / 0.8e-3)
+        assert abs(result["held"] - result["final"]) > 0.5e-3
+
+
+def test_missing_final_values_are_an_error(tmp_path):
+    time, stimulus, response = two_steps(10e-9, 10e-9)
+    path = tmp_path / "settle.txt"
+    write(path, ["time", "vid", "vod"], [time, stimulus, response])
+    result = subprocess.run([sys.executable, SCRIPT, "settle", str(path)], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "no final values" in result.stderr
 
 
 def test_inverted_response_is_settled_as_well():
