@@ -1,6 +1,7 @@
 noise of the driver with its feedback resistors
 .include $ROOT/circuits/amplifier.spice
 .include $ROOT/circuits/driver.spice
+.include $ROOT/benches/nodesets.inc
 
 vdd vdd 0 {vdd}
 vpon pon 0 {vdd}

@@ -1,6 +1,7 @@
 offset of the driver with its inputs shorted at vdd/2
 .include $ROOT/circuits/amplifier.spice
 .include $ROOT/circuits/driver.spice
+.include $ROOT/benches/nodesets.inc
 
 vdd vdd 0 {vdd}
 vpon pon 0 {vdd}

@@ -2,6 +2,7 @@ operating point of the driver at rest, headroom of every stacked device
 * typed out by scripts/make_op_bench.py
 .include $ROOT/circuits/amplifier.spice
 .include $ROOT/circuits/driver.spice
+.include $ROOT/benches/nodesets.inc
 
 vdd vdd 0 {vdd}
 vpon pon 0 {vdd}
@@ -23,6 +24,8 @@ csn samn 0 10p
 
 .control
 op
+set filetype=ascii
+write op.raw
 
 let vds = abs(@m.xdut.xamp.xinput.xmtail.msky130_fd_pr__nfet_01v8[vds])
 let vdsat = abs(@m.xdut.xamp.xinput.xmtail.msky130_fd_pr__nfet_01v8[vdsat])

@@ -1,6 +1,7 @@
 settling of the driver after a 1.6 V differential step in both directions
 .include $ROOT/circuits/amplifier.spice
 .include $ROOT/circuits/driver.spice
+.include $ROOT/benches/nodesets.inc
 .option reltol=1e-4 method=gear
 
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 distortion of the driver at 100 kHz and 1.6 Vpp differential
 .include $ROOT/circuits/amplifier.spice
 .include $ROOT/circuits/driver.spice
+.include $ROOT/benches/nodesets.inc
 .option reltol=1e-5 method=gear
 
 vdd vdd 0 {vdd}

@@ -59,6 +59,7 @@ HEAD = """operating point of the driver at rest, headroom of every stacked devic
 * typed out by scripts/make_op_bench.py
 .include $ROOT/circuits/amplifier.spice
 .include $ROOT/circuits/driver.spice
+.include $ROOT/benches/nodesets.inc
 
 vdd vdd 0 {vdd}
 vpon pon 0 {vdd}
@@ -80,6 +81,8 @@ csn samn 0 10p
 
 .control
 op
+set filetype=ascii
+write op.raw
 """
 
 

@@ -58,6 +58,7 @@ def deck():
         "* typed out by scripts/offset_split.py",
         ".include $ROOT/circuits/amplifier.spice",
         ".include $ROOT/circuits/driver.spice",
+        ".include $ROOT/benches/nodesets.inc",
         "",
         "vdd vdd 0 {vdd}",
         "vpon pon 0 {vdd}",

@@ -6,6 +6,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
+from make_nodesets import last_point  # noqa: E402
 from make_op_bench import DEVICES, NODES  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
@@ -13,8 +14,10 @@ FIGURE = re.compile(r"^(op_\w+) = (-?[0-9.eE+-]+)$")
 
 
 def run(corner):
-    subprocess.run(["signoff", "sim", "signoff/driver.toml", "op", "--corner", corner], cwd=ROOT, check=True, capture_output=True)
-    log = os.path.join(ROOT, "build", "signoff", "driver.sim.op", "spec", "op", corner, "run.log")
+    subprocess.run(["signoff", "sim", "design/design.toml", "op", "--corner", corner, "--schematic"], cwd=ROOT, check=True,
+                   capture_output=True)
+    folder = os.path.join(ROOT, "build", "signoff", "design.sim.op", "spec", "op", corner)
+    log = os.path.join(folder, "run.log")
     figures = {}
     with open(log) as handle:
         for line in handle:
@@ -25,6 +28,21 @@ def run(corner):
     missing = [name for name in expected if name not in figures]
     if missing:
         raise SystemExit(f"{corner}: missing {', '.join(missing)} in {log}")
+    with open(log) as handle:
+        figures["fallback"] = "Transient op started" in handle.read()
+    operating = last_point(os.path.join(folder, "op.raw"))
+
+    # the same nodes after 10 us of transient at rest
+    subprocess.run(["signoff", "sim", "design/design.toml", "rest", "--corner", corner], cwd=ROOT, check=True,
+                   capture_output=True)
+    settled = last_point(os.path.join(ROOT, "build", "signoff", "design.sim.rest", "spec", "rest", corner, "rest.raw"))
+    nodes = [name for name in settled if name.startswith("v(xdut.") and "#" not in name and name in operating]
+    if len(nodes) < 50:
+        raise SystemExit(f"{corner}: only {len(nodes)} driver nodes in both the op and the rest bench")
+    worst = max(nodes, key=lambda name: abs(operating[name] - settled[name]))
+    figures["nodes"] = len(nodes)
+    figures["worst_node"] = worst[7:-1]
+    figures["worst_mv"] = abs(operating[worst] - settled[worst]) * 1000
     return figures
 
 
@@ -41,7 +59,7 @@ def main(corners):
     print("Operating point")
     print("===============")
     print()
-    print("Made by ``make op-table``, which runs ``signoff sim signoff/driver.toml op --corner CORNER``")
+    print("Made by ``make op-table``, which runs ``signoff sim design/design.toml op --corner CORNER --schematic``")
     print("on the schematic at each corner. Margin is abs(VDS) - VDSsat of one device of each kind, in mV,")
     print("with VT beside it.")
     print()
@@ -54,6 +72,15 @@ def main(corners):
     print()
     header = ["node (mV)"] + list(corners)
     rows = [[label] + [f"{results[c].get(f'op_{label}_mv', float('nan')):.0f}" for c in corners] for _, label in NODES]
+    print(table(header, rows))
+    print()
+    print("The operating point starts from the nodesets of ``benches/nodesets.inc``. The table below compares")
+    print("every node of the driver with the same node after 10 us of transient at rest (the rest bench of")
+    print("``design/design.toml``), and says whether ngspice fell back to its transient operating point.")
+    print()
+    header = ["corner", "nodes", "worst node", "difference (mV)", "transient fallback"]
+    rows = [[c, results[c]["nodes"], results[c]["worst_node"], f"{results[c]['worst_mv']:.3f}",
+             "yes" if results[c]["fallback"] else "no"] for c in corners]
     print(table(header, rows))
 
 

@@ -1,0 +1,137 @@
+* typed out by scripts/make_nodesets.py from the rest bench after 10 us at ss_cold, tt and ff_cold
+* the supply picks the set, and at 1.62 V the cold set serves the hot corner too
+.nodeset v(xdut.rfn1)={vdd < 1.71 ? 0.80779 : vdd < 1.89 ? 0.90004 : 0.98994}
+.nodeset v(xdut.rfn2)={vdd < 1.71 ? 0.80735 : vdd < 1.89 ? 0.90005 : 0.98993}
+.nodeset v(xdut.rfn3)={vdd < 1.71 ? 0.80691 : vdd < 1.89 ? 0.90006 : 0.98992}
+.nodeset v(xdut.rfp1)={vdd < 1.71 ? 0.80779 : vdd < 1.89 ? 0.90004 : 0.98994}
+.nodeset v(xdut.rfp2)={vdd < 1.71 ? 0.80735 : vdd < 1.89 ? 0.90005 : 0.98993}
+.nodeset v(xdut.rfp3)={vdd < 1.71 ? 0.80691 : vdd < 1.89 ? 0.90006 : 0.98992}
+.nodeset v(xdut.rin1)={vdd < 1.71 ? 0.80955 : vdd < 1.89 ? 0.90001 : 0.98999}
+.nodeset v(xdut.rin2)={vdd < 1.71 ? 0.80911 : vdd < 1.89 ? 0.90002 : 0.98998}
+.nodeset v(xdut.rin3)={vdd < 1.71 ? 0.80867 : vdd < 1.89 ? 0.90003 : 0.98996}
+.nodeset v(xdut.rip1)={vdd < 1.71 ? 0.80955 : vdd < 1.89 ? 0.90001 : 0.98999}
+.nodeset v(xdut.rip2)={vdd < 1.71 ? 0.80911 : vdd < 1.89 ? 0.90002 : 0.98998}
+.nodeset v(xdut.rip3)={vdd < 1.71 ? 0.80867 : vdd < 1.89 ? 0.90003 : 0.98996}
+.nodeset v(xdut.sn)={vdd < 1.71 ? 0.80823 : vdd < 1.89 ? 0.90003 : 0.98995}
+.nodeset v(xdut.sp)={vdd < 1.71 ? 0.80823 : vdd < 1.89 ? 0.90003 : 0.98995}
+.nodeset v(xdut.xamp.cm_ctrl)={vdd < 1.71 ? 0.48734 : vdd < 1.89 ? 0.79448 : 0.86699}
+.nodeset v(xdut.xamp.gcn_n)={vdd < 1.71 ? 0.28345 : vdd < 1.89 ? 0.62981 : 0.70043}
+.nodeset v(xdut.xamp.gcn_p)={vdd < 1.71 ? 0.28345 : vdd < 1.89 ? 0.62981 : 0.70043}
+.nodeset v(xdut.xamp.gcp_n)={vdd < 1.71 ? 1.00840 : vdd < 1.89 ? 0.96144 : 0.99699}
+.nodeset v(xdut.xamp.gcp_p)={vdd < 1.71 ? 1.00840 : vdd < 1.89 ? 0.96144 : 0.99699}
+.nodeset v(xdut.xamp.naux)={vdd < 1.71 ? 0.67544 : vdd < 1.89 ? 0.62567 : 0.65720}
+.nodeset v(xdut.xamp.nbias)={vdd < 1.71 ? 0.69922 : vdd < 1.89 ? 0.65176 : 0.67800}
+.nodeset v(xdut.xamp.ncas)={vdd < 1.71 ? 0.88815 : vdd < 1.89 ? 0.87186 : 0.88600}
+.nodeset v(xdut.xamp.o1n)={vdd < 1.71 ? 0.54290 : vdd < 1.89 ? 0.87159 : 0.95200}
+.nodeset v(xdut.xamp.o1p)={vdd < 1.71 ? 0.54290 : vdd < 1.89 ? 0.87159 : 0.95200}
+.nodeset v(xdut.xamp.paux)={vdd < 1.71 ? 0.44327 : vdd < 1.89 ? 0.72977 : 0.80750}
+.nodeset v(xdut.xamp.pbias)={vdd < 1.71 ? 0.46611 : vdd < 1.89 ? 0.76695 : 0.84346}
+.nodeset v(xdut.xamp.pcas)={vdd < 1.71 ? 0.28050 : vdd < 1.89 ? 0.53981 : 0.61159}
+.nodeset v(xdut.xamp.vbn)={vdd < 1.71 ? 0.69990 : vdd < 1.89 ? 0.65390 : 0.68021}
+.nodeset v(xdut.xamp.vpre)={vdd < 1.71 ? 0.55189 : vdd < 1.89 ? 0.87565 : 0.95613}
+.nodeset v(xdut.xamp.vref_hi)={vdd < 1.71 ? 1.36266 : vdd < 1.89 ? 1.55819 : 1.73218}
+.nodeset v(xdut.xamp.vref_lo)={vdd < 1.71 ? 0.24607 : vdd < 1.89 ? 0.25104 : 0.25731}
+.nodeset v(xdut.xamp.xauxn.d1)={vdd < 1.71 ? 1.40456 : vdd < 1.89 ? 1.52837 : 1.71714}
+.nodeset v(xdut.xamp.xauxn.fnn)={vdd < 1.71 ? 1.40576 : vdd < 1.89 ? 1.52892 : 1.71850}
+.nodeset v(xdut.xamp.xauxn.fnp)={vdd < 1.71 ? 1.40576 : vdd < 1.89 ? 1.52892 : 1.71850}
+.nodeset v(xdut.xamp.xauxn.gs)={vdd < 1.71 ? 0.68428 : vdd < 1.89 ? 0.63802 : 0.66854}
+.nodeset v(xdut.xamp.xauxn.p)={vdd < 1.71 ? 0.60615 : vdd < 1.89 ? 0.81242 : 0.93404}
+.nodeset v(xdut.xamp.xauxn.qn)={vdd < 1.71 ? 1.13113 : vdd < 1.89 ? 1.01236 : 1.11517}
+.nodeset v(xdut.xamp.xauxn.qp)={vdd < 1.71 ? 1.13113 : vdd < 1.89 ? 1.01236 : 1.11517}
+.nodeset v(xdut.xamp.xauxn.rcn)={vdd < 1.71 ? 0.28345 : vdd < 1.89 ? 0.62981 : 0.70043}
+.nodeset v(xdut.xamp.xauxn.rcp)={vdd < 1.71 ? 0.28345 : vdd < 1.89 ? 0.62981 : 0.70043}
+.nodeset v(xdut.xamp.xauxn.tn)={vdd < 1.71 ? 0.11592 : vdd < 1.89 ? 0.14125 : 0.13499}
+.nodeset v(xdut.xamp.xauxn.tp)={vdd < 1.71 ? 0.11592 : vdd < 1.89 ? 0.14125 : 0.13499}
+.nodeset v(xdut.xamp.xauxn.xrcn.x0.rb)={vdd < 1.71 ? 0.28345 : vdd < 1.89 ? 0.62981 : 0.70043}
+.nodeset v(xdut.xamp.xauxn.xrcp.x0.rb)={vdd < 1.71 ? 0.28345 : vdd < 1.89 ? 0.62981 : 0.70043}
+.nodeset v(xdut.xamp.xauxp.d1)={vdd < 1.71 ? 0.16240 : vdd < 1.89 ? 0.19588 : 0.17950}
+.nodeset v(xdut.xamp.xauxp.fnn)={vdd < 1.71 ? 0.16533 : vdd < 1.89 ? 0.19581 : 0.17913}
+.nodeset v(xdut.xamp.xauxp.fnp)={vdd < 1.71 ? 0.16533 : vdd < 1.89 ? 0.19581 : 0.17913}
+.nodeset v(xdut.xamp.xauxp.gs)={vdd < 1.71 ? 0.49276 : vdd < 1.89 ? 0.81247 : 0.87698}
+.nodeset v(xdut.xamp.xauxp.p)={vdd < 1.71 ? 1.40744 : vdd < 1.89 ? 1.29224 : 1.40454}
+.nodeset v(xdut.xamp.xauxp.qn)={vdd < 1.71 ? 0.58713 : vdd < 1.89 ? 0.52781 : 0.57238}
+.nodeset v(xdut.xamp.xauxp.qp)={vdd < 1.71 ? 0.58713 : vdd < 1.89 ? 0.52781 : 0.57238}
+.nodeset v(xdut.xamp.xauxp.rcn)={vdd < 1.71 ? 1.00840 : vdd < 1.89 ? 0.96144 : 0.99699}
+.nodeset v(xdut.xamp.xauxp.rcp)={vdd < 1.71 ? 1.00840 : vdd < 1.89 ? 0.96144 : 0.99699}
+.nodeset v(xdut.xamp.xauxp.tn)={vdd < 1.71 ? 1.47772 : vdd < 1.89 ? 1.63321 : 1.80960}
+.nodeset v(xdut.xamp.xauxp.tp)={vdd < 1.71 ? 1.47772 : vdd < 1.89 ? 1.63321 : 1.80960}
+.nodeset v(xdut.xamp.xauxp.vc2)={vdd < 1.71 ? 1.43618 : vdd < 1.89 ? 1.31873 : 1.39889}
+.nodeset v(xdut.xamp.xauxp.vm)={vdd < 1.71 ? 0.60375 : vdd < 1.89 ? 0.54614 : 0.58864}
+.nodeset v(xdut.xamp.xauxp.xrcn.x0.rb)={vdd < 1.71 ? 1.00840 : vdd < 1.89 ? 0.96144 : 0.99699}
+.nodeset v(xdut.xamp.xauxp.xrcp.x0.rb)={vdd < 1.71 ? 1.00840 : vdd < 1.89 ? 0.96144 : 0.99699}
+.nodeset v(xdut.xamp.xbias.core_n1)={vdd < 1.71 ? 0.16017 : vdd < 1.89 ? 0.18592 : 0.17605}
+.nodeset v(xdut.xamp.xbias.core_n2)={vdd < 1.71 ? 0.20391 : vdd < 1.89 ? 0.24133 : 0.22395}
+.nodeset v(xdut.xamp.xbias.core_p1)={vdd < 1.71 ? 1.46563 : vdd < 1.89 ? 1.61221 : 1.78638}
+.nodeset v(xdut.xamp.xbias.core_p2)={vdd < 1.71 ? 1.46446 : vdd < 1.89 ? 1.61283 : 1.78716}
+.nodeset v(xdut.xamp.xbias.core_source)={vdd < 1.71 ? 0.04607 : vdd < 1.89 ? 0.05507 : 0.04678}
+.nodeset v(xdut.xamp.xbias.en_buf)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
+.nodeset v(xdut.xamp.xbias.en_n)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
+.nodeset v(xdut.xamp.xbias.hi_diode)={vdd < 1.71 ? 0.47766 : vdd < 1.89 ? 0.77798 : 0.85712}
+.nodeset v(xdut.xamp.xbias.hi_head)={vdd < 1.71 ? 1.60527 : vdd < 1.89 ? 1.78829 : 1.96967}
+.nodeset v(xdut.xamp.xbias.hi_link)={vdd < 1.71 ? 0.48154 : vdd < 1.89 ? 0.78442 : 0.86061}
+.nodeset v(xdut.xamp.xbias.lo_diode)={vdd < 1.71 ? 0.65381 : vdd < 1.89 ? 0.60282 : 0.63440}
+.nodeset v(xdut.xamp.xbias.lo_foot)={vdd < 1.71 ? 0.00253 : vdd < 1.89 ? 0.00306 : 0.00226}
+.nodeset v(xdut.xamp.xbias.lo_link)={vdd < 1.71 ? 0.68939 : vdd < 1.89 ? 0.70239 : 0.72154}
+.nodeset v(xdut.xamp.xbias.lo_top)={vdd < 1.71 ? 0.73079 : vdd < 1.89 ? 0.70614 : 0.72341}
+.nodeset v(xdut.xamp.xbias.ncas_diode)={vdd < 1.71 ? 0.72133 : vdd < 1.89 ? 0.67173 : 0.70001}
+.nodeset v(xdut.xamp.xbias.pcas_diode)={vdd < 1.71 ? 0.48866 : vdd < 1.89 ? 0.79215 : 0.86089}
+.nodeset v(xdut.xamp.xbias.start)={vdd < 1.71 ? 0.00073 : vdd < 1.89 ? 0.00126 : 0.00182}
+.nodeset v(xdut.xamp.xbias.start_pull)={vdd < 1.71 ? 1.45842 : vdd < 1.89 ? 1.58009 : 1.73787}
+.nodeset v(xdut.xamp.xbias.xrcore.rb)={vdd < 1.71 ? 0.04352 : vdd < 1.89 ? 0.05207 : 0.04410}
+.nodeset v(xdut.xamp.xbias.xrhi_bottom.rb)={vdd < 1.71 ? 0.48286 : vdd < 1.89 ? 0.78555 : 0.86194}
+.nodeset v(xdut.xamp.xbias.xrhi_top.rb)={vdd < 1.71 ? 1.36641 : vdd < 1.89 ? 1.56165 : 1.73591}
+.nodeset v(xdut.xamp.xbias.xrlo_bottom.rb)={vdd < 1.71 ? 0.24506 : vdd < 1.89 ? 0.25003 : 0.25623}
+.nodeset v(xdut.xamp.xbias.xrlo_series.rb)={vdd < 1.71 ? 0.72920 : vdd < 1.89 ? 0.70407 : 0.72155}
+.nodeset v(xdut.xamp.xbias.xrlo_top.rb)={vdd < 1.71 ? 0.68837 : vdd < 1.89 ? 0.70139 : 0.72046}
+.nodeset v(xdut.xamp.xbias.xrncas.rb)={vdd < 1.71 ? 0.88613 : vdd < 1.89 ? 0.86949 : 0.88370}
+.nodeset v(xdut.xamp.xbias.xrpcas.rb)={vdd < 1.71 ? 0.48727 : vdd < 1.89 ? 0.79051 : 0.85920}
+.nodeset v(xdut.xamp.xcmfb.cmm)={vdd < 1.71 ? 0.49179 : vdd < 1.89 ? 0.79439 : 0.86712}
+.nodeset v(xdut.xamp.xcmfb.dsense)={vdd < 1.71 ? 0.49625 : vdd < 1.89 ? 0.79431 : 0.86725}
+.nodeset v(xdut.xamp.xcmfb.tail)={vdd < 1.71 ? 0.12627 : vdd < 1.89 ? 0.24876 : 0.29632}
+.nodeset v(xdut.xamp.xcmfb.vcms)={vdd < 1.71 ? 0.80647 : vdd < 1.89 ? 0.90007 : 0.98990}
+.nodeset v(xdut.xamp.xcmfb.xrcm1.x0.rb)={vdd < 1.71 ? 0.49579 : vdd < 1.89 ? 0.79431 : 0.86724}
+.nodeset v(xdut.xamp.xcmfb.xrcm2.x0.rb)={vdd < 1.71 ? 0.48779 : vdd < 1.89 ? 0.79448 : 0.86700}
+.nodeset v(xdut.xamp.xcmfb.xrsn.x0.rb)={vdd < 1.71 ? 0.80647 : vdd < 1.89 ? 0.90007 : 0.98990}
+.nodeset v(xdut.xamp.xcmfb.xrsp.x0.rb)={vdd < 1.71 ? 0.80647 : vdd < 1.89 ? 0.90007 : 0.98990}
+.nodeset v(xdut.xamp.xinput.cm1)={vdd < 1.71 ? 0.38779 : vdd < 1.89 ? 0.65456 : 0.75120}
+.nodeset v(xdut.xamp.xinput.dn)={vdd < 1.71 ? 0.66288 : vdd < 1.89 ? 0.61744 : 0.64551}
+.nodeset v(xdut.xamp.xinput.dp)={vdd < 1.71 ? 0.66288 : vdd < 1.89 ? 0.61744 : 0.64551}
+.nodeset v(xdut.xamp.xinput.m_n)={vdd < 1.71 ? 0.38779 : vdd < 1.89 ? 0.65456 : 0.75120}
+.nodeset v(xdut.xamp.xinput.m_p)={vdd < 1.71 ? 0.38779 : vdd < 1.89 ? 0.65456 : 0.75120}
+.nodeset v(xdut.xamp.xinput.preset_b)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
+.nodeset v(xdut.xamp.xinput.preset_on)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
+.nodeset v(xdut.xamp.xinput.tail)={vdd < 1.71 ? 0.14610 : vdd < 1.89 ? 0.27294 : 0.31724}
+.nodeset v(xdut.xamp.xinput.xrcm1.x0.rb)={vdd < 1.71 ? 0.38779 : vdd < 1.89 ? 0.65456 : 0.75120}
+.nodeset v(xdut.xamp.xinput.xrcm2.x0.rb)={vdd < 1.71 ? 0.38779 : vdd < 1.89 ? 0.65456 : 0.75120}
+.nodeset v(xdut.xamp.xn)={vdd < 1.71 ? 1.36903 : vdd < 1.89 ? 1.56301 : 1.73710}
+.nodeset v(xdut.xamp.xoutput.ccn)={vdd < 1.71 ? 0.80647 : vdd < 1.89 ? 0.90007 : 0.98990}
+.nodeset v(xdut.xamp.xoutput.ccp)={vdd < 1.71 ? 0.80647 : vdd < 1.89 ? 0.90007 : 0.98990}
+.nodeset v(xdut.xamp.xoutput.gnn)={vdd < 1.71 ? 0.69983 : vdd < 1.89 ? 0.65390 : 0.68021}
+.nodeset v(xdut.xamp.xoutput.gnp)={vdd < 1.71 ? 0.69983 : vdd < 1.89 ? 0.65390 : 0.68021}
+.nodeset v(xdut.xamp.xoutput.power_b)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
+.nodeset v(xdut.xamp.xoutput.power_ok)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
+.nodeset v(xdut.xamp.xoutput.preset_b)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
+.nodeset v(xdut.xamp.xoutput.preset_on)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
+.nodeset v(xdut.xamp.xoutput.xrcn.x0.rb)={vdd < 1.71 ? 0.80647 : vdd < 1.89 ? 0.90007 : 0.98990}
+.nodeset v(xdut.xamp.xoutput.xrcp.x0.rb)={vdd < 1.71 ? 0.80647 : vdd < 1.89 ? 0.90007 : 0.98990}
+.nodeset v(xdut.xamp.xoutput.xrln.x0.rb)={vdd < 1.71 ? 0.69983 : vdd < 1.89 ? 0.65390 : 0.68021}
+.nodeset v(xdut.xamp.xoutput.xrlp.x0.rb)={vdd < 1.71 ? 0.69983 : vdd < 1.89 ? 0.65390 : 0.68021}
+.nodeset v(xdut.xamp.xp)={vdd < 1.71 ? 1.36903 : vdd < 1.89 ? 1.56301 : 1.73710}
+.nodeset v(xdut.xamp.yn)={vdd < 1.71 ? 0.24350 : vdd < 1.89 ? 0.24798 : 0.25461}
+.nodeset v(xdut.xamp.yp)={vdd < 1.71 ? 0.24350 : vdd < 1.89 ? 0.24798 : 0.25461}
+.nodeset v(xdut.xrfn1.x0.rb)={vdd < 1.71 ? 0.80819 : vdd < 1.89 ? 0.90003 : 0.98995}
+.nodeset v(xdut.xrfn2.x0.rb)={vdd < 1.71 ? 0.80775 : vdd < 1.89 ? 0.90004 : 0.98994}
+.nodeset v(xdut.xrfn3.x0.rb)={vdd < 1.71 ? 0.80731 : vdd < 1.89 ? 0.90005 : 0.98993}
+.nodeset v(xdut.xrfn4.x0.rb)={vdd < 1.71 ? 0.80687 : vdd < 1.89 ? 0.90006 : 0.98991}
+.nodeset v(xdut.xrfp1.x0.rb)={vdd < 1.71 ? 0.80819 : vdd < 1.89 ? 0.90003 : 0.98995}
+.nodeset v(xdut.xrfp2.x0.rb)={vdd < 1.71 ? 0.80775 : vdd < 1.89 ? 0.90004 : 0.98994}
+.nodeset v(xdut.xrfp3.x0.rb)={vdd < 1.71 ? 0.80731 : vdd < 1.89 ? 0.90005 : 0.98993}
+.nodeset v(xdut.xrfp4.x0.rb)={vdd < 1.71 ? 0.80687 : vdd < 1.89 ? 0.90006 : 0.98991}
+.nodeset v(xdut.xrinn1.x0.rb)={vdd < 1.71 ? 0.80996 : vdd < 1.89 ? 0.90000 : 0.99000}
+.nodeset v(xdut.xrinn2.x0.rb)={vdd < 1.71 ? 0.80951 : vdd < 1.89 ? 0.90001 : 0.98999}
+.nodeset v(xdut.xrinn3.x0.rb)={vdd < 1.71 ? 0.80907 : vdd < 1.89 ? 0.90002 : 0.98997}
+.nodeset v(xdut.xrinn4.x0.rb)={vdd < 1.71 ? 0.80863 : vdd < 1.89 ? 0.90003 : 0.98996}
+.nodeset v(xdut.xrinp1.x0.rb)={vdd < 1.71 ? 0.80996 : vdd < 1.89 ? 0.90000 : 0.99000}
+.nodeset v(xdut.xrinp2.x0.rb)={vdd < 1.71 ? 0.80951 : vdd < 1.89 ? 0.90001 : 0.98999}
+.nodeset v(xdut.xrinp3.x0.rb)={vdd < 1.71 ? 0.80907 : vdd < 1.89 ? 0.90002 : 0.98997}
+.nodeset v(xdut.xrinp4.x0.rb)={vdd < 1.71 ? 0.80863 : vdd < 1.89 ? 0.90003 : 0.98996}

@@ -1,0 +1,54 @@
+"""Types out benches/nodesets.inc from the last point of the rest bench, a 10 us transient of the
+driver at rest, at three corners of different supply. Every bench that instantiates the driver as
+xdut includes it, so that its operating point starts near the settled state and converges without
+ngspice's transient fallback. Each nodeset picks its value by the supply."""
+
+import os
+import subprocess
+import sys
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+CORNERS = ["ss_cold", "tt", "ff_cold"]
+
+
+
+def last_point(path):
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+    start = lines.index("Variables:") + 1
+    names = [lines[start + index].split()[1] for index in range(count)]
+    values = [line for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    block = values[(points - 1) * count: points * count]
+    if len(block) != count:
+        raise SystemExit(f"{path}: expected {count} values at the last point, found {len(block)}")
+    values = [float(block[0].split()[1])] + [float(line.split()[0]) for line in block[1:]]
+    return dict(zip(names, values))
+
+
+def settled(corner):
+    subprocess.run(["signoff", "sim", "design/design.toml", "rest", "--corner", corner], cwd=ROOT, check=True,
+                   capture_output=True)
+    raw = os.path.join(ROOT, "build", "signoff", "design.sim.rest", "spec", "rest", corner, "rest.raw")
+    point = last_point(raw)
+    nodes = {name: value for name, value in point.items() if name.startswith("v(xdut.") and "#" not in name}
+    if len(nodes) < 50:
+        raise SystemExit(f"{raw}: only {len(nodes)} driver nodes")
+    return nodes
+
+
+def main():
+    states = {corner: settled(corner) for corner in CORNERS}
+    names = sorted(set.intersection(*(set(state) for state in states.values())))
+    with open(os.path.join(ROOT, "benches", "nodesets.inc"), "w") as handle:
+        handle.write("* typed out by scripts/make_nodesets.py from the rest bench after 10 us at ss_cold, tt and ff_cold\n")
+        handle.write("* the supply picks the set, and at 1.62 V the cold set serves the hot corner too\n")
+        for name in names:
+            low, typical, high = (states[corner][name] for corner in CORNERS)
+            handle.write(f".nodeset {name}={{vdd < 1.71 ? {low:.5f} : vdd < 1.89 ? {typical:.5f} : {high:.5f}}}\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
