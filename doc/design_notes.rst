@@ -16,7 +16,18 @@ With Cc near 8 pF the loop crossed over at 10.9 MHz with 91 degrees of margin, a
 Offset of the first-stage loads
 -------------------------------
 
-The offset bench read a sigma of 3.9 mV at the driver's input with 40/0.35 loads. Quadrupling the input pair's area changed it by only 0.1 mV, so the loads and their copies in stage 2 dominate. They were moved to 80/0.5 (40 um2 each), which brought the sigma to 2.8 mV. A larger pair at L=1 was tried and dropped, because its gate capacitance at the summing node slowed settling to 168 ns.
+The offset bench read a sigma of 3.9 mV at the driver's input with 40/0.35 loads. Quadrupling the input pair's area changed it by only 0.1 mV, so the loads and their copies in stage 2 dominated. They were moved to 80/0.5 (40 um2 each), which brought the sigma to 2.8 mV and later, with the real bias block, 3.23 mV over 30 samples at tt. A larger pair at L=1 was tried and dropped, because its gate capacitance at the summing node slowed settling to 168 ns.
+
+A sigma from 30 samples carries about 13% of its own uncertainty, so the offset was brought well below 3 mV. ``make offset-split`` shifts the threshold of each MOS in turn by 1 mV, weights the change of the output with the kit's threshold mismatch for that device's area, and prints the input-referred share of each group. In the kit's continuous models the mismatch is a threshold shift alone (delvto), so the split is exact to first order. With the old sizes it read 2.89 mV in all at tt, of which the loads held 43%, the pair 31%, the class-AB sinks and their diodes 16% and the stage-2 copies 5%. A load's share goes with its gm/Id and falls as 1/L at a fixed gate area, and its copy must keep the same geometry, whose gate area sets the M node pole. The following attempts were made, each with ``signoff sim signoff/driver.toml loop`` and ``settle`` at tt and ff_cold:
+
+1. Loads, copies and half copies at L=1 with the old widths doubled the copies' gate area. The differential margin fell to 64.5 degrees at tt and 57.9 at ff_cold, and settling rose to 93.5 ns. Dropped.
+2. Loads at 160/1 with the copies left at 80/0.5 keeps the gate area at the M nodes, but the copy current then depends on the threshold of a different length. The crossover moved from 25.5 to 36.8 MHz at tt. Dropped.
+3. Loads and copies at 120/0.75 gave 60.0 degrees at tt and 52.3 at ff_cold. Dropped.
+4. The sinks and their diodes at 60/1 (the same W/L, four times the area) cost 4 degrees and no settling time. Kept.
+5. Loads and copies at 40/1 and half copies at 20/1 keep the copies' gate area and double their overdrive. The margins stay at 76.2 degrees (tt) and 71.7 (ff_cold), the copy VSD - VDSsat is 141 mV at ss_cold, and the split falls to 2.49 mV. Kept.
+6. The input pair at 160/0.5 then holds the largest share. It adds gate capacitance at the summing node, so the lead capacitors Cf grow from 11 to 14.5 um square to keep Rf Cf = Rin Cin. Settling at tt is 94 ns against 68 ns before (a sweep of Cf from 11 to 16 um gave 119 to 93 ns, with the best near 15 um). Kept.
+
+With these sizes the split reads 2.14 mV at tt, and the offset bench reads a sigma of 2.45 mV over 30 samples at tt and ff_cold and 2.55 mV at ss_cold (``signoff sim signoff/driver.toml offset --corner CORNER``), 15% to 18% below the limit. The cost is settling time, which grew by about a third at every corner and still leaves 40% of the 200 ns.
 
 AuxN output floor at ss_cold
 ----------------------------
@@ -47,6 +58,16 @@ AuxP phase margin at ff_cold
 ----------------------------
 
 With the real bias block the AuxP loop has 39.7 degrees of margin at ff_cold, against 61 to 75 degrees at the other corners. Two attempts changed the AuxP output compensation capacitor from 33 fF: 74 fF lowered the crossover to 24 MHz and the margin to 33.3 degrees, and 18 fF gave 35.3 degrees with a crossing near 180 MHz. The loop gain has more than one 0 dB crossing there, because the follower's own loop interacts with it. The 33 fF value is kept, and the row stays open.
+
+Final value of the settle step
+------------------------------
+
+The settle bench took its final value 2 ns before the next edge, 500 ns after the step. A run with a 5 us hold showed a tail of 0.15 to 0.20 mV after that point, because Rlarge recharges Cbat with a time constant near 1 us after the output stage has moved. The bench now solves the operating point at both input levels before the transient and measures the band about those values. The tail that the held value had not shed (``tail_edge1_mv``) reads 0.20 mV at tt, 0.32 mV at ss_cold, 0.23 mV at ss_hot and 0.17 mV at ff_cold, and settling grew by about 1 ns (94.9 ns at tt).
+
+Operating points
+----------------
+
+The settle, offset and noise benches reached their operating point only through ngspice's transient fallback at ss_cold and ff_cold, because gmin and source stepping both failed. A raised iteration limit (itl1 of 1000) did not help. Nodesets from the rest bench, the driver held at rest for 10 us, make Newton converge directly. Nodesets from tt alone were too far from the ss_cold and ff_cold states, so ``scripts/make_nodesets.py`` writes each node with three values (from ss_cold, tt and ff_cold) and lets the supply choose. ngspice's ``.if`` around ``.include`` broke the kit's parameters (undefined parameter rrdl), so the choice is a conditional expression in each nodeset. The operating-point table compares every node with the transient's settled state.
 
 Simulator limits
 ----------------
