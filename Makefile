@@ -1,15 +1,19 @@
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIG := signoff/driver.toml
 CELL_CONFIGS := signoff/input_stage.toml signoff/aux_n.toml signoff/aux_p.toml
 CORNERS := tt ss_cold ss_hot ff_cold
 
 include logic/logic.mk
 
-.PHONY: all settle test unit signoff op-table corners clean
+.PHONY: all layout settle test unit signoff op-table corners clean
 
 all: logic
 
-settle: logic
+layout:
+	$(PYTHON_EXE) layout/draw_core.py build/gds
+
+settle: logic layout
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) settle --corner tt > build/settle.log
 	@cat build/settle.log
@@ -19,17 +23,17 @@ unit: logic
 	python3 -m pytest -q tests
 	bash tests/test_sequencer_cosim.sh
 
-signoff: logic
+signoff: logic layout
 	status=0; for config in $(CONFIG) $(CELL_CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: unit signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-op-table: logic
+op-table: logic layout
 	python3 scripts/op_table.py $(CORNERS) > doc/operating_point.rst
 
-corners: logic
+corners: logic layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) settle --corner $$corner; done
 
 clean:

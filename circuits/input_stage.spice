@@ -12,8 +12,16 @@ xminl1 m_n cm1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 p
 xminl2 m_p cm1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
 
 * resistive local common-mode feedback, R_CMIN about 4 kOhm for a first-stage gain near 3
-xrcm1 m_n cm1 vss sky130_fd_pr__res_high_po_0p69 l=7.6
-xrcm2 m_p cm1 vss sky130_fd_pr__res_high_po_0p69 l=7.6
+* each is two parallel pairs of units in series, the same resistance as one unit, so that the
+* layout can interdigitate the two about a common centre
+xrcm1a m_n rcm_a vss sky130_fd_pr__res_high_po_0p69 l=7.6
+xrcm1b m_n rcm_a vss sky130_fd_pr__res_high_po_0p69 l=7.6
+xrcm1c rcm_a cm1 vss sky130_fd_pr__res_high_po_0p69 l=7.6
+xrcm1d rcm_a cm1 vss sky130_fd_pr__res_high_po_0p69 l=7.6
+xrcm2a m_p rcm_b vss sky130_fd_pr__res_high_po_0p69 l=7.6
+xrcm2b m_p rcm_b vss sky130_fd_pr__res_high_po_0p69 l=7.6
+xrcm2c rcm_b cm1 vss sky130_fd_pr__res_high_po_0p69 l=7.6
+xrcm2d rcm_b cm1 vss sky130_fd_pr__res_high_po_0p69 l=7.6
 
 * stage 2 drivers, copies of the loads at 30 uA
 xmnp xp m_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
@@ -56,21 +64,5 @@ xmshp vip preset_b vin vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.
 * M nodes shorted during preset; at ss_cold the input gate above stops conducting at mid-rail, while
 * the M nodes sit one VSG below vdd, low enough for an nfet
 xmshm m_p preset_on m_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21 ps=21
-
-* wire estimates
-cw1 tail vss 10f
-cw2 m_n vss 8f
-cw3 m_p vss 8f
-cw4 cm1 vss 5f
-cw5 xp vss 5f
-cw6 xn vss 5f
-cw7 yp vss 5f
-cw8 yn vss 5f
-cw9 dp vss 5f
-cw10 dn vss 5f
-cw11 preset_b vss 2f
-cw12 preset_on vss 2f
-cw13 o1p vss 10f
-cw14 o1n vss 10f
 
 .ends input_stage
