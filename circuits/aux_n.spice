@@ -45,17 +45,4 @@ xmnbn tn naux vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12
 xrcn gcn_n rcn vss sky130_fd_pr__res_high_po_0p35 l=2.5
 xccn rcn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* wire load estimates
-cwp p vss 8f
-cwd1 d1 vss 3f
-cwgs gs vss 3f
-cwfnp fnp vss 3f
-cwqp qp vss 2f
-cwtp tp vss 2f
-cwrcp rcp vss 2f
-cwfnn fnn vss 3f
-cwqn qn vss 2f
-cwtn tn vss 2f
-cwrcn rcn vss 2f
-
 .ends

@@ -51,19 +51,4 @@ xmvtop vc2 vc2 vm vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=
 * weak inversion, sets qp near 0.55 V
 xmvbot vm vm vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* wire load estimates
-cwp p vss 8f
-cwd1 d1 vss 3f
-cwgs gs vss 3f
-cwfnp fnp vss 3f
-cwqp qp vss 2f
-cwtp tp vss 2f
-cwrcp rcp vss 2f
-cwfnn fnn vss 3f
-cwqn qn vss 2f
-cwtn tn vss 2f
-cwrcn rcn vss 2f
-cwvc2 vc2 vss 3f
-cwvm vm vss 2f
-
 .ends

@@ -35,10 +35,68 @@ SIZES = {
         "xmshp": (10, 0.15, 2),
         "xmshm": (10, 0.15, 2),
     },
+    "aux_n": {
+        "xmfol": (10, 1, 1),
+        "xmfsrc": (24, 1, 1),
+        "xmfcas": (16.5, 0.35, 1),
+        "xmfsink": (6, 1, 1),
+        "xmshunt": (10, 0.5, 1),
+        "xcgs": (35, 35),
+        "xminp": (10, 1, 1),
+        "xmsrcp": (24, 1, 1),
+        "xmc1p": (16.5, 0.35, 1),
+        "xmc2p": (3, 0.35, 1),
+        "xmncp": (1.8, 1, 1),
+        "xmnbp": (6, 1, 1),
+        "xrcp": (0.35, 2.5),
+        "xccp": (4, 4),
+        "xminn": (10, 1, 1),
+        "xmsrcn": (24, 1, 1),
+        "xmc1n": (16.5, 0.35, 1),
+        "xmc2n": (3, 0.35, 1),
+        "xmncn": (1.8, 1, 1),
+        "xmnbn": (6, 1, 1),
+        "xrcn": (0.35, 2.5),
+        "xccn": (4, 4),
+    },
+    "aux_p": {
+        "xmfol": (20, 1, 1),
+        "xmfsink": (12, 1, 1),
+        "xmfcas": (4.5, 0.5, 1),
+        "xmfsrc": (12, 1, 1),
+        "xmshunt": (40, 0.5, 4),
+        "xcgs": (35, 35),
+        "xminp": (20, 1, 1),
+        "xmsinkp": (12, 1, 1),
+        "xmc1p": (4.5, 0.5, 1),
+        "xmc2p": (2, 0.5, 1),
+        "xmpcp": (16, 1, 1),
+        "xmpbp": (12, 1, 1),
+        "xrcp": (0.35, 2.5),
+        "xccp": (4, 4),
+        "xminn": (20, 1, 1),
+        "xmsinkn": (12, 1, 1),
+        "xmc1n": (4.5, 0.5, 1),
+        "xmc2n": (2, 0.5, 1),
+        "xmpcn": (16, 1, 1),
+        "xmpbn": (12, 1, 1),
+        "xrcn": (0.35, 2.5),
+        "xccn": (4, 4),
+        "xmvsrc": (8, 1, 1),
+        "xmvtop": (2, 0.5, 1),
+        "xmvbot": (20, 1, 1),
+    },
+}
+
+# devices drawn as parallel fingers of their schematic fingers
+FOLD = {
+    "aux_p": {"xminp": 2, "xmfol": 2, "xminn": 2},
 }
 
 PORTS = {
     "input_stage": "vdd vss vip vin o1p o1n xp xn yp yn gcn_p gcn_n gcp_p gcp_n cm_ctrl nbias pbias preset",
+    "aux_n": "vdd vss xp xn vref_hi gcn_p gcn_n ncas pcas naux paux",
+    "aux_p": "vdd vss yp yn vref_lo gcp_p gcp_n ncas pcas naux paux",
 }
 
 # layers
@@ -71,7 +129,7 @@ STRAP = 350
 TRACK = 300         # met2 track width
 TRACK_PITCH = 600
 TRUNK = 400         # met3 trunk width
-TRUNK_PITCH = 800
+TRUNK_PITCH = 1600
 SEGMENT_GAP = 1400
 ROW_GAP = 700
 
@@ -213,7 +271,7 @@ def tap_strip(cell, kind, x0, x1, y0, net, row):
     cell.cuts(LICON, 170, 170, x0 + 120, y0 + 120, x1 - 120, y0 + 290)
     cell.box(LI, x0 + 40, y0 + 40, x1 - 40, y0 + 370)
     cell.cuts(MCON, 170, 190, x0 + 120, y0 + 120, x1 - 120, y0 + 290)
-    row.rails.append((y0 + 205, net))
+    row.rails.append((y0 + 205, net, x0, x1))
     return y0 + 410
 
 
@@ -235,35 +293,176 @@ def resistor_unit(cell, x, y, width, length):
     return y - head, top + head
 
 
-def draw_resistors(cell, row, x0, y0, width, length, pattern, ends):
-    """units side by side; pattern gives each unit's top and bottom nets"""
-    pitch = 1600
-    count = len(pattern)
-    body_y = y0 + 2200
-    for i, (top_net, bottom_net) in enumerate(pattern):
-        x = x0 + i * pitch + width // 2
-        low, high = resistor_unit(cell, x, body_y, width, length)
-        row.pins.append(Pin(x, high - 300, top_net))
-        row.pins_below.append(Pin(x, low + 300, bottom_net, up=False))
-    x1 = x0 + (count - 1) * pitch + width
-    half = width // 2
-    cell.box(PSDM, x0 - 110, low - 110, x1 + 110, high + 110)
-    cell.box(NPC, x0 - 95, low - 95, x1 + 95, high + 95)
-    cell.box(RPM, x0 - 290, low - 200, x1 + 290, high + 200)
-    return x1, high + 200
-
-
 class Floorplan:
-    def __init__(self, cell, ports):
-        self.cell = cell
-        self.ports = ports.split()
-        self.rows = []
-        self.channels = []       # (y of first track, pins, up)
+    """rows stacked upwards from y = 0, each centred on x = 0 with its channel of tracks above"""
+
+    def __init__(self, layout, name):
+        self.sizes = SIZES[name]
+        self.fold = FOLD.get(name, {})
+        self.cell = Cell(layout, name)
+        self.ports = PORTS[name].split()
+        self.channels = []
         self.rails = []
+        self.straps = []
+        self.end_rails = []
         self.used = {}
+        self.x_min = self.x_max = 0
+        self.y = 0
+        self.left = []
+        self.right = []
+
+    def finger(self, name):
+        w, l, nf = self.sizes[name]
+        return nm(w / (nf * self.fold.get(name, 1))), nm(l)
+
+    def count(self, name):
+        return self.sizes[name][2] * self.fold.get(name, 1)
+
+    def device(self, name, source, drain, gate, count=None):
+        return (name, self.count(name) if count is None else count, source, drain, gate)
 
     def channel(self, y, pins, up=True):
         self.channels.append([y, pins, up])
+        nets = []
+        for pin in pins:
+            if pin.net not in nets:
+                nets.append(pin.net)
+        return len(nets)
+
+    def mos_row(self, kind, segments, tie):
+        """segments are (blocks, gate contact) or (blocks, gate contact, own well net)"""
+        cell = self.cell
+        y = self.y
+        row = Row()
+        row.rails = []
+        shapes = []
+        for segment in segments:
+            blocks, contact = segment[0], segment[1]
+            well = segment[2] if len(segment) > 2 else None
+            names = [b[0] for b in blocks if b[0] != "dummy"]
+            width, length = self.finger(names[0])
+            for name in names:
+                if self.finger(name) != (width, length):
+                    raise ValueError(f"{name} does not match its row")
+            count = sum(b[1] for b in blocks)
+            span = (count + 1) * SD + count * length
+            shapes.append((blocks, contact, well, width, length, span))
+        gaps = [SEGMENT_GAP + (1500 if a[2] or b[2] else 0) for a, b in zip(shapes, shapes[1:])] + [0]
+        total = sum(shape[5] + (700 if shape[1] != "mid" else 0) for shape in shapes) + sum(gaps)
+        x = -total // 2
+        x_start = x
+        device_y = y + 410 + 400
+        top = device_y
+        for (blocks, contact, well, width, length, span), gap in zip(shapes, gaps):
+            if contact == "left":
+                x += 700
+            x1, strap_top = mos_segment(cell, row, kind, x, device_y, width, length, blocks, contact, self.used)
+            top = max(top, strap_top)
+            if well:
+                # own well, tied to the stripe of its net
+                pad_low = x - 1000 if contact == "left" else x - 300
+                pad_high = x1 + 1000 if contact == "right" else x1 + 300
+                tap_strip(cell, kind, x, x1, y, well, row)
+                row.rails.pop()
+                cell.box(M1, x, y + 55, x1, y + 355)
+                stripes = blocks_to_stripes(blocks)[0]
+                sx = x + stripes.index(well) * (SD + length) + 145
+                cell.box(M1, sx - 115, y + 55, sx + 115, device_y + 200)
+                cell.box(NWELL, pad_low, y - 300, pad_high, device_y + width + 400)
+            x = x1 + (700 if contact == "right" else 0) + gap
+        x_end = x
+        if tie:
+            tap_strip(cell, kind, x_start, x_end, y, tie, row)
+        self.rails.extend(row.rails)
+        if tie and max(shape[3] for shape in shapes) > 12000:
+            # tall fingers: a second tie above the gate straps, reached from the row ends,
+            # because every diffusion must lie within 15 um of a tie (LU.3)
+            top = self.top_tie(kind, x_start, x_end, top + 300, tie)
+        channel_y = top + 600
+        count = self.channel(channel_y, row.pins)
+        self.x_min = min(self.x_min, x_start)
+        self.x_max = max(self.x_max, x_end)
+        self.extent = (x_start, x_end)
+        self.diffusion_top = device_y + max(shape[3] for shape in shapes)
+        self.y = channel_y + (count - 1) * TRACK_PITCH + ROW_GAP
+        return y
+
+    def top_tie(self, kind, x0, x1, y0, net):
+        cell = self.cell
+        cell.box(TAP, x0 - 600, y0, x1 + 600, y0 + 410)
+        implant = PSDM if kind == "n" else NSDM
+        cell.box(implant, x0 - 725, y0 - 125, x1 + 725, y0 + 535)
+        cell.cuts(LICON, 170, 170, x0 - 480, y0 + 120, x1 + 480, y0 + 290)
+        cell.box(LI, x0 - 560, y0 + 40, x1 + 560, y0 + 370)
+        for end in (x0 - 600, x1 + 200):
+            cell.cuts(MCON, 170, 190, end + 80, y0 + 120, end + 320, y0 + 290)
+        self.end_rails.append((y0 + 205, net, x0, x1))
+        return y0 + 410
+
+    def resistor_row(self, width, length, pattern, pitch=1600):
+        """units side by side, each with its top net and bottom net; tracks below and above"""
+        cell = self.cell
+        below = {bottom for _, bottom in pattern}
+        below_y = self.y + (len(below) - 1) * TRACK_PITCH
+        res_y = self.y + len(below) * TRACK_PITCH
+        span = (len(pattern) - 1) * pitch + width
+        x0 = -span // 2
+        row = Row()
+        body_y = res_y + 2200
+        for i, (top_net, bottom_net) in enumerate(pattern):
+            x = x0 + i * pitch + width // 2
+            low, high = resistor_unit(cell, x, body_y, width, length)
+            row.pins.append(Pin(x, high - 300, top_net))
+            row.pins_below.append(Pin(x, low + 300, bottom_net, up=False))
+        x1 = x0 + span
+        cell.box(PSDM, x0 - 110, low - 110, x1 + 110, high + 110)
+        cell.box(NPC, x0 - 95, low - 95, x1 + 95, high + 95)
+        cell.box(RPM, x0 - 290, low - 200, x1 + 290, high + 200)
+        self.channel(below_y, row.pins_below, up=False)
+        channel_y = high + 800
+        count = self.channel(channel_y, row.pins)
+        self.x_min = min(self.x_min, x0 - 290)
+        self.x_max = max(self.x_max, x1 + 290)
+        self.y = channel_y + (count - 1) * TRACK_PITCH + ROW_GAP
+
+    def mim(self, x, y, width, length, top_net, bottom_net, side):
+        """kit cap_mim_m3_1 with its lower left corner at (x, y); both plates leave on one side"""
+        cell = self.cell
+        w, l = nm(width), nm(length)
+        cell.box(CAPM, x, y, x + w, y + l)
+        cell.cuts(VIA3, 200, 200, x + 300, y + 300, x + w - 300, y + l - 300)
+        cell.box(M4, x + 195, y + 195, x + w - 195, y + l - 195)
+        reach = 1600
+        if side == "left":
+            cell.box(M3, x - reach, y - 200, x + w + 200, y + l + 200)
+            via_x = x - reach + 500
+        else:
+            cell.box(M3, x - 200, y - 200, x + w + reach, y + l + 200)
+            via_x = x + w + reach - 500
+        # bottom plate through via3 beside the top plate, low; top plate strap high
+        cell.box(VIA3, via_x - 100, y + 300, via_x + 100, y + 500)
+        cell.box(M4, via_x - 300, y + 100, via_x + 300, y + 700)
+        self.straps.append((y + 400, via_x, bottom_net, side))
+        top_y = y + l - 400
+        self.straps.append((top_y, x + w // 2, top_net, side))
+        self.x_min = min(self.x_min, x - reach - 200)
+        self.x_max = max(self.x_max, x + w + reach + 200)
+
+    def finish(self):
+        finish(self, self.x_min - 1000, self.x_max + 1000)
+        check_used(self.sizes, self.used, self.fold)
+        return self.cell
+
+
+def interleaved(a, b, s, da, db, ga, gb, order):
+    """two-finger units of devices a and b on a shared source, in the order given"""
+    blocks = []
+    for side in order:
+        if side == "a":
+            blocks.append((a, 2, s, da, ga))
+        else:
+            blocks.append((b, 2, s, db, gb))
+    return blocks
 
 
 def finish(plan, x_left, x_right):
@@ -307,21 +506,40 @@ def finish(plan, x_left, x_right):
             cell.box(M1, pin.x - 130, ty - 160, pin.x + 130, ty + 160)
             cell.via1(pin.x, ty)
 
-    for y, net in plan.rails:
+    for y, net, x0, x1 in plan.rails:
         xs = trunk_x[net]
-        cell.box(M1, min(xs) - 200, y - 150, max(xs) + 200, y + 150)
+        cell.box(M1, min(xs + [x0]) - 200, y - 150, max(xs + [x1]) + 200, y + 150)
         for x in xs:
             cell.via1(x, y)
             cell.box(M2, x - 140, y - 185, x + 140, y + 185)
             cell.via2(x, y)
             reach[net].append(y)
 
+    for y, net, x0, x1 in plan.end_rails:
+        left, right = min(trunk_x[net]), max(trunk_x[net])
+        if left > x0 or right < x1:
+            raise ValueError(f"{net} needs a trunk on each side")
+        for xa, xb, x in ((left, x0 - 400, left), (x1 + 400, right, right)):
+            cell.box(M1, xa - 200, y - 150, xb + 200, y + 150)
+            cell.via1(x, y)
+            cell.box(M2, x - 140, y - 185, x + 140, y + 185)
+            cell.via2(x, y)
+        reach[net].append(y)
+
+    for y, x_from, net, side in plan.straps:
+        x = trunk_x[net][0] if side == "left" or len(trunk_x[net]) == 1 else trunk_x[net][-1]
+        if (side == "left") != (x < x_from):
+            raise ValueError(f"{net} has no trunk on the {side}")
+        cell.box(M4, min(x, x_from) - 300, y - 300, max(x, x_from) + 300, y + 300)
+        cell.box(VIA3, x - 100, y - 100, x + 100, y + 100)
+        reach[net].append(y)
+
     for net, count in crossings.items():
         if (count > 1 or net in plan.ports) and net not in trunk_x:
             raise ValueError(f"{net} needs a trunk")
     for net, xs in trunk_x.items():
         if not reach[net]:
-            reach[net] = [plan.y_top - 2000]
+            reach[net] = [plan.y - 2000]
         low = min(reach[net]) - 500
         high = max(reach[net]) + 500
         for x in xs:
@@ -332,91 +550,34 @@ def finish(plan, x_left, x_right):
 
 
 def draw_input_stage(layout):
-    sizes = SIZES["input_stage"]
-    cell = Cell(layout, "input_stage")
-    plan = Floorplan(cell, PORTS["input_stage"])
-    plan.x_min = plan.x_max = 0
-
-    def finger(name):
-        w, l, nf = sizes[name]
-        return nm(w / nf), nm(l)
-
-    def rows_of(kind, y, segments, tie):
-        """one row of segments centred on x = 0 over its tie strip, its channel above"""
-        row = Row()
-        row.rails = []
-        shapes = []
-        for blocks, contact in segments:
-            names = [b[0] for b in blocks if b[0] != "dummy"]
-            width, length = finger(names[0])
-            for name in names:
-                if finger(name) != (width, length):
-                    raise ValueError(f"{name} does not match its row")
-            count = sum(b[1] for b in blocks)
-            span = (count + 1) * SD + count * length
-            shapes.append((blocks, contact, width, length, span))
-        total = sum(span + (700 if contact != "mid" else 0) for *_, contact, _, _, span in
-                    [(b, c, w, l, sp) for b, c, w, l, sp in shapes])
-        total += SEGMENT_GAP * (len(shapes) - 1)
-        x = -total // 2
-        x_start = x
-        device_y = y + 410 + 400
-        top = device_y
-        for blocks, contact, width, length, span in shapes:
-            if contact == "left":
-                x += 700
-            x1, strap_top = mos_segment(cell, row, kind, x, device_y, width, length, blocks, contact, plan.used)
-            top = max(top, strap_top)
-            x = x1 + (700 if contact == "right" else 0) + SEGMENT_GAP
-        x_end = x - SEGMENT_GAP
-        tap_strip(cell, kind, x_start, x_end, y, tie, row)
-        plan.rails.extend(row.rails)
-        channel_y = top + 600
-        nets = []
-        for pin in row.pins:
-            if pin.net not in nets:
-                nets.append(pin.net)
-        plan.channel(channel_y, row.pins)
-        plan.x_min = min(plan.x_min, x_start)
-        plan.x_max = max(plan.x_max, x_end)
-        return channel_y + (len(nets) - 1) * TRACK_PITCH + ROW_GAP, x_end
-
-    def interleaved(a, b, s, da, db, ga, gb, order):
-        blocks = []
-        for side in order:
-            if side == "a":
-                blocks.append((a, 2, s, da, ga))
-            else:
-                blocks.append((b, 2, s, db, gb))
-        return blocks
-
-    plan.y_bottom = 0
-    y = 0
+    plan = Floorplan(layout, "input_stage")
+    sizes = plan.sizes
+    cell = plan.cell
 
     # tail, preset inverter and preset switches
-    y, _ = rows_of("n", y, [
-        ([("xmi1n", 1, "vss", "preset_b", "preset")], "left"),
-        ([("xmi2n", 1, "vss", "preset_on", "preset_b")], "left"),
-        ([("xmshn", 2, "vip", "vin", "preset_on")], "left"),
-        ([("xmtail", 6, "vss", "tail", "nbias")], "left"),
-        ([("xmshm", 2, "m_p", "m_n", "preset_on")], "right"),
+    plan.mos_row("n", [
+        ([plan.device("xmi1n", "vss", "preset_b", "preset")], "left"),
+        ([plan.device("xmi2n", "vss", "preset_on", "preset_b")], "left"),
+        ([plan.device("xmshn", "vip", "vin", "preset_on")], "left"),
+        ([plan.device("xmtail", "vss", "tail", "nbias")], "left"),
+        ([plan.device("xmshm", "m_p", "m_n", "preset_on")], "right"),
     ], "vss")
 
     # input pair, a cross-quad of two-finger units with a dummy at each end
     dummy = ("dummy", 1, "tail", "tail", "tail")
     first = [dummy] + interleaved("xminp", "xminm", "tail", "m_n", "m_p", "vip", "vin", "abba") + [dummy]
     second = [dummy] + interleaved("xminp", "xminm", "tail", "m_n", "m_p", "vip", "vin", "baab") + [dummy]
-    y, _ = rows_of("n", y, [(first, "mid")], "vss")
-    y, _ = rows_of("n", y, [(second, "mid")], "vss")
+    plan.mos_row("n", [(first, "mid")], "vss")
+    plan.mos_row("n", [(second, "mid")], "vss")
 
     # nmos cascodes, class-AB sinks and their diodes, mirrored about the centre
-    y, _ = rows_of("n", y, [
-        ([("xmcpp", 2, "yp", "o1p", "gcp_p")], "left"),
-        ([("xmpp", 3, "vss", "yp", "dp")], "left"),
-        ([("xmdp", 3, "vss", "dp", "dp")], "left"),
-        ([("xmdn", 3, "vss", "dn", "dn")], "right"),
-        ([("xmpn", 3, "vss", "yn", "dn")], "right"),
-        ([("xmcpn", 2, "yn", "o1n", "gcp_n")], "right"),
+    plan.mos_row("n", [
+        ([plan.device("xmcpp", "yp", "o1p", "gcp_p")], "left"),
+        ([plan.device("xmpp", "vss", "yp", "dp")], "left"),
+        ([plan.device("xmdp", "vss", "dp", "dp")], "left"),
+        ([plan.device("xmdn", "vss", "dn", "dn")], "right"),
+        ([plan.device("xmpn", "vss", "yn", "dn")], "right"),
+        ([plan.device("xmcpn", "yn", "o1n", "gcp_n")], "right"),
     ], "vss")
 
     # local common-mode resistors, each two parallel pairs of units in series, interdigitated
@@ -426,71 +587,185 @@ def draw_input_stage(layout):
     unit = {"a_outer": ("m_n", "rcm_a"), "a_inner": ("cm1", "rcm_a"),
             "b_outer": ("m_p", "rcm_b"), "b_inner": ("cm1", "rcm_b")}
     order = ["a_outer", "b_outer", "b_inner", "a_inner", "a_inner", "b_inner", "b_outer", "a_outer"]
-    pattern = [("vss", "vss")] + [unit[name] for name in order] + [("vss", "vss")]
-    span = (len(pattern) - 1) * 1600 + nm(w)
-    row = Row()
-    below_y = y
-    res_y = y + 3 * TRACK_PITCH
-    draw_resistors(cell, row, -span // 2, res_y, nm(w), nm(l), pattern, None)
-    res_top = res_y + nm(l) + 2 * 2200
-    plan.channel(below_y + 2 * TRACK_PITCH, row.pins_below, up=False)
-    channel_y = res_top + 600
-    plan.channel(channel_y, row.pins)
-    y = channel_y + 3 * TRACK_PITCH + ROW_GAP
+    plan.resistor_row(nm(w), nm(l), [("vss", "vss")] + [unit[name] for name in order] + [("vss", "vss")])
     plan.used["xrcm1"] = plan.used["xrcm2"] = 1
 
     # pmos rows share one well tied to vdd
-    well_y0 = y
+    well_y0 = plan.y
 
     # class-AB copies, common-mode sources and the preset pmos
-    y, _ = rows_of("p", y, [
-        ([("xmi1p", 1, "vdd", "preset_b", "preset")], "left"),
-        ([("xmi2p", 1, "vdd", "preset_on", "preset_b")], "left"),
-        ([("xmshp", 2, "vip", "vin", "preset_b")], "left"),
-        ([("xmncp", 4, "vdd", "dp", "m_n")], "left"),
-        ([("xmcmp", 4, "vdd", "dp", "cm_ctrl")], "left"),
-        ([("xmcmn", 4, "vdd", "dn", "cm_ctrl")], "right"),
-        ([("xmncn", 4, "vdd", "dn", "m_p")], "right"),
+    plan.mos_row("p", [
+        ([plan.device("xmi1p", "vdd", "preset_b", "preset")], "left"),
+        ([plan.device("xmi2p", "vdd", "preset_on", "preset_b")], "left"),
+        ([plan.device("xmshp", "vip", "vin", "preset_b")], "left"),
+        ([plan.device("xmncp", "vdd", "dp", "m_n")], "left"),
+        ([plan.device("xmcmp", "vdd", "dp", "cm_ctrl")], "left"),
+        ([plan.device("xmcmn", "vdd", "dn", "cm_ctrl")], "right"),
+        ([plan.device("xmncn", "vdd", "dn", "m_p")], "right"),
     ], "vdd")
 
     # loads, interleaved for offset
     loads = interleaved("xminl1", "xminl2", "vdd", "m_n", "m_p", "cm1", "cm1", "abbaabba")
-    y, _ = rows_of("p", y, [(loads, "left")], "vdd")
+    plan.mos_row("p", [(loads, "left")], "vdd")
 
     # stage 2 drivers, copies of the loads
     drivers = interleaved("xmnn", "xmnp", "vdd", "xn", "xp", "m_n", "m_p", "abbaabba")
-    y, _ = rows_of("p", y, [(drivers, "mid")], "vdd")
+    plan.mos_row("p", [(drivers, "mid")], "vdd")
 
     # pmos cascodes
-    y, _ = rows_of("p", y, [
-        ([("xmcnp", 8, "xp", "o1p", "gcn_p")], "left"),
-        ([("xmcnn", 8, "xn", "o1n", "gcn_n")], "right"),
+    plan.mos_row("p", [
+        ([plan.device("xmcnp", "xp", "o1p", "gcn_p")], "left"),
+        ([plan.device("xmcnn", "xn", "o1n", "gcn_n")], "right"),
     ], "vdd")
-    well_y1 = y - ROW_GAP
+    well_y1 = plan.y - ROW_GAP
 
     cell.box(NWELL, plan.x_min - 800, well_y0 - 400, plan.x_max + 800, well_y1 + 200)
-    plan.y_top = y
 
     # trunks from the cell edge outwards; supplies shield the signals, the halves sit on their own sides
     plan.left = ["vss", "m_p", "vdd", "xp", "tail", "o1p", "vss", "yp", "dp", "gcn_p", "vdd",
                  "gcp_p", "cm1", "vss", "vin", "vdd", "preset_b", "cm_ctrl", "pbias"]
     plan.right = ["vss", "m_n", "vdd", "xn", "nbias", "o1n", "vss", "yn", "dn", "gcn_n", "vdd",
                   "gcp_n", "preset_on", "vss", "vip", "vdd", "preset"]
-    finish(plan, plan.x_min - 1000, plan.x_max + 1000)
-    check_used(sizes, plan.used)
-    return cell
+    return plan.finish()
 
 
-def check_used(sizes, used):
+def draw_aux_n(layout):
+    plan = Floorplan(layout, "aux_n")
+    sizes = plan.sizes
+    cell = plan.cell
+
+    # nmos: side p, the follower in the middle, side n mirrored
+    plan.mos_row("n", [
+        ([plan.device("xmnbp", "vss", "tp", "naux")], "left"),
+        ([plan.device("xmncp", "tp", "gcn_p", "ncas")], "left"),
+        ([plan.device("xminp", "p", "fnp", "xp")], "left"),
+        ([plan.device("xmfsink", "vss", "gs", "naux")], "left"),
+        ([plan.device("xmfol", "p", "d1", "vref_hi")], "left"),
+        ([plan.device("xmshunt", "p", "vss", "gs")], "right"),
+        ([plan.device("xminn", "fnn", "p", "xn")], "right"),
+        ([plan.device("xmncn", "gcn_n", "tn", "ncas")], "right"),
+        ([plan.device("xmnbn", "tn", "vss", "naux")], "right"),
+    ], "vss")
+
+    # second cascodes, each in its own well on its source
+    plan.mos_row("p", [
+        ([plan.device("xmc2p", "qp", "gcn_p", "vss")], "left", "qp"),
+        ([plan.device("xmc2n", "gcn_n", "qn", "vss")], "right", "qn"),
+    ], None)
+
+    # compensation resistors
+    w, l = sizes["xrcp"]
+    if sizes["xrcn"] != (w, l):
+        raise ValueError("xrcp and xrcn must be equal")
+    plan.resistor_row(nm(w), nm(l), [("gcn_p", "rcp"), ("gcn_n", "rcn")])
+
+    # pmos sources and cascodes in one well on vdd
+    well_y0 = plan.y
+    plan.mos_row("p", [
+        ([plan.device("xmsrcp", "vdd", "fnp", "paux")], "left"),
+        ([plan.device("xmc1p", "fnp", "qp", "pcas")], "left"),
+        ([plan.device("xmfsrc", "vdd", "d1", "paux")], "left"),
+        ([plan.device("xmfcas", "d1", "gs", "pcas")], "right"),
+        ([plan.device("xmc1n", "qn", "fnn", "pcas")], "right"),
+        ([plan.device("xmsrcn", "fnn", "vdd", "paux")], "right"),
+    ], "vdd")
+    well_y1 = plan.y - ROW_GAP
+    cell.box(NWELL, plan.x_min - 800, well_y0 - 400, plan.x_max + 800, well_y1 + 200)
+
+    # capacitors: the compensation pair side by side, the follower's capacitor above
+    w, l = sizes["xccp"]
+    if sizes["xccn"] != (w, l):
+        raise ValueError("xccp and xccn must be equal")
+    y = plan.y + 1000
+    plan.mim(-3000 - nm(w), y, w, l, "rcp", "vss", "left")
+    plan.mim(3000, y, w, l, "rcn", "vss", "right")
+    w_gs, l_gs = sizes["xcgs"]
+    y += nm(l) + 2000
+    plan.mim(-nm(w_gs) // 2, y, w_gs, l_gs, "gs", "vss", "right")
+    plan.y = y + nm(l_gs) + 1000
+
+    plan.left = ["vss", "fnp", "vdd", "qp", "gcn_p", "vss", "xp", "rcp", "d1", "vdd", "ncas", "naux",
+                 "vref_hi"]
+    plan.right = ["vss", "fnn", "vdd", "qn", "gcn_n", "vss", "xn", "rcn", "gs", "vdd", "pcas", "paux"]
+    return plan.finish()
+
+
+def draw_aux_p(layout):
+    plan = Floorplan(layout, "aux_p")
+    sizes = plan.sizes
+    cell = plan.cell
+
+    # input pair and follower on one diffusion in a small well on p, flanked by the shunt halves
+    # in their own wells on vdd, so that the follower node p stays short and light; the nmos row
+    # sits next, so that the aux outputs gcp_p and gcp_n, which the follower loop feels, stay short
+    plan.mos_row("p", [
+        ([plan.device("xmshunt", "vdd", "p", "gs", plan.count("xmshunt") // 2)], "left", "vdd"),
+        ([plan.device("xminp", "p", "fnp", "yp"), plan.device("xmfol", "p", "d1", "vref_lo"), plan.device("xminn", "p", "fnn", "yn")],
+         "mid", "p"),
+        ([plan.device("xmshunt", "vdd", "p", "gs", plan.count("xmshunt") // 2)], "right", "vdd"),
+    ], None)
+
+    # nmos: side p, the follower and the second cascode bias in the middle, side n mirrored
+    plan.mos_row("n", [
+        ([plan.device("xmsinkp", "vss", "fnp", "naux")], "left"),
+        ([plan.device("xmc1p", "fnp", "qp", "ncas")], "left"),
+        ([plan.device("xmc2p", "qp", "gcp_p", "vc2")], "left"),
+        ([plan.device("xmvbot", "vss", "vm", "vm")], "left"),
+        ([plan.device("xmvtop", "vm", "vc2", "vc2")], "left"),
+        ([plan.device("xmfsink", "vss", "d1", "naux")], "right"),
+        ([plan.device("xmfcas", "d1", "gs", "ncas")], "right"),
+        ([plan.device("xmc2n", "gcp_n", "qn", "vc2")], "right"),
+        ([plan.device("xmc1n", "qn", "fnn", "ncas")], "right"),
+        ([plan.device("xmsinkn", "fnn", "vss", "naux")], "right"),
+    ], "vss")
+
+    # compensation resistors
+    w, l = sizes["xrcp"]
+    if sizes["xrcn"] != (w, l):
+        raise ValueError("xrcp and xrcn must be equal")
+    plan.resistor_row(nm(w), nm(l), [("gcp_p", "rcp"), ("gcp_n", "rcn")])
+
+    # pmos on vdd
+    well_y0 = plan.y
+    plan.mos_row("p", [
+        ([plan.device("xmpbp", "vdd", "tp", "paux")], "left"),
+        ([plan.device("xmpcp", "tp", "gcp_p", "pcas")], "left"),
+        ([plan.device("xmvsrc", "vdd", "vc2", "paux")], "left"),
+        ([plan.device("xmfsrc", "vdd", "gs", "paux")], "left"),
+        ([plan.device("xmpcn", "gcp_n", "tn", "pcas")], "right"),
+        ([plan.device("xmpbn", "tn", "vdd", "paux")], "right"),
+    ], "vdd")
+    cell.box(NWELL, plan.x_min - 800, well_y0 - 400, plan.x_max + 800, plan.y - ROW_GAP + 200)
+
+    # capacitors: the compensation pair side by side, the follower's capacitor above on vdd
+    w, l = sizes["xccp"]
+    if sizes["xccn"] != (w, l):
+        raise ValueError("xccp and xccn must be equal")
+    y = plan.y + 1000
+    plan.mim(-3000 - nm(w), y, w, l, "rcp", "vss", "left")
+    plan.mim(3000, y, w, l, "rcn", "vss", "right")
+    w_gs, l_gs = sizes["xcgs"]
+    y += nm(l) + 2000
+    plan.mim(-nm(w_gs) // 2, y, w_gs, l_gs, "gs", "vdd", "right")
+    plan.y = y + nm(l_gs) + 1000
+
+    plan.left = ["vss", "fnp", "vdd", "gcp_p", "vss", "yp", "rcp", "d1", "vdd", "vc2", "ncas",
+                 "naux", "vref_lo"]
+    plan.right = ["vss", "fnn", "vdd", "gcp_n", "vss", "yn", "rcn", "gs", "vdd", "pcas", "paux"]
+    return plan.finish()
+
+
+def check_used(sizes, used, fold):
     for name, size in sizes.items():
-        if len(size) == 3 and used.get(name, 0) != size[2]:
-            raise ValueError(f"{name}: {used.get(name, 0)} fingers drawn, {size[2]} wanted")
+        wanted = size[2] * fold.get(name, 1) if len(size) == 3 else 0
+        if len(size) == 3 and used.get(name, 0) != wanted:
+            raise ValueError(f"{name}: {used.get(name, 0)} fingers drawn, {wanted} wanted")
 
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(out, exist_ok=True)
-    for name, draw in (("input_stage", draw_input_stage),):
+    for name, draw in (("input_stage", draw_input_stage), ("aux_n", draw_aux_n), ("aux_p", draw_aux_p)):
         layout = db.Layout()
         layout.dbu = 0.001
         draw(layout)
