@@ -134,8 +134,13 @@ SEGMENT_GAP = 1400
 ROW_GAP = 700
 
 
-def nm(value):
-    return int(round(value * 1000))
+def nm(value, grid=5):
+    return int(round(value * 1000 / grid)) * grid
+
+
+def half(value):
+    """half of a length, on the 5 nm grid"""
+    return value // 10 * 5
 
 
 class Cell:
@@ -159,8 +164,8 @@ class Cell:
         pitch = size + space
         nx = max(1, (x2 - x1 - size) // pitch + 1)
         ny = max(1, (y2 - y1 - size) // pitch + 1)
-        ox = x1 + (x2 - x1 - (nx - 1) * pitch - size) // 2
-        oy = y1 + (y2 - y1 - (ny - 1) * pitch - size) // 2
+        ox = x1 + half(x2 - x1 - (nx - 1) * pitch - size)
+        oy = y1 + half(y2 - y1 - (ny - 1) * pitch - size)
         for i in range(nx):
             for j in range(ny):
                 x = ox + i * pitch
@@ -238,6 +243,8 @@ def mos_segment(cell, row, kind, x0, y0, width, length, blocks, gate_contact, us
             groups[-1][1] = j
         else:
             groups.append([j, j, net])
+    if gate_contact == "mid" and length < 500:
+        raise ValueError("gate contacts between the stripes need a gate of at least 0.5 um")
     if gate_contact != "mid" and len(groups) > 1:
         raise ValueError("end gate contacts need one gate net per segment")
     for first, last, net in groups:
@@ -277,19 +284,19 @@ def tap_strip(cell, kind, x0, x1, y0, net, row):
 
 def resistor_unit(cell, x, y, width, length):
     """kit res_high_po unit with its body from y to y + length, centred on x"""
-    half = width // 2
+    edge = width // 2
     head = 2080
     top = y + length
-    cell.box(POLY, x - half, y - head, x + half, top + head)
-    cell.box(POLYRES, x - half, y, x + half, top)
+    cell.box(POLY, x - edge, y - head, x + edge, top + head)
+    cell.box(POLYRES, x - edge, y, x + edge, top)
     for end_low, end_high in ((y - 2000, y), (top, top + 2000)):
         cell.box(LICON, x - 95, end_low, x + 95, end_high)
-        cell.box(LI, x - half, end_low - 80, x + half, end_high + 80)
+        cell.box(LI, x - edge, end_low - 80, x + edge, end_high + 80)
         columns = 2 if width >= 690 else 1
         mcon_x = [x - 265, x + 95] if columns == 2 else [x - 85]
         for mx in mcon_x:
             cell.cuts(MCON, 170, 190, mx, end_low, mx + 170, end_high)
-        cell.box(M1, x - max(half - 50, 125), end_low - 55, x + max(half - 50, 125), end_high + 50)
+        cell.box(M1, x - max(edge - 50, 125), end_low - 55, x + max(edge - 50, 125), end_high + 50)
     return y - head, top + head
 
 
@@ -313,7 +320,7 @@ class Floorplan:
 
     def finger(self, name):
         w, l, nf = self.sizes[name]
-        return nm(w / (nf * self.fold.get(name, 1))), nm(l)
+        return nm(w / (nf * self.fold.get(name, 1)), 10), nm(l)
 
     def count(self, name):
         return self.sizes[name][2] * self.fold.get(name, 1)
@@ -349,7 +356,7 @@ class Floorplan:
             shapes.append((blocks, contact, well, width, length, span))
         gaps = [SEGMENT_GAP + (1500 if a[2] or b[2] else 0) for a, b in zip(shapes, shapes[1:])] + [0]
         total = sum(shape[5] + (700 if shape[1] != "mid" else 0) for shape in shapes) + sum(gaps)
-        x = -total // 2
+        x = -half(total)
         x_start = x
         device_y = y + 410 + 400
         top = device_y
@@ -406,7 +413,7 @@ class Floorplan:
         below_y = self.y + (len(below) - 1) * TRACK_PITCH
         res_y = self.y + len(below) * TRACK_PITCH
         span = (len(pattern) - 1) * pitch + width
-        x0 = -span // 2
+        x0 = -half(span)
         row = Row()
         body_y = res_y + 2200
         for i, (top_net, bottom_net) in enumerate(pattern):
@@ -452,6 +459,11 @@ class Floorplan:
         finish(self, self.x_min - 1000, self.x_max + 1000)
         check_used(self.sizes, self.used, self.fold)
         return self.cell
+
+
+def centroid_order(units):
+    """a and b units in repeated abba, so that both share one centre"""
+    return ("abba" * ((units + 1) // 2))[:2 * units]
 
 
 def interleaved(a, b, s, da, db, ga, gb, order):
@@ -500,9 +512,9 @@ def finish(plan, x_left, x_right):
                     cell.box(M1, left, ty - 160, right, ty + 160)
         for pin in pins:
             ty = track_y[pin.net]
-            half = pin.width // 2
+            edge = pin.width // 2
             end = ty + 160 if pin.up else ty - 160
-            cell.box(M1, pin.x - half, min(pin.y, end), pin.x + half, max(pin.y, end))
+            cell.box(M1, pin.x - edge, min(pin.y, end), pin.x + edge, max(pin.y, end))
             cell.box(M1, pin.x - 130, ty - 160, pin.x + 130, ty + 160)
             cell.via1(pin.x, ty)
 
@@ -565,8 +577,12 @@ def draw_input_stage(layout):
 
     # input pair, a cross-quad of two-finger units with a dummy at each end
     dummy = ("dummy", 1, "tail", "tail", "tail")
-    first = [dummy] + interleaved("xminp", "xminm", "tail", "m_n", "m_p", "vip", "vin", "abba") + [dummy]
-    second = [dummy] + interleaved("xminp", "xminm", "tail", "m_n", "m_p", "vip", "vin", "baab") + [dummy]
+    if plan.count("xminp") != plan.count("xminm") or plan.count("xminp") % 4:
+        raise ValueError("the cross-quad needs equal pair devices in multiples of four fingers")
+    order = centroid_order(plan.count("xminp") // 4)
+    swapped = order.translate(str.maketrans("ab", "ba"))
+    first = [dummy] + interleaved("xminp", "xminm", "tail", "m_n", "m_p", "vip", "vin", order) + [dummy]
+    second = [dummy] + interleaved("xminp", "xminm", "tail", "m_n", "m_p", "vip", "vin", swapped) + [dummy]
     plan.mos_row("n", [(first, "mid")], "vss")
     plan.mos_row("n", [(second, "mid")], "vss")
 
@@ -605,11 +621,13 @@ def draw_input_stage(layout):
     ], "vdd")
 
     # loads, interleaved for offset
-    loads = interleaved("xminl1", "xminl2", "vdd", "m_n", "m_p", "cm1", "cm1", "abbaabba")
+    order = centroid_order(plan.count("xminl1") // 2)
+    loads = interleaved("xminl1", "xminl2", "vdd", "m_n", "m_p", "cm1", "cm1", order)
     plan.mos_row("p", [(loads, "left")], "vdd")
 
     # stage 2 drivers, copies of the loads
-    drivers = interleaved("xmnn", "xmnp", "vdd", "xn", "xp", "m_n", "m_p", "abbaabba")
+    order = centroid_order(plan.count("xmnn") // 2)
+    drivers = interleaved("xmnn", "xmnp", "vdd", "xn", "xp", "m_n", "m_p", order)
     plan.mos_row("p", [(drivers, "mid")], "vdd")
 
     # pmos cascodes
@@ -681,7 +699,7 @@ def draw_aux_n(layout):
     plan.mim(3000, y, w, l, "rcn", "vss", "right")
     w_gs, l_gs = sizes["xcgs"]
     y += nm(l) + 2000
-    plan.mim(-nm(w_gs) // 2, y, w_gs, l_gs, "gs", "vss", "right")
+    plan.mim(-half(nm(w_gs)), y, w_gs, l_gs, "gs", "vss", "right")
     plan.y = y + nm(l_gs) + 1000
 
     plan.left = ["vss", "fnp", "vdd", "qp", "gcn_p", "vss", "xp", "rcp", "d1", "vdd", "ncas", "naux",
@@ -746,7 +764,7 @@ def draw_aux_p(layout):
     plan.mim(3000, y, w, l, "rcn", "vss", "right")
     w_gs, l_gs = sizes["xcgs"]
     y += nm(l) + 2000
-    plan.mim(-nm(w_gs) // 2, y, w_gs, l_gs, "gs", "vdd", "right")
+    plan.mim(-half(nm(w_gs)), y, w_gs, l_gs, "gs", "vdd", "right")
     plan.y = y + nm(l_gs) + 1000
 
     plan.left = ["vss", "fnp", "vdd", "gcp_p", "vss", "yp", "rcp", "d1", "vdd", "vc2", "ncas",
