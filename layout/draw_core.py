@@ -11,7 +11,7 @@ SIZES = {
         "xminm": (80, 0.5, 8),
         "xminl1": (80, 0.5, 8),
         "xminl2": (80, 0.5, 8),
-        "xrcm1": (0.69, 7.6),
+        "xrcm1": (0.69, 7.6),   # each of the four units
         "xrcm2": (0.69, 7.6),
         "xmnp": (80, 0.5, 8),
         "xmnn": (80, 0.5, 8),
@@ -192,8 +192,7 @@ class Row:
     def __init__(self):
         self.pins = []          # connections into the channel above
         self.pins_below = []    # connections into a channel below
-        self.x_min = 0
-        self.x_max = 0
+        self.rails = []
 
 
 def blocks_to_stripes(blocks):
@@ -271,7 +270,7 @@ def mos_segment(cell, row, kind, x0, y0, width, length, blocks, gate_contact, us
 
 
 def tap_strip(cell, kind, x0, x1, y0, net, row):
-    """substrate or well tie under a row; its met1 reaches the trunk on the right"""
+    """substrate or well tie under a row"""
     cell.box(TAP, x0, y0, x1, y0 + 410)
     implant = PSDM if kind == "n" else NSDM
     cell.box(implant, x0 - 125, y0 - 125, x1 + 125, y0 + 535)
@@ -341,7 +340,6 @@ class Floorplan:
         cell = self.cell
         y = self.y
         row = Row()
-        row.rails = []
         shapes = []
         for segment in segments:
             blocks, contact = segment[0], segment[1]
@@ -716,12 +714,10 @@ def draw_aux_p(layout):
     # input pair and follower on one diffusion in a small well on p, flanked by the shunt halves
     # in their own wells on vdd, so that the follower node p stays short and light; the nmos row
     # sits next, so that the aux outputs gcp_p and gcp_n, which the follower loop feels, stay short
-    plan.mos_row("p", [
-        ([plan.device("xmshunt", "vdd", "p", "gs", plan.count("xmshunt") // 2)], "left", "vdd"),
-        ([plan.device("xminp", "p", "fnp", "yp"), plan.device("xmfol", "p", "d1", "vref_lo"), plan.device("xminn", "p", "fnn", "yn")],
-         "mid", "p"),
-        ([plan.device("xmshunt", "vdd", "p", "gs", plan.count("xmshunt") // 2)], "right", "vdd"),
-    ], None)
+    shunt_half = plan.device("xmshunt", "vdd", "p", "gs", plan.count("xmshunt") // 2)
+    follower = [plan.device("xminp", "p", "fnp", "yp"), plan.device("xmfol", "p", "d1", "vref_lo"),
+                plan.device("xminn", "p", "fnn", "yn")]
+    plan.mos_row("p", [([shunt_half], "left", "vdd"), (follower, "mid", "p"), ([shunt_half], "right", "vdd")], None)
 
     # nmos: side p, the follower and the second cascode bias in the middle, side n mirrored
     plan.mos_row("n", [
