@@ -675,6 +675,15 @@ def draw_aux_n(layout):
         raise ValueError("xrcp and xrcn must be equal")
     plan.resistor_row(nm(w), nm(l), [("gcn_p", "rcp"), ("gcn_n", "rcn")])
 
+    # their capacitors right above, which keeps rcp and rcn short
+    w, l = sizes["xccp"]
+    if sizes["xccn"] != (w, l):
+        raise ValueError("xccp and xccn must be equal")
+    y = plan.y
+    plan.mim(-3000 - nm(w), y, w, l, "rcp", "vss", "left")
+    plan.mim(3000, y, w, l, "rcn", "vss", "right")
+    plan.y = y + nm(l) + 1500
+
     # pmos sources and cascodes in one well on vdd
     well_y0 = plan.y
     plan.mos_row("p", [
@@ -688,15 +697,9 @@ def draw_aux_n(layout):
     well_y1 = plan.y - ROW_GAP
     cell.box(NWELL, plan.x_min - 800, well_y0 - 400, plan.x_max + 800, well_y1 + 200)
 
-    # capacitors: the compensation pair side by side, the follower's capacitor above
-    w, l = sizes["xccp"]
-    if sizes["xccn"] != (w, l):
-        raise ValueError("xccp and xccn must be equal")
+    # the follower's capacitor on top
     y = plan.y + 1000
-    plan.mim(-3000 - nm(w), y, w, l, "rcp", "vss", "left")
-    plan.mim(3000, y, w, l, "rcn", "vss", "right")
     w_gs, l_gs = sizes["xcgs"]
-    y += nm(l) + 2000
     plan.mim(-half(nm(w_gs)), y, w_gs, l_gs, "gs", "vss", "right")
     plan.y = y + nm(l_gs) + 1000
 
@@ -739,6 +742,15 @@ def draw_aux_p(layout):
         raise ValueError("xrcp and xrcn must be equal")
     plan.resistor_row(nm(w), nm(l), [("gcp_p", "rcp"), ("gcp_n", "rcn")])
 
+    # their capacitors right above, which keeps rcp and rcn short
+    w, l = sizes["xccp"]
+    if sizes["xccn"] != (w, l):
+        raise ValueError("xccp and xccn must be equal")
+    y = plan.y
+    plan.mim(-3000 - nm(w), y, w, l, "rcp", "vss", "left")
+    plan.mim(3000, y, w, l, "rcn", "vss", "right")
+    plan.y = y + nm(l) + 1500
+
     # pmos on vdd
     well_y0 = plan.y
     plan.mos_row("p", [
@@ -751,15 +763,9 @@ def draw_aux_p(layout):
     ], "vdd")
     cell.box(NWELL, plan.x_min - 800, well_y0 - 400, plan.x_max + 800, plan.y - ROW_GAP + 200)
 
-    # capacitors: the compensation pair side by side, the follower's capacitor above on vdd
-    w, l = sizes["xccp"]
-    if sizes["xccn"] != (w, l):
-        raise ValueError("xccp and xccn must be equal")
+    # the follower's capacitor on top
     y = plan.y + 1000
-    plan.mim(-3000 - nm(w), y, w, l, "rcp", "vss", "left")
-    plan.mim(3000, y, w, l, "rcn", "vss", "right")
     w_gs, l_gs = sizes["xcgs"]
-    y += nm(l) + 2000
     plan.mim(-half(nm(w_gs)), y, w_gs, l_gs, "gs", "vdd", "right")
     plan.y = y + nm(l_gs) + 1000
 
