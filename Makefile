@@ -1,15 +1,19 @@
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIG := signoff/driver.toml
 CELL_CONFIGS := signoff/input_stage.toml signoff/aux_n.toml signoff/aux_p.toml
 CORNERS := tt ss_cold ss_hot ff_cold
 
 include logic/logic.mk
 
-.PHONY: all settle test unit signoff op-table offset-split crossings corners clean
+.PHONY: all layout settle test unit signoff op-table offset-split crossings corners clean
 
 all: logic
 
-settle: logic
+layout:
+	$(PYTHON_EXE) layout/draw_core.py build/gds
+
+settle: logic layout
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) settle --corner tt > build/settle.log
 	@cat build/settle.log
@@ -19,23 +23,23 @@ unit: logic
 	python3 -m pytest -q tests
 	bash tests/test_sequencer_cosim.sh
 
-signoff: logic
+signoff: logic layout
 	status=0; for config in $(CONFIG) $(CELL_CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: unit signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-op-table: logic
+op-table: logic layout
 	python3 scripts/op_table.py $(CORNERS) > doc/operating_point.rst
 
-offset-split: logic
+offset-split: logic layout
 	python3 scripts/offset_split.py --report tt > doc/offset_split.rst
 
-crossings: logic
+crossings: logic layout
 	python3 scripts/crossings.py > doc/crossings.rst
 
-corners: logic
+corners: logic layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) settle --corner $$corner; done
 
 clean:

@@ -1,7 +1,6 @@
 driver at rest for 10 us, inputs at vdd/2, every node voltage written at the end
 .include $ROOT/circuits/amplifier.spice
 .include $ROOT/circuits/driver.spice
-.include $ROOT/benches/nodesets.inc
 .option method=gear
 
 vdd vdd 0 {vdd}

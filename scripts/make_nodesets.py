@@ -1,5 +1,5 @@
 """Types out benches/nodesets.inc from the last point of the rest bench, a 10 us transient of the
-driver at rest, at three corners of different supply. Every bench that instantiates the driver as
+driver at rest with its drawn cells extracted, at three corners of different supply. Every bench that instantiates the driver as
 xdut includes it, so that its operating point starts near the settled state and converges without
 ngspice's transient fallback. Each nodeset picks its value by the supply."""
 
@@ -27,20 +27,31 @@ def last_point(path):
     return dict(zip(names, values))
 
 
-def settled(corner):
-    subprocess.run(["signoff", "sim", "design/design.toml", "rest", "--corner", corner], cwd=ROOT, check=True,
-                   capture_output=True)
+def kept(name):
+    # nets of the driver, the amplifier and each leaf, not the inner nodes of kit devices
+    if not name.startswith("v(xdut.") or "#" in name:
+        return False
+    path = name[2:-1].split(".")
+    return len(path) == 2 or (path[1] == "xamp" and len(path) in (3, 4))
+
+
+def settled(corner, schematic=False):
+    command = ["signoff", "sim", "design/design.toml", "rest", "--corner", corner] + (["--schematic"] if schematic else [])
+    subprocess.run(command, cwd=ROOT, check=True, capture_output=True)
     raw = os.path.join(ROOT, "build", "signoff", "design.sim.rest", "spec", "rest", corner, "rest.raw")
     point = last_point(raw)
-    nodes = {name: value for name, value in point.items() if name.startswith("v(xdut.") and "#" not in name}
-    if len(nodes) < 50:
+    nodes = {name: value for name, value in point.items() if kept(name)}
+    if len(nodes) < 40:
         raise SystemExit(f"{raw}: only {len(nodes)} driver nodes")
     return nodes
 
 
 def main():
+    # only nets that the schematic and the extracted cells both have, because a nodeset on a missing
+    # node is an error
     states = {corner: settled(corner) for corner in CORNERS}
-    names = sorted(set.intersection(*(set(state) for state in states.values())))
+    schematic = [settled(corner, schematic=True) for corner in CORNERS]
+    names = sorted(set.intersection(*(set(state) for state in list(states.values()) + schematic)))
     with open(os.path.join(ROOT, "benches", "nodesets.inc"), "w") as handle:
         handle.write("* typed out by scripts/make_nodesets.py from the rest bench after 10 us at ss_cold, tt and ff_cold\n")
         handle.write("* the supply picks the set, and at 1.62 V the cold set serves the hot corner too\n")
