@@ -69,6 +69,29 @@ Operating points
 
 The settle, offset and noise benches reached their operating point only through ngspice's transient fallback at ss_cold and ff_cold, because gmin and source stepping both failed. A raised iteration limit (itl1 of 1000) did not help. Nodesets from the rest bench, the driver held at rest for 10 us, make Newton converge directly. Nodesets from tt alone were too far from the ss_cold and ff_cold states, so ``scripts/make_nodesets.py`` writes each node with three values (from ss_cold, tt and ff_cold) and lets the supply choose. ngspice's ``.if`` around ``.include`` broke the kit's parameters (undefined parameter rrdl), so the choice is a conditional expression in each nodeset. The operating-point table compares every node with the transient's settled state.
 
+Drawn core
+----------
+
+The input stage, AuxN and AuxP are drawn by ``layout/draw_core.py`` into ``build/gds`` (``make layout``). Each cell is a stack of device rows, every row centred on one axis with a substrate or well tie beneath it and a channel of metal-2 tracks above. Source, drain and gate contacts rise on metal 1 to the track of their net, and nets that leave a channel run on metal-3 trunks at the cell's sides. The trunks of the two signal halves stand on opposite sides, with supply trunks between unrelated signals. All device sizes are read from one table at the top of the script, and the interleaving follows the finger counts.
+
+The input pair is a cross-quad of two-finger units (abba over baab) on a shared tail diffusion, with one dummy gate tied to tail at each row end. The loads and their stage-2 copies are interleaved in abba order in one row each. Each R_CMIN is four res_high_po units of 0.69 by 7.6 um, two parallel pairs in series, so its resistance equals one unit. The eight units are interdigitated abba abba about the pair's axis, with a dummy unit tied to vss at each end. In AuxN and AuxP the p-side half is drawn left of the follower and the n-side half is its mirror image on the right, as are the compensation resistors and capacitors. The 35 um follower capacitor sits on top.
+
+DRC and LVS of the drawn core
+-----------------------------
+
+- Landing pads of the same net 0.44 um apart left a 0.135 um metal-1 notch (m1.2). The notch is now filled.
+- LVS merged the interdigitated units into W=1.38 L=15.2 against one 0.69 by 7.6 resistor in the schematic. The schematic now lists the four units of each R_CMIN.
+- The two AuxN wells on qp and qn stood 0.8 um apart (nwell.2a). Segments with their own well get 1.5 um more space.
+- The 24 um AuxN pfet fingers reached more than 15 um from a tie (LU.3 in Magic). Rows with fingers over 12 um get a second tie above the gate straps, reached from the row ends.
+- Finger widths that are not a multiple of 10 nm put vertices off the 5 nm grid after a resize. Finger widths and centring offsets are now snapped to the grid.
+
+Extraction
+----------
+
+The first drawing used the first-cut sizes of the input stage. With full-height trunks 0.4 um apart, neighbouring trunks coupled 14 fF (o1p to vin) and m_n to m_p 40 fF, and ``signoff run signoff/input_stage.toml`` read 108.5 ns of settling at ss_cold. Trunks were cut to the span of their connections, the halves moved to opposite sides and supply trunks put between them, which gave 93.3 ns. The remaining step from 67.9 to 82.3 ns at tt came from coupling between signal nets (the same run with those couplings dropped read 68.7 ns). The coupling raises the ringing after the step, from 0.47 to 1.18 mV at 180 ns, so the 0.8 mV band is entered one half-period later.
+
+In the first AuxP drawing the input pair and follower stood in a well on p as wide as the cell, which put 172 fF on p. ``signoff run signoff/driver.toml`` then read 26.1 degrees of follower margin at ff_cold (47.2 degrees on the schematic). The well was cut to one diffusion with the shunt halves beside it in their own vdd wells (p down to 31 fF, 35.6 degrees in ``signoff sim signoff/driver.toml aux --corner ff_cold``). The nfet row was moved next to it so that gcp_p and gcp_n stay short, and the compensation capacitors were placed beside their resistors. The margin is then 37.1 degrees at ff_cold. Schematic runs with added loads show about 6 degrees lost for every 12 fF on gcp_p and gcp_n, where the drawn cell puts about 21 fF.
+
 Simulator limits
 ----------------
 
