@@ -5,18 +5,22 @@
 .include output_stage.spice
 .include cmfb.spice
 
+* every pair of ports after preset is one net in the driver. The loop and aux testbenches
+* open a pair to inject, so they share this wiring with the product.
 .subckt amplifier vdd vss vip vin vop von vocm power_on preset
++ cm_out cm_ctrl gcn_n gcn_n_gate gcp_n gcp_n_gate
 
 xbias vdd vss power_on nbias pbias ncas pcas vref_hi vref_lo vbn vpre naux paux bias
 
-xinput vdd vss vip vin o1p o1n xp xn yp yn gcn_p gcn_n gcp_p gcp_n cm_ctrl nbias pbias preset input_stage
+xinput vdd vss vip vin o1p o1n xp xn yp yn gcn_p gcn_n_gate gcp_p gcp_n_gate cm_ctrl nbias pbias
++ preset input_stage
 
 xauxn vdd vss xp xn vref_hi gcn_p gcn_n ncas pcas naux paux aux_n
 xauxp vdd vss yp yn vref_lo gcp_p gcp_n ncas pcas naux paux aux_p
 
 xoutput vdd vss o1p o1n vop von vbn vpre vocm preset power_on output_stage
 
-xcmfb vdd vss vop von vocm cm_ctrl nbias pbias cmfb
+xcmfb vdd vss vop von vocm cm_out nbias pbias cmfb
 
 * wire estimates between blocks
 cw1 nbias vss 20f

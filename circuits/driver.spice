@@ -1,6 +1,13 @@
 .subckt driver vdd vss inp inn outp outn vocm power_on preset
 
-xamp vdd vss sp sn outp outn vocm power_on preset amplifier
+xamp vdd vss sp sn outp outn vocm power_on preset cm_ctrl cm_ctrl gcn_n gcn_n gcp_n gcp_n amplifier
+
+xfeedback vss inp inn outp outn sp sn feedback
+
+.ends driver
+
+* the loop testbench opens sp and sn at the amplifier's pins
+.subckt feedback vss inp inn outp outn sp sn
 
 * inverting loop: inp through Rin to the summing node of outp, Rf back from outp
 xrinp1 inp rip1 vss sky130_fd_pr__res_high_po_0p69 l=9.5
@@ -29,4 +36,4 @@ xcfn sp outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 cw1 sp vss 10f
 cw2 sn vss 10f
 
-.ends driver
+.ends feedback
