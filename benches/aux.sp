@@ -69,88 +69,121 @@ echo "aux_p_out_v = $&out"
 
 * auxn loop
 alter vinjn acmag=1
-ac dec 20 1 10g
+ac dec 40 1 10g
 let tv = -v(gcn_n)/v(gcn_n_gate)
 let gain = db(-v(gcn_n)/v(xamp.xn))
 let gaindc = gain[0]
 echo "aux_n_gain_db = $&gaindc"
 alter vinjn acmag=0
 alter iinjn acmag=1
-ac dec 20 1 10g
+ac dec 40 1 10g
 let ti = -(1+i(vinjn))/i(vinjn)
 let t = (ac1.tv*ti-1)/(ac1.tv+ti+2)
-let phase = 180/pi*ph(t)
-meas ac aux_n_ugf_hz when vdb(t)=0 fall=last
-meas ac aux_n_phase_deg find phase at=aux_n_ugf_hz
-let pm = 180+aux_n_phase_deg
-if aux_n_phase_deg > 0
-  let pm = aux_n_phase_deg-180
-end
-let doublet = 1e9*ln(2000)/(2*pi*aux_n_ugf_hz)
-echo "aux_n_pm_deg = $&pm"
-echo "aux_n_doublet_ns = $&doublet"
 alter iinjn acmag=0
 
 * auxp loop
 alter vinjp acmag=1
-ac dec 20 1 10g
+ac dec 40 1 10g
 let tv = -v(gcp_n)/v(gcp_n_gate)
 let gain = db(-v(gcp_n)/v(xamp.yn))
 let gaindc = gain[0]
 echo "aux_p_gain_db = $&gaindc"
 alter vinjp acmag=0
 alter iinjp acmag=1
-ac dec 20 1 10g
+ac dec 40 1 10g
 let ti = -(1+i(vinjp))/i(vinjp)
 let t = (ac3.tv*ti-1)/(ac3.tv+ti+2)
-let phase = 180/pi*ph(t)
-meas ac aux_p_ugf_hz when vdb(t)=0 fall=last
-meas ac aux_p_phase_deg find phase at=aux_p_ugf_hz
-let pm = 180+aux_p_phase_deg
-if aux_p_phase_deg > 0
-  let pm = aux_p_phase_deg-180
-end
-let doublet = 1e9*ln(2000)/(2*pi*aux_p_ugf_hz)
-echo "aux_p_pm_deg = $&pm"
-echo "aux_p_doublet_ns = $&doublet"
 alter iinjp acmag=0
 
 * auxn follower loop
 alter ifvfng acmag=1
-ac dec 20 1 10g
+ac dec 40 1 10g
 let zgg = v(xamp.xauxn.gs)
 let zpg = v(xamp.xauxn.p)
 alter ifvfng acmag=0
 alter ifvfnp acmag=1
-ac dec 20 1 10g
+ac dec 40 1 10g
 let t = -(v(xamp.xauxn.gs)*ac5.zpg)/(ac5.zgg*v(xamp.xauxn.p))
-let phase = 180/pi*ph(t)
-meas ac aux_n_fvf_ugf_hz when vdb(t)=0 fall=last
-meas ac aux_n_fvf_phase_deg find phase at=aux_n_fvf_ugf_hz
-let pm = 180+aux_n_fvf_phase_deg
-if aux_n_fvf_phase_deg > 0
-  let pm = aux_n_fvf_phase_deg-180
-end
-echo "aux_n_fvf_pm_deg = $&pm"
 alter ifvfnp acmag=0
 
 * auxp follower loop
 alter ifvfpg acmag=1
-ac dec 20 1 10g
+ac dec 40 1 10g
 let zgg = v(xamp.xauxp.gs)
 let zpg = v(xamp.xauxp.p)
 alter ifvfpg acmag=0
 alter ifvfpp acmag=1
-ac dec 20 1 10g
+ac dec 40 1 10g
 let t = -(v(xamp.xauxp.gs)*ac7.zpg)/(ac7.zgg*v(xamp.xauxp.p))
-let phase = 180/pi*ph(t)
-meas ac aux_p_fvf_ugf_hz when vdb(t)=0 fall=last
-meas ac aux_p_fvf_phase_deg find phase at=aux_p_fvf_ugf_hz
-let pm = 180+aux_p_fvf_phase_deg
-if aux_p_fvf_phase_deg > 0
-  let pm = aux_p_fvf_phase_deg-180
+alter ifvfpp acmag=0
+
+* margins over every crossing
+* the phase margin is the worst over every 0 dB crossing, and the gain margin the worst over every
+* crossing of an odd multiple of 180 degrees. The doublet formula keeps the last falling crossing.
+let t_aux_n = ac2.t
+let t_aux_p = ac4.t
+let t_aux_n_fvf = ac6.t
+let t_aux_p_fvf = ac8.t
+let freq = real(frequency)
+foreach name aux_n aux_p aux_n_fvf aux_p_fvf
+  let gain = db(t_$name)
+  let phase = 180/pi*cph(t_$name)
+  let pm = 360
+  let pm_hz = 0
+  let gm = 1000
+  let gm_hz = 0
+  let ugf = 0
+  let crossings = 0
+  let k = 1
+  while k < length(gain)
+    let g0 = gain[k-1]
+    let g1 = gain[k]
+    let p0 = phase[k-1]
+    let p1 = phase[k]
+    if g0*g1 < 0
+      let frac = g0/(g0-g1)
+      let fc = freq[k-1]*(freq[k]/freq[k-1])^frac
+      let pc = p0+frac*(p1-p0)+180
+      let margin = pc-360*floor((pc+180)/360)
+      let crossings = crossings+1
+      if margin < pm
+        let pm = margin
+        let pm_hz = fc
+      end
+      if g1 < 0
+        let ugf = fc
+      end
+    end
+    let q0 = floor((p0+180)/360)
+    let q1 = floor((p1+180)/360)
+    if q0 <> q1
+      let pc = 360*q1-180
+      if q0 > q1
+        let pc = 360*q0-180
+      end
+      let frac = (pc-p0)/(p1-p0)
+      let gc = g0+frac*(g1-g0)
+      if -gc < gm
+        let gm = -gc
+        let gm_hz = freq[k-1]*(freq[k]/freq[k-1])^frac
+      end
+    end
+    let k = k+1
+  end
+  echo "{$name}_crossings = $&crossings"
+  echo "{$name}_ugf_hz = $&ugf"
+  echo "{$name}_pm_deg = $&pm"
+  echo "{$name}_pm_hz = $&pm_hz"
+  echo "{$name}_gm_db = $&gm"
+  echo "{$name}_gm_hz = $&gm_hz"
+  let ugf_{$name} = ugf
 end
-echo "aux_p_fvf_pm_deg = $&pm"
+
+* doublet, one-pole formula
+let doublet = 1e9*ln(2000)/(2*pi*ugf_aux_n)
+echo "aux_n_doublet_ns = $&doublet"
+let doublet = 1e9*ln(2000)/(2*pi*ugf_aux_p)
+echo "aux_p_doublet_ns = $&doublet"
 .endc
 
 .end
