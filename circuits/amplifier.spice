@@ -6,7 +6,8 @@
 .include cmfb.spice
 
 * every pair of ports after preset is one net in the driver. The loop and aux testbenches
-* open a pair to inject, so they share this wiring with the product.
+* open a pair to inject, so they share this wiring with the product. The aux outputs are opened
+* on side n because the operating-point testbench probes gcn_p and gcp_p inside the amplifier.
 .subckt amplifier vdd vss vip vin vop von vocm power_on preset
 + cm_out cm_ctrl gcn_n gcn_n_gate gcp_n gcp_n_gate
 

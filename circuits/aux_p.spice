@@ -13,9 +13,11 @@ xmfcas gs ncas d1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 nf=1 ad=1.305 as=1.305
 xmfsrc gs paux vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * wide, so 9 uA needs only about 0.2 V of vsd at ss and 1.62 V
 xmshunt p gs vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=46.32 ps=46.32
-* dominant pole of the follower loop, twice the area of aux_n's. It holds the follower's crossover
-* near 8 MHz at ff_cold, a quarter of the AuxP loop's, so that its peaking stays clear of it.
-xcgs gs vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* dominant pole of the follower loop, larger than in aux_n. It keeps the follower's peaking
+* below the AuxP crossover at ff_cold. A larger one is too slow at power-up, where the shunt
+* gate starts near vdd and is pulled down by a net 3 uA, and is still moving at the end of
+* preset at ss_hot.
+xcgs gs vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * half for side p
 * 3 uA in weak inversion for gm
