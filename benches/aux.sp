@@ -125,7 +125,8 @@ alter ifvfpp acmag=0
 
 * margins over every crossing
 * the phase margin is the worst over every 0 dB crossing, and the gain margin the worst over every
-* crossing of an odd multiple of 180 degrees. The doublet formula keeps the last falling crossing.
+* crossing of an odd multiple of 180 degrees. A loop without a crossing prints no margin, so that
+* its row fails. The doublet formula keeps the last falling crossing.
 let t_aux_n = ac2.t
 let t_aux_p = ac4.t
 let t_aux_n_fvf = ac6.t
@@ -140,6 +141,7 @@ foreach name aux_n aux_p aux_n_fvf aux_p_fvf
   let gm_hz = 0
   let ugf = 0
   let crossings = 0
+  let phase_crossings = 0
   let k = 1
   while k < length(gain)
     let g0 = gain[k-1]
@@ -169,6 +171,7 @@ foreach name aux_n aux_p aux_n_fvf aux_p_fvf
       end
       let frac = (pc-p0)/(p1-p0)
       let gc = g0+frac*(g1-g0)
+      let phase_crossings = phase_crossings+1
       if -gc < gm
         let gm = -gc
         let gm_hz = freq[k-1]*(freq[k]/freq[k-1])^frac
@@ -177,11 +180,15 @@ foreach name aux_n aux_p aux_n_fvf aux_p_fvf
     let k = k+1
   end
   echo "{$name}_crossings = $&crossings"
-  echo "{$name}_ugf_hz = $&ugf"
-  echo "{$name}_pm_deg = $&pm"
-  echo "{$name}_pm_hz = $&pm_hz"
-  echo "{$name}_gm_db = $&gm"
-  echo "{$name}_gm_hz = $&gm_hz"
+  if crossings > 0
+    echo "{$name}_ugf_hz = $&ugf"
+    echo "{$name}_pm_deg = $&pm"
+    echo "{$name}_pm_hz = $&pm_hz"
+  end
+  if phase_crossings > 0
+    echo "{$name}_gm_db = $&gm"
+    echo "{$name}_gm_hz = $&gm_hz"
+  end
   let ugf_{$name} = ugf
 end
 
