@@ -1,23 +1,11 @@
 * typed out by scripts/make_nodesets.py from the rest bench after 10 us at ss_cold, tt and ff_cold
 * the supply picks the set, and at 1.62 V the cold set serves the hot corner too
-.nodeset v(xdut.rfn1)={vdd < 1.71 ? 0.80796 : vdd < 1.89 ? 0.90004 : 0.98978}
-.nodeset v(xdut.rfn2)={vdd < 1.71 ? 0.80756 : vdd < 1.89 ? 0.90005 : 0.98973}
-.nodeset v(xdut.rfn3)={vdd < 1.71 ? 0.80715 : vdd < 1.89 ? 0.90006 : 0.98969}
-.nodeset v(xdut.rfp1)={vdd < 1.71 ? 0.80796 : vdd < 1.89 ? 0.90004 : 0.98978}
-.nodeset v(xdut.rfp2)={vdd < 1.71 ? 0.80756 : vdd < 1.89 ? 0.90005 : 0.98973}
-.nodeset v(xdut.rfp3)={vdd < 1.71 ? 0.80715 : vdd < 1.89 ? 0.90006 : 0.98969}
-.nodeset v(xdut.rin1)={vdd < 1.71 ? 0.80959 : vdd < 1.89 ? 0.90001 : 0.98995}
-.nodeset v(xdut.rin2)={vdd < 1.71 ? 0.80918 : vdd < 1.89 ? 0.90002 : 0.98991}
-.nodeset v(xdut.rin3)={vdd < 1.71 ? 0.80878 : vdd < 1.89 ? 0.90003 : 0.98987}
-.nodeset v(xdut.rip1)={vdd < 1.71 ? 0.80959 : vdd < 1.89 ? 0.90001 : 0.98995}
-.nodeset v(xdut.rip2)={vdd < 1.71 ? 0.80918 : vdd < 1.89 ? 0.90002 : 0.98991}
-.nodeset v(xdut.rip3)={vdd < 1.71 ? 0.80878 : vdd < 1.89 ? 0.90003 : 0.98987}
+.nodeset v(xdut.cm_ctrl)={vdd < 1.71 ? 0.48768 : vdd < 1.89 ? 0.79448 : 0.86665}
+.nodeset v(xdut.gcn_n)={vdd < 1.71 ? 0.28356 : vdd < 1.89 ? 0.62981 : 0.70031}
+.nodeset v(xdut.gcp_n)={vdd < 1.71 ? 1.00827 : vdd < 1.89 ? 0.96144 : 0.99712}
 .nodeset v(xdut.sn)={vdd < 1.71 ? 0.80837 : vdd < 1.89 ? 0.90003 : 0.98982}
 .nodeset v(xdut.sp)={vdd < 1.71 ? 0.80837 : vdd < 1.89 ? 0.90003 : 0.98982}
-.nodeset v(xdut.xamp.cm_ctrl)={vdd < 1.71 ? 0.48768 : vdd < 1.89 ? 0.79448 : 0.86665}
-.nodeset v(xdut.xamp.gcn_n)={vdd < 1.71 ? 0.28356 : vdd < 1.89 ? 0.62981 : 0.70031}
 .nodeset v(xdut.xamp.gcn_p)={vdd < 1.71 ? 0.28356 : vdd < 1.89 ? 0.62981 : 0.70031}
-.nodeset v(xdut.xamp.gcp_n)={vdd < 1.71 ? 1.00827 : vdd < 1.89 ? 0.96144 : 0.99712}
 .nodeset v(xdut.xamp.gcp_p)={vdd < 1.71 ? 1.00827 : vdd < 1.89 ? 0.96144 : 0.99712}
 .nodeset v(xdut.xamp.naux)={vdd < 1.71 ? 0.67544 : vdd < 1.89 ? 0.62567 : 0.65720}
 .nodeset v(xdut.xamp.nbias)={vdd < 1.71 ? 0.69922 : vdd < 1.89 ? 0.65176 : 0.67800}
