@@ -78,8 +78,9 @@ def settling(time, stimulus, response, band, hold=2e-9):
     return results
 
 
-def wake(time, enable, response, ready, band):
-    """Wake time from the enable edge, and the worst error from the ready edge on."""
+def wake(time, enable, response, ready, band, min_hold=0.0):
+    """Wake time from the enable edge, and the worst error from the ready edge on, both
+    about the value at the end of the record, which must hold min_hold past ready."""
     edges = step_edges(time, enable)
     if len(edges) != 1 or enable[-1] < enable[0]:
         raise MeasureError(f"expected one rising enable edge, found {len(edges)}")
@@ -87,6 +88,8 @@ def wake(time, enable, response, ready, band):
     ready_edges = [edge for edge in step_edges(time, ready) if edge > edges[0]]
     if not ready_edges or ready[-1] < 0.5 * ready.max():
         raise MeasureError("ready never rises after enable")
+    if time[-1] - ready_edges[0] < min_hold:
+        raise MeasureError(f"the record ends {(time[-1] - ready_edges[0]) * 1e9:.0f} ns after ready, short of the final value")
     after = time >= ready_edges[0]
     error = np.abs(response[after] - result["final"]).max()
     return result["settle"], ready_edges[0] - edges[0], error
@@ -130,7 +133,8 @@ def main(argv):
             print(f"settle_ns = {max(result['settle'] for result in results) * 1e9:.3f}")
         elif kind == "wake":
             time, enable, response, ready = read_columns(path, ["time", "en", "vod", "rdy"])
-            wake_time, ready_time, error = wake(time, enable, response, ready, band=0.8e-3)
+            # five time constants of Rlarge against Cbat and the MON gate, 1.3 us at ss_hot
+            wake_time, ready_time, error = wake(time, enable, response, ready, band=0.8e-3, min_hold=6.5e-6)
             print(f"wake_ns = {wake_time * 1e9:.3f}")
             print(f"ready_ns = {ready_time * 1e9:.3f}")
             print(f"ready_error_mv = {error * 1e3:.4f}")

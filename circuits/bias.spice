@@ -81,10 +81,10 @@ xmoff_core_p1 core_p1 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=
 xmoff_core_p2 core_p2 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vbn leg
-* 0.7 P unit, 7 uA, kept in the wide-device bin of the core
-xmvbn_p vbn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* 0.7 N unit diode, same density as nbias
-xmvbn_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* four 0.7 P units, 28 uA, so that vbn recharges both batteries within the preset count
+xmvbn_p vbn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
+* four 0.7 N units, same density as nbias
+xmvbn_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 * minimum size clamp
 xmoff_vbn vbn en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -131,8 +131,9 @@ xmoff_paux paux en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 a
 * vpre replica
 * two output PMOS fingers at 7.5 uA each, 1/gm of a few kOhm
 xmvpre_p vpre vpre vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* 1.5 N units, 15 uA, fingers kept in the wide-device bin
-xmvpre_n vpre nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+* 1.5 N units, 15 uA, fingers kept in the wide-device bin. the gate is vbn, like MON's and the
+* preset booster's, so that vpre copies MOP at the current MON carries
+xmvpre_n vpre vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
 * minimum size clamp
 xmoff_vpre vpre en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -15,9 +15,11 @@ xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=17.4 as=17.
 xmcs dsense vcms tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
 xmcr cm_ctrl vocm tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
 
-* loads; cm_ctrl sits one VSG below vdd so the half-size copies in stage 2 carry 15 uA
-xml1 dsense cmm vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
-xml2 cm_ctrl cmm vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=161 ps=161
+* loads; cm_ctrl sits one VSG below vdd so the copies in stage 2 carry about 15 uA. at 86 wide
+* rather than 80 the balanced cm_ctrl is centred on its run value over supply and temperature,
+* so the preset, which balances the pair, leaves cm_ctrl within a few mV of it
+xml1 dsense cmm vdd vdd sky130_fd_pr__pfet_01v8 w=86 l=0.5 nf=8 ad=24.94 as=24.94 pd=173 ps=173
+xml2 cm_ctrl cmm vdd vdd sky130_fd_pr__pfet_01v8 w=86 l=0.5 nf=8 ad=24.94 as=24.94 pd=173 ps=173
 
 * resistive local common-mode feedback, R_CM about 4 kOhm
 xrcm1 dsense cmm vss sky130_fd_pr__res_high_po_0p69 l=7.6

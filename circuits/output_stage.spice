@@ -38,15 +38,26 @@ xmrsn gnn preset_on vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 
 * preset: o1 held at the MOP gate replica
 * transmission gates, because at 1.62 V neither device alone conducts at mid-rail with its body effect
-xmo1pn o1p preset_on vpre vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
-xmo1pp o1p preset_b vpre vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33 ps=33
-xmo1nn o1n preset_on vpre vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
-xmo1np o1n preset_b vpre vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33 ps=33
+xmo1pn o1p preset_on vpre vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68 ps=68
+xmo1pp o1p preset_b vpre vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=132 ps=132
+xmo1nn o1n preset_on vpre vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68 ps=68
+xmo1np o1n preset_b vpre vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=132 ps=132
+
+* preset: vpre booster, eight copies of the replica leg at its density
+* the drains are switched, so the booster draws no current outside preset and its gates stay put
+xmbstp bst_p vpre vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=16 ad=23.2 as=26.1 pd=165 ps=185
+xmbstn bst_n vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=16 ad=17.4 as=19.6 pd=125 ps=140
+xmbspn bst_p preset_on vpre vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68 ps=68
+xmbspp bst_p preset_b vpre vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=132 ps=132
+xmbsnn bst_n preset_on vpre vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68 ps=68
+xmbsnp bst_n preset_b vpre vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=132 ps=132
 
 * preset: outputs held at vocm
-xmvpn vop preset_on vocm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+* near vocm at 1.62 V and -40 C only the nfet conducts, in weak inversion, and it carries the output
+* pair's imbalance and the feedback current, so it is wide
+xmvpn vop preset_on vocm vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48 ad=55.68 as=55.68 pd=400 ps=400
 xmvpp vop preset_b vocm vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33 ps=33
-xmvnn von preset_on vocm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+xmvnn von preset_on vocm vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48 ad=55.68 as=55.68 pd=400 ps=400
 xmvnp von preset_b vocm vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33 ps=33
 
 * power-down: o1 to vdd turns MOP off, MON gate to vss

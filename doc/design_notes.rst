@@ -43,6 +43,35 @@ Ringing after release at ss_cold
 
 With the preset fixed, the wake bench still reads 2494 ns at ss_cold. After release the differential output rings at about 15 MHz with a slowly decaying envelope for about 1.2 us, while the AuxN output swings around its 0.25 V floor. The settle bench at the same corner settles in 88 ns, so the ringing belongs to the state in which the loop closes after preset. Two attempts raised the AuxN output without changing the wake figure: MCN at 160/0.35 (2490 ns), and MCN at 80/0.25, which lifts the AuxN output to 288 mV at ss_cold (2491 ns). The AuxN floor is therefore not the cause. The second size is kept for its headroom. During preset Cbat stores vpre - vbn, and after release the MON gate sits about 50 mV below vbn while o1 settles about 190 mV above vpre, so the output stage runs well below its quiescent current until Rlarge recharges Cbat. The low output transconductance in that state is the likely cause of the ringing. It is still open.
 
+Preset with a booster on vpre
+-----------------------------
+
+While preset is high, o1p and o1n are pulled from vdd to vpre, and each battery moves from vdd to vpre - vbn, about 4 pC a side. The vpre and vbn legs alone (15 uA and 7 uA) cannot move that charge within the 56-cycle count at ss_cold, and an output hold switch at vocm barely conducts there. The preset is therefore built as follows, with the count and the order of preset and release unchanged.
+
+The output stage holds a vpre booster, eight copies of the vpre leg at its current density: a diode-connected 160/0.25 pfet and a 120/0.5 nfet sink biased from vbn. Each drain is joined to vpre by a transmission gate that preset closes, so the booster adds 120 uA of drive in either direction during preset and draws nothing outside it. The sink of the vpre leg in the bias block is biased from vbn rather than nbias, like MON and the booster sink, so the booster settles at the leg's own voltage and vpre copies MOP at the current that MON carries. The vbn leg carries 28 uA instead of 7 uA.
+
+The o1 gates and the booster gates are 32/0.15 nfets beside 64/0.15 pfets. The output hold gates are 192/0.15 nfets beside 16/0.15 pfets, because near vocm at 1.62 V and -40 C only the nfet conducts, in weak inversion, and it carries the imbalance of the output pair and the current of the feedback network.
+
+The CMFB node (cm_ctrl) is held through the outputs. With both outputs at vocm the CMFB pair is balanced, and its loads are 86 wide instead of 80, which centres the balanced level of cm_ctrl on its run value over supply and temperature. A switch on cm_ctrl itself would hold the same balanced level, and would need a preset pin on the cmfb cell.
+
+The wake bench prints the preset state 1 ns before release: each o1 against vpre, each MON gate against vbn, each output against vocm, and vpre, vbn and cm_ctrl against their values at the end of the run, 7 us after ready. Three rows of the project's own review bound them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Nodes
+     - Limit
+   * - preset_hold
+     - o1 - vpre and MON gate - vbn, either side (switches with no DC current)
+     - 3 mV
+   * - preset_outputs
+     - output - vocm, either side
+     - 10 mV
+   * - preset_references
+     - vpre, vbn and cm_ctrl against their settled values
+     - 10 mV
+
 AuxP phase margin at ff_cold
 ----------------------------
 
