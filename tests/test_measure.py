@@ -157,3 +157,9 @@ def test_ready_that_never_rises_fails(tmp_path):
     result = subprocess.run([sys.executable, SCRIPT, "wake", str(path)], capture_output=True, text=True)
     assert result.returncode != 0
     assert "wake_ns" not in result.stdout
+
+
+def test_short_hold_after_ready_is_an_error():
+    time, enable, response, ready = wake_record(10e-9, 1600e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.wake(time, enable, response, ready, band=0.8e-3, min_hold=6.5e-6)
