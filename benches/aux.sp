@@ -1,6 +1,7 @@
 auxiliary amplifier loops
 .include $ROOT/circuits/amplifier.spice
 .include $ROOT/circuits/driver.spice
+.include $ROOT/benches/nodesets_amplifier.inc
 
 vdd vdd 0 {vdd}
 

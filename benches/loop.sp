@@ -3,6 +3,7 @@ loop gain and phase margins of the driver, differential and common mode
 
 .include $ROOT/circuits/amplifier.spice
 .include $ROOT/circuits/driver.spice
+.include $ROOT/benches/nodesets_amplifier.inc
 
 vdd vdd 0 {vdd}
 vpon pon 0 {vdd}

@@ -1,22 +1,22 @@
 * typed out by scripts/make_nodesets.py from the rest bench after 10 us at ss_cold, tt and ff_cold
 * the supply picks the set, and at 1.62 V the cold set serves the hot corner too
-.nodeset v(xdut.cm_ctrl)={vdd < 1.71 ? 0.48768 : vdd < 1.89 ? 0.79448 : 0.86665}
-.nodeset v(xdut.gcn_n)={vdd < 1.71 ? 0.28356 : vdd < 1.89 ? 0.62981 : 0.70031}
-.nodeset v(xdut.gcp_n)={vdd < 1.71 ? 1.00827 : vdd < 1.89 ? 0.96144 : 0.99712}
-.nodeset v(xdut.sn)={vdd < 1.71 ? 0.80837 : vdd < 1.89 ? 0.90003 : 0.98982}
-.nodeset v(xdut.sp)={vdd < 1.71 ? 0.80837 : vdd < 1.89 ? 0.90003 : 0.98982}
-.nodeset v(xdut.xamp.gcn_p)={vdd < 1.71 ? 0.28356 : vdd < 1.89 ? 0.62981 : 0.70031}
-.nodeset v(xdut.xamp.gcp_p)={vdd < 1.71 ? 1.00827 : vdd < 1.89 ? 0.96144 : 0.99712}
+.nodeset v(xdut.cm_ctrl)={vdd < 1.71 ? 0.48772 : vdd < 1.89 ? 0.79451 : 0.86666}
+.nodeset v(xdut.gcn_n)={vdd < 1.71 ? 0.28358 : vdd < 1.89 ? 0.62983 : 0.70034}
+.nodeset v(xdut.gcp_n)={vdd < 1.71 ? 1.00823 : vdd < 1.89 ? 0.96141 : 0.99711}
+.nodeset v(xdut.sn)={vdd < 1.71 ? 0.80710 : vdd < 1.89 ? 0.89846 : 0.98858}
+.nodeset v(xdut.sp)={vdd < 1.71 ? 0.80710 : vdd < 1.89 ? 0.89846 : 0.98858}
+.nodeset v(xdut.xamp.gcn_p)={vdd < 1.71 ? 0.28358 : vdd < 1.89 ? 0.62983 : 0.70034}
+.nodeset v(xdut.xamp.gcp_p)={vdd < 1.71 ? 1.00823 : vdd < 1.89 ? 0.96141 : 0.99711}
 .nodeset v(xdut.xamp.naux)={vdd < 1.71 ? 0.67544 : vdd < 1.89 ? 0.62567 : 0.65720}
 .nodeset v(xdut.xamp.nbias)={vdd < 1.71 ? 0.69922 : vdd < 1.89 ? 0.65176 : 0.67800}
 .nodeset v(xdut.xamp.ncas)={vdd < 1.71 ? 0.88815 : vdd < 1.89 ? 0.87186 : 0.88600}
-.nodeset v(xdut.xamp.o1n)={vdd < 1.71 ? 0.54289 : vdd < 1.89 ? 0.87159 : 0.95201}
-.nodeset v(xdut.xamp.o1p)={vdd < 1.71 ? 0.54289 : vdd < 1.89 ? 0.87159 : 0.95201}
+.nodeset v(xdut.xamp.o1n)={vdd < 1.71 ? 0.54357 : vdd < 1.89 ? 0.87174 : 0.95152}
+.nodeset v(xdut.xamp.o1p)={vdd < 1.71 ? 0.54357 : vdd < 1.89 ? 0.87174 : 0.95152}
 .nodeset v(xdut.xamp.paux)={vdd < 1.71 ? 0.44327 : vdd < 1.89 ? 0.72977 : 0.80750}
 .nodeset v(xdut.xamp.pbias)={vdd < 1.71 ? 0.46611 : vdd < 1.89 ? 0.76695 : 0.84346}
 .nodeset v(xdut.xamp.pcas)={vdd < 1.71 ? 0.28050 : vdd < 1.89 ? 0.53981 : 0.61159}
-.nodeset v(xdut.xamp.vbn)={vdd < 1.71 ? 0.69990 : vdd < 1.89 ? 0.65390 : 0.68021}
-.nodeset v(xdut.xamp.vpre)={vdd < 1.71 ? 0.55189 : vdd < 1.89 ? 0.87565 : 0.95613}
+.nodeset v(xdut.xamp.vbn)={vdd < 1.71 ? 0.69941 : vdd < 1.89 ? 0.65390 : 0.68070}
+.nodeset v(xdut.xamp.vpre)={vdd < 1.71 ? 0.55166 : vdd < 1.89 ? 0.87294 : 0.95282}
 .nodeset v(xdut.xamp.vref_hi)={vdd < 1.71 ? 1.36266 : vdd < 1.89 ? 1.55819 : 1.73218}
 .nodeset v(xdut.xamp.vref_lo)={vdd < 1.71 ? 0.24607 : vdd < 1.89 ? 0.25104 : 0.25731}
 .nodeset v(xdut.xamp.xauxn.d1)={vdd < 1.71 ? 1.40456 : vdd < 1.89 ? 1.52837 : 1.71714}
@@ -26,8 +26,8 @@
 .nodeset v(xdut.xamp.xauxn.p)={vdd < 1.71 ? 0.60615 : vdd < 1.89 ? 0.81242 : 0.93404}
 .nodeset v(xdut.xamp.xauxn.qn)={vdd < 1.71 ? 1.13113 : vdd < 1.89 ? 1.01236 : 1.11517}
 .nodeset v(xdut.xamp.xauxn.qp)={vdd < 1.71 ? 1.13113 : vdd < 1.89 ? 1.01236 : 1.11517}
-.nodeset v(xdut.xamp.xauxn.rcn)={vdd < 1.71 ? 0.28356 : vdd < 1.89 ? 0.62981 : 0.70031}
-.nodeset v(xdut.xamp.xauxn.rcp)={vdd < 1.71 ? 0.28356 : vdd < 1.89 ? 0.62981 : 0.70031}
+.nodeset v(xdut.xamp.xauxn.rcn)={vdd < 1.71 ? 0.28358 : vdd < 1.89 ? 0.62983 : 0.70034}
+.nodeset v(xdut.xamp.xauxn.rcp)={vdd < 1.71 ? 0.28358 : vdd < 1.89 ? 0.62983 : 0.70034}
 .nodeset v(xdut.xamp.xauxn.tn)={vdd < 1.71 ? 0.11593 : vdd < 1.89 ? 0.14125 : 0.13499}
 .nodeset v(xdut.xamp.xauxn.tp)={vdd < 1.71 ? 0.11593 : vdd < 1.89 ? 0.14125 : 0.13499}
 .nodeset v(xdut.xamp.xauxp.d1)={vdd < 1.71 ? 0.16239 : vdd < 1.89 ? 0.19588 : 0.17950}
@@ -37,8 +37,8 @@
 .nodeset v(xdut.xamp.xauxp.p)={vdd < 1.71 ? 1.40493 : vdd < 1.89 ? 1.28951 : 1.40158}
 .nodeset v(xdut.xamp.xauxp.qn)={vdd < 1.71 ? 0.58713 : vdd < 1.89 ? 0.52781 : 0.57238}
 .nodeset v(xdut.xamp.xauxp.qp)={vdd < 1.71 ? 0.58713 : vdd < 1.89 ? 0.52781 : 0.57238}
-.nodeset v(xdut.xamp.xauxp.rcn)={vdd < 1.71 ? 1.00827 : vdd < 1.89 ? 0.96144 : 0.99712}
-.nodeset v(xdut.xamp.xauxp.rcp)={vdd < 1.71 ? 1.00827 : vdd < 1.89 ? 0.96144 : 0.99712}
+.nodeset v(xdut.xamp.xauxp.rcn)={vdd < 1.71 ? 1.00823 : vdd < 1.89 ? 0.96141 : 0.99711}
+.nodeset v(xdut.xamp.xauxp.rcp)={vdd < 1.71 ? 1.00823 : vdd < 1.89 ? 0.96141 : 0.99711}
 .nodeset v(xdut.xamp.xauxp.tn)={vdd < 1.71 ? 1.47772 : vdd < 1.89 ? 1.63321 : 1.80960}
 .nodeset v(xdut.xamp.xauxp.tp)={vdd < 1.71 ? 1.47772 : vdd < 1.89 ? 1.63321 : 1.80960}
 .nodeset v(xdut.xamp.xauxp.vc2)={vdd < 1.71 ? 1.43618 : vdd < 1.89 ? 1.31873 : 1.39889}
@@ -61,23 +61,25 @@
 .nodeset v(xdut.xamp.xbias.pcas_diode)={vdd < 1.71 ? 0.48866 : vdd < 1.89 ? 0.79215 : 0.86089}
 .nodeset v(xdut.xamp.xbias.start)={vdd < 1.71 ? 0.00073 : vdd < 1.89 ? 0.00126 : 0.00182}
 .nodeset v(xdut.xamp.xbias.start_pull)={vdd < 1.71 ? 1.45842 : vdd < 1.89 ? 1.58009 : 1.73787}
-.nodeset v(xdut.xamp.xcmfb.cmm)={vdd < 1.71 ? 0.49179 : vdd < 1.89 ? 0.79439 : 0.86712}
-.nodeset v(xdut.xamp.xcmfb.dsense)={vdd < 1.71 ? 0.49589 : vdd < 1.89 ? 0.79431 : 0.86760}
-.nodeset v(xdut.xamp.xcmfb.tail)={vdd < 1.71 ? 0.12638 : vdd < 1.89 ? 0.24876 : 0.29622}
-.nodeset v(xdut.xamp.xcmfb.vcms)={vdd < 1.71 ? 0.80675 : vdd < 1.89 ? 0.90007 : 0.98964}
-.nodeset v(xdut.xamp.xinput.cm1)={vdd < 1.71 ? 0.38835 : vdd < 1.89 ? 0.65456 : 0.75059}
-.nodeset v(xdut.xamp.xinput.dn)={vdd < 1.71 ? 0.66279 : vdd < 1.89 ? 0.61744 : 0.64559}
-.nodeset v(xdut.xamp.xinput.dp)={vdd < 1.71 ? 0.66279 : vdd < 1.89 ? 0.61744 : 0.64559}
-.nodeset v(xdut.xamp.xinput.m_n)={vdd < 1.71 ? 0.38835 : vdd < 1.89 ? 0.65456 : 0.75059}
-.nodeset v(xdut.xamp.xinput.m_p)={vdd < 1.71 ? 0.38835 : vdd < 1.89 ? 0.65456 : 0.75059}
+.nodeset v(xdut.xamp.xcmfb.cmm)={vdd < 1.71 ? 0.49501 : vdd < 1.89 ? 0.79857 : 0.87044}
+.nodeset v(xdut.xamp.xcmfb.dsense)={vdd < 1.71 ? 0.50231 : vdd < 1.89 ? 0.80264 : 0.87421}
+.nodeset v(xdut.xamp.xcmfb.tail)={vdd < 1.71 ? 0.12544 : vdd < 1.89 ? 0.24753 : 0.29524}
+.nodeset v(xdut.xamp.xcmfb.vcms)={vdd < 1.71 ? 0.80421 : vdd < 1.89 ? 0.89693 : 0.98717}
+.nodeset v(xdut.xamp.xinput.cm1)={vdd < 1.71 ? 0.38839 : vdd < 1.89 ? 0.65459 : 0.75061}
+.nodeset v(xdut.xamp.xinput.dn)={vdd < 1.71 ? 0.66277 : vdd < 1.89 ? 0.61742 : 0.64558}
+.nodeset v(xdut.xamp.xinput.dp)={vdd < 1.71 ? 0.66277 : vdd < 1.89 ? 0.61742 : 0.64558}
+.nodeset v(xdut.xamp.xinput.m_n)={vdd < 1.71 ? 0.38839 : vdd < 1.89 ? 0.65459 : 0.75061}
+.nodeset v(xdut.xamp.xinput.m_p)={vdd < 1.71 ? 0.38839 : vdd < 1.89 ? 0.65459 : 0.75061}
 .nodeset v(xdut.xamp.xinput.preset_b)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
 .nodeset v(xdut.xamp.xinput.preset_on)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
-.nodeset v(xdut.xamp.xinput.tail)={vdd < 1.71 ? 0.14610 : vdd < 1.89 ? 0.27294 : 0.31725}
+.nodeset v(xdut.xamp.xinput.tail)={vdd < 1.71 ? 0.14508 : vdd < 1.89 ? 0.27165 : 0.31623}
 .nodeset v(xdut.xamp.xn)={vdd < 1.71 ? 1.36903 : vdd < 1.89 ? 1.56301 : 1.73710}
-.nodeset v(xdut.xamp.xoutput.ccn)={vdd < 1.71 ? 0.80675 : vdd < 1.89 ? 0.90007 : 0.98964}
-.nodeset v(xdut.xamp.xoutput.ccp)={vdd < 1.71 ? 0.80675 : vdd < 1.89 ? 0.90007 : 0.98964}
-.nodeset v(xdut.xamp.xoutput.gnn)={vdd < 1.71 ? 0.69983 : vdd < 1.89 ? 0.65390 : 0.68021}
-.nodeset v(xdut.xamp.xoutput.gnp)={vdd < 1.71 ? 0.69983 : vdd < 1.89 ? 0.65390 : 0.68021}
+.nodeset v(xdut.xamp.xoutput.bst_n)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
+.nodeset v(xdut.xamp.xoutput.bst_p)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
+.nodeset v(xdut.xamp.xoutput.ccn)={vdd < 1.71 ? 0.80421 : vdd < 1.89 ? 0.89693 : 0.98717}
+.nodeset v(xdut.xamp.xoutput.ccp)={vdd < 1.71 ? 0.80421 : vdd < 1.89 ? 0.89693 : 0.98717}
+.nodeset v(xdut.xamp.xoutput.gnn)={vdd < 1.71 ? 0.69936 : vdd < 1.89 ? 0.65390 : 0.68070}
+.nodeset v(xdut.xamp.xoutput.gnp)={vdd < 1.71 ? 0.69936 : vdd < 1.89 ? 0.65390 : 0.68070}
 .nodeset v(xdut.xamp.xoutput.power_b)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
 .nodeset v(xdut.xamp.xoutput.power_ok)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
 .nodeset v(xdut.xamp.xoutput.preset_b)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}

@@ -46,7 +46,7 @@ csn samn 0 10p
 .control
 save v(vdd) v(enable) v(preset) v(ready) v(samp) v(samn) v(outp) v(outn) v(vocm)
 + v(xdut.xamp.o1p) v(xdut.xamp.o1n) v(xdut.xamp.vpre) v(xdut.xamp.vbn)
-+ v(xdut.xamp.xoutput.gnp) v(xdut.xamp.xoutput.gnn) v(xdut.xamp.cm_ctrl)
++ v(xdut.xamp.xoutput.gnp) v(xdut.xamp.xoutput.gnn) v(xdut.cm_ctrl)
 run
 
 * preset state 1 ns before release
@@ -62,12 +62,12 @@ meas tran vbn_before find v(xdut.xamp.vbn) at=t_before
 meas tran outp_before find v(outp) at=t_before
 meas tran outn_before find v(outn) at=t_before
 meas tran vocm_before find v(vocm) at=t_before
-meas tran cmfb_before find v(xdut.xamp.cm_ctrl) at=t_before
+meas tran cmfb_before find v(xdut.cm_ctrl) at=t_before
 
 * settled run values at the end of the hold
 meas tran vpre_settled avg v(xdut.xamp.vpre) from=8400n to=8500n
 meas tran vbn_settled avg v(xdut.xamp.vbn) from=8400n to=8500n
-meas tran cmfb_settled avg v(xdut.xamp.cm_ctrl) from=8400n to=8500n
+meas tran cmfb_settled avg v(xdut.cm_ctrl) from=8400n to=8500n
 
 let release_ns = t_release * 1e9
 let o1p_vpre_mv = (o1p_before - vpre_before) * 1000

@@ -59,7 +59,7 @@ Preset with a booster on vpre
 
 While preset is high, o1p and o1n are pulled from vdd to vpre, and each battery moves from vdd to vpre - vbn, about 4 pC a side. The vpre and vbn legs alone (15 uA and 7 uA) cannot move that charge within the 56-cycle count at ss_cold, and an output hold switch at vocm barely conducts there. The preset is therefore built as follows, with the count and the order of preset and release unchanged.
 
-The output stage holds a vpre booster, eight copies of the vpre leg at its current density: a diode-connected 160/0.25 pfet and a 120/0.5 nfet sink biased from vbn. Each drain is joined to vpre by a transmission gate that preset closes, so the booster adds 120 uA of drive in either direction during preset and draws nothing outside it. The sink of the vpre leg in the bias block is biased from vbn rather than nbias, like MON and the booster sink, so the booster settles at the leg's own voltage and vpre copies MOP at the current that MON carries. The vbn leg carries 28 uA instead of 7 uA.
+The output stage holds a vpre booster, eight copies of the vpre leg at its current density: a 160/0.25 pfet with its gate on vpre and a 120/0.5 nfet sink with its gate on vbn. Each drain is joined to vpre by its own transmission gate that preset closes, so the pfet is diode-connected through its gate while preset is high, and the booster adds 120 uA of drive in either direction during preset and draws nothing outside it. Because both gates sit on the references themselves, the drop across the gates shifts only the drains and not the booster's current. The sink of the vpre leg in the bias block is biased from vbn rather than nbias, like MON and the booster sink, so the booster settles at the leg's own voltage and vpre copies MOP at the current that MON carries. The vbn leg carries 28 uA instead of 7 uA.
 
 The o1 gates and the booster gates are 32/0.15 nfets beside 64/0.15 pfets. The output hold gates are 192/0.15 nfets beside 16/0.15 pfets, because near vocm at 1.62 V and -40 C only the nfet conducts, in weak inversion, and it carries the imbalance of the output pair and the current of the feedback network.
 

@@ -52,12 +52,17 @@ def main():
     states = {corner: settled(corner) for corner in CORNERS}
     schematic = [settled(corner, schematic=True) for corner in CORNERS]
     names = sorted(set.intersection(*(set(state) for state in list(states.values()) + schematic)))
-    with open(os.path.join(ROOT, "benches", "nodesets.inc"), "w") as handle:
-        handle.write("* typed out by scripts/make_nodesets.py from the rest bench after 10 us at ss_cold, tt and ff_cold\n")
-        handle.write("* the supply picks the set, and at 1.62 V the cold set serves the hot corner too\n")
-        for name in names:
-            low, typical, high = (states[corner][name] for corner in CORNERS)
-            handle.write(f".nodeset {name}={{vdd < 1.71 ? {low:.5f} : vdd < 1.89 ? {typical:.5f} : {high:.5f}}}\n")
+    # the driver as xdut, and its amplifier and feedback network as xamp and xfeedback in the loop and
+    # aux benches, which open one pair of the amplifier's ports
+    for filename, prefix, keep in (("nodesets.inc", "xdut.", lambda name: True),
+                                   ("nodesets_amplifier.inc", "", lambda name: name.startswith("v(xdut.x"))):
+        with open(os.path.join(ROOT, "benches", filename), "w") as handle:
+            handle.write("* typed out by scripts/make_nodesets.py from the rest bench after 10 us at ss_cold, tt and ff_cold\n")
+            handle.write("* the supply picks the set, and at 1.62 V the cold set serves the hot corner too\n")
+            for name in filter(keep, names):
+                low, typical, high = (states[corner][name] for corner in CORNERS)
+                node = "v(" + prefix + name[len("v(xdut."):]
+                handle.write(f".nodeset {node}={{vdd < 1.71 ? {low:.5f} : vdd < 1.89 ? {typical:.5f} : {high:.5f}}}\n")
     return 0
 
 
