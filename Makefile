@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 
 include logic/logic.mk
 
-.PHONY: all layout settle test unit signoff op-table offset-split crossings corners clean
+.PHONY: all layout settle test unit signoff op-table offset-split crossings results-table corners clean
 
 all: logic
 
@@ -38,6 +38,9 @@ offset-split: logic layout
 
 crossings: logic layout
 	python3 scripts/crossings.py > doc/crossings.rst
+
+results-table: logic layout
+	python3 scripts/results_table.py > doc/results_table.md
 
 corners: logic layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) settle --corner $$corner; done

@@ -37,7 +37,7 @@ The AuxN output sat at 0.185 V at ss_cold, below the 0.25 V floor of its output 
 Aux bench fixture
 -----------------
 
-The first aux bench loaded the aux amplifiers with a copy of stage 2 at the planned sizes. It read 72 degrees at ff_cold while the real driver rang, because stage 2 had changed since. The bench now composes the driver from its leaves and breaks the aux outputs by injection, so it always sees the current stage 2.
+The first aux bench loaded the aux amplifiers with a copy of stage 2 at the planned sizes. It read 72 degrees at ff_cold while the real driver rang, because stage 2 had changed since. The loop and aux testbenches then composed the driver from its leaves but retyped its wiring. Now the amplifier carries its loop break points as pairs of ports (cm_out and cm_ctrl, gcn_n and gcn_n_gate, gcp_n and gcp_n_gate), which the driver joins, and the feedback network is a subcircuit of its own. Both testbenches instantiate the amplifier and the feedback network and open only the pair they inject into. The aux outputs are opened on side n because the operating-point testbench probes gcn_p and gcp_p inside the amplifier. The move left every loop and aux figure unchanged at tt and ff_cold (``signoff sim signoff/driver.toml loop`` and ``aux``, for example pm_diff_deg 71.58 and aux_p_pm_deg 39.68 at ff_cold, before the offset repair). Since the loop testbench now holds the real lead capacitors Cf, the differential margin it reads rose with the larger Cf of the offset repair (81.7 degrees at ff_cold in ``signoff run signoff/driver.toml``).
 
 Follower loop compensation
 --------------------------
@@ -52,7 +52,19 @@ At ss_hot the wake bench read o1 611 mV away from vpre at the release edge, and 
 Ringing after release at ss_cold
 --------------------------------
 
-With the preset fixed, the wake bench still reads 2494 ns at ss_cold. After release the differential output rings at about 15 MHz with a slowly decaying envelope for about 1.2 us, while the AuxN output swings around its 0.25 V floor. The settle bench at the same corner settles in 88 ns, so the ringing belongs to the state in which the loop closes after preset. Two attempts raised the AuxN output without changing the wake figure: MCN at 160/0.35 (2490 ns), and MCN at 80/0.25, which lifts the AuxN output to 288 mV at ss_cold (2491 ns). The AuxN floor is therefore not the cause. The second size is kept for its headroom. During preset Cbat stores vpre - vbn, and after release the MON gate sits about 50 mV below vbn while o1 settles about 190 mV above vpre, so the output stage runs well below its quiescent current until Rlarge recharges Cbat. The low output transconductance in that state is the likely cause of the ringing. It is still open.
+With the preset switches fixed, the wake bench still read 2494 ns at ss_cold. After release the differential output rang at about 15 MHz with a slowly decaying envelope for about 1.2 us, while the AuxN output swung around its 0.25 V floor. Two attempts raised the AuxN output without changing the wake figure: MCN at 160/0.35 (2490 ns), and MCN at 80/0.25, which lifts the AuxN output to 288 mV at ss_cold (2491 ns). The second size is kept for its headroom. The ringing came from the preset state, which had not converged at release (next section).
+
+Preset convergence at ss_cold
+-----------------------------
+
+The wake bench read 2491 ns and a ready error of 145.6 mV at ss_cold, because the preset state had not converged when preset fell at 1266 ns. The o1 nodes were pulled from vdd only by the 15 uA vpre leg, and vbn, kicked to -0.31 V through Cbat, recovered on its 7 uA leg. Each attempt below was run with ``signoff sim signoff/driver.toml wake --corner CORNER``, and the first three figures were read about the value at 2.6 us.
+
+1. The booster of the next section, the 28 uA vbn leg and 32 um output hold nfets gave 1225 ns and 0.033 mV at ss_cold. Before release the outputs were 11 and 17 mV off vocm, and cm_ctrl was 16 mV off its run value.
+2. Output hold nfets at 96 um brought the outputs to 6.6 and 8.9 mV off vocm. At ss_hot o1 was 4.2 and 5.0 mV off vpre, because the 8/16 o1 gates are about 1.6 kOhm at 0.85 V and 125 C.
+3. Output nfets at 192 um and o1 and booster gates at 32/64 held at the four corners, but a scan of supply and temperature read vpre 10.6 mV and cm_ctrl 10.7 mV off their run values at ff, 1.98 V, 125 C. vbn sat 2 to 3 mV above nbias, which made the booster's sink stronger than the leg's.
+4. The vpre leg's sink moved to vbn and the CMFB loads widened to 86. Over 17 points of supply and temperature every preset node was within 5.4 mV and wake-up took 1214 to 1227 ns. With the final value taken 7 us after ready, the ready error was at most 0.10 mV.
+
+With the drawn core extracted, ``signoff run signoff/driver.toml`` reads wake-up in 1237 to 1251 ns and a ready error of 0.094 to 0.116 mV at the four corners. Two brief excursions beyond the rails remain at power-up and are listed as ``preset_kick``: the MON gates dip to -0.14 V for about 1 ns at the preset edge, and o1 rises up to 0.23 V above vdd for about 5 ns when the bias core starts. A weaker Rlarge short (1/0.5) cut the o1 rise to 80 mV, but the MON gates then dipped to -0.11 V as o1 fell and took about 100 ns to settle, so it was reverted.
 
 Preset with a booster on vpre
 -----------------------------
@@ -86,7 +98,12 @@ The wake bench prints the preset state 1 ns before release: each o1 against vpre
 AuxP phase margin at ff_cold
 ----------------------------
 
-With the real bias block the AuxP loop has 39.7 degrees of margin at ff_cold, against 61 to 75 degrees at the other corners. Two attempts changed the AuxP output compensation capacitor from 33 fF: 74 fF lowered the crossover to 24 MHz and the margin to 33.3 degrees, and 18 fF gave 35.3 degrees with a crossing near 180 MHz. The loop gain has more than one 0 dB crossing there, because the follower's own loop interacts with it. The 33 fF value is kept, and the row stays open.
+The aux bench reads the worst phase margin over every 0 dB crossing and the gain margin over every crossing of -180 degrees, for both aux loops and both follower loops. With a 35 um square shunt-gate capacitor, AuxP had 38.7 degrees at ff_cold with a single crossing. Its follower loop crossed over at 19.5 MHz with 5.1 dB of gain margin and reached -180 degrees at 32 MHz, at the AuxP crossover of 30 MHz, so the follower's peaking dented the AuxP loop gain (``signoff sim signoff/driver.toml aux --corner ff_cold``). Two earlier attempts on the AuxP output capacitor (74 fF: 33.3 degrees, 18 fF: 35.3 degrees) did not touch this. The third attempt moved the follower's crossover down with a larger shunt-gate capacitor. At 50 um square AuxP had 65.2 degrees, but the shunt gate was still moving when preset ended at ss_hot. It starts near vdd at power-up and is pulled down by a net 3 uA, and wake-up there rose from 1226 ns to 2496 ns (wake bench, ss_hot). At 45 um wake-up was 1794 ns with 32 mV of ready error. The capacitor is 40 um square, which gives 51.3 degrees at ff_cold and 63.0 to 68.9 degrees at the other corners on the schematic, with the follower margins at 63.5 degrees or more and 6.2 dB of AuxP gain margin. With the drawn AuxP extracted, ``signoff run signoff/driver.toml`` reads 50.6 degrees at ff_cold and a follower margin of 55.0 degrees. A wider margin would need the shunt gate held near its operating point during preset.
+
+Doublet settling
+----------------
+
+The doublet rows read the recovery of X and Y from a 1 uA current step with the driver's loop closed, no longer ln(2000)/(2 pi f). The step is differential, and the time is read when the node comes back within 1/2000 of its peak excursion. On the schematic the worst figures were 54.2 ns for AuxN and 48.5 ns for AuxP (ss_hot), against 42.8 and 59.3 ns from the formula. A step into xp or yp alone also excites the common-mode aux loop. Above the follower's crossover, node P follows about two thirds of a common-mode input swing, so that loop crosses over near 24 MHz with about 53 degrees, and Y rings at about 25 MHz. Such a step needs up to 121 ns on AuxN and 186 ns on AuxP, and both figures are printed beside the rows (``aux_n_doublet_single_ns``, ``aux_p_doublet_single_ns``). With P held by an ideal capacitor the same step settles in 60 ns. A capacitor from P to the rail (387 ns, follower margin 41 degrees) and more follower current (160 ns) did not help. The differential output does not show this ringing.
 
 Final value of the settle step
 ------------------------------

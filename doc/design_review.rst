@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and again on a second reading of the plan and the specification. Each finding is kept below with its fix, its status and the run that shows it. Every figure is from the schematic, taken from one ``signoff run signoff/driver.toml`` (the run that ``make test`` makes) unless the row names ``make op-table``, which runs ``signoff sim signoff/driver.toml op`` at the four corners and writes the operating-point table.
+The plan was reviewed before any circuit existed, and again on a second reading of the plan and the specification. Each finding is kept below with its fix, its status and the run that shows it. The figures of the first two reviews are from the schematic, taken from one ``signoff run signoff/driver.toml`` (the run that ``make test`` makes) unless the row names ``make op-table``, which runs the operating-point bench at the four corners and writes the operating-point table. The later reviews name their runs, which use the drawn core extracted unless they say schematic.
 
 First review
 ------------
@@ -85,9 +85,9 @@ First review
    * - R12
      - offset margin smaller than the sampling error
      - minor
-     - loads and their stage-2 copies at 40 um2 each
-     - open
-     - offset bench: sigma 3.23 mV over 30 seeds at tt (listed)
+     - see C3 below
+     - fixed
+     - offset bench: sigma 2.08 mV over 30 seeds at tt (``signoff run signoff/driver.toml``)
 
 Second review
 -------------
@@ -108,11 +108,121 @@ Both cases held for the plan.
      - ready has no defined meaning, so the converter could sample while the output is still at vocm
      - serious
      - ready rises 12 cycles after preset falls and falls with power_on; the wake bench bounds the output error from ready on
-     - open
-     - wake bench, row ready_accuracy: 0.03 mV at tt, ss_hot and ff_cold, 145.6 mV at ss_cold (listed)
+     - fixed
+     - wake bench, row ready_accuracy: 0.094 to 0.116 mV at the four corners (``signoff run signoff/driver.toml``), after C1
    * - S2
      - the followers' own loops are never shown stable
      - serious
      - injection at each shunt gate and node P, rows of 45 degrees; node P watched in the settle bench
      - fixed
      - aux bench: follower margins 64.7 (AuxN) and 47.2 (AuxP) degrees at ff_cold; settle bench: node P 0.054 mV peak to peak at worst
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read from its netlists, a clean-clone CI run and waveforms of single benches. Unless a row names another run, its figures come from ``signoff run signoff/driver.toml`` with the input stage, AuxN and AuxP drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 24 6 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Run and figure
+   * - C1
+     - wake bench at ss_cold: the preset has not converged at release, 2491 ns and 145.6 mV of ready error
+     - serious
+     - vpre booster during preset, vpre's sink on vbn, a 28 uA vbn leg, wider hold switches, CMFB loads of 86; the preset state printed 1 ns before release and bounded by the rows preset_hold, preset_outputs and preset_references
+     - fixed
+     - wake bench: wakeup 1237 to 1251 ns, ready_accuracy 0.094 to 0.116 mV, preset_hold 0.54 mV, preset_outputs 5.42 mV (ss_cold), preset_references 3.98 mV at worst. Start-up excursions beyond the rails listed as ``preset_kick``
+   * - C2
+     - AuxP margin read at the last crossing only, 39.7 deg at ff_cold
+     - serious
+     - worst margin over every 0 dB crossing and the gain margin, for both aux loops and both follower loops; AuxP shunt-gate capacitor from 35 to 40 um square (third attempt)
+     - fixed, below the 60 deg budget
+     - aux bench: AuxP margin 50.6 deg at ff_cold, 62.5 to 68.0 deg elsewhere; AuxP follower margin 55.0 deg at ff_cold; AuxP gain margin 6.2 dB at ff_cold on the schematic (``signoff sim signoff/driver.toml aux --corner ff_cold --schematic``)
+   * - C3
+     - offset sigma 3.23 mV over 30 samples against 3 mV
+     - serious
+     - per-device split (``make offset-split``); loads and copies at 40/1, half copies at 20/1, sinks and diodes at 60/1, pair at 160/0.5, Cf at 14.5 um square
+     - fixed
+     - offset bench: 2.08 mV at tt; split 2.14 mV at tt (pair 29%, loads 39%), 2.89 mV before (loads 43%, pair 31%)
+   * - C4
+     - doublet settling taken from a one-pole formula
+     - minor
+     - differential 1 uA current steps into X and Y with the loop closed; the formula and a one-sided step printed beside
+     - fixed
+     - aux bench: AuxN doublet 72.6 ns (tt), AuxP doublet 68.6 ns (ss_hot) at worst
+   * - C4a
+     - a one-sided step into X or Y excites the common-mode aux loop, which crosses near 24 MHz with about 53 deg
+     - minor
+     - none yet; with node P held by an ideal capacitor the step settles in 60 ns
+     - open
+     - aux bench on the schematic: ``aux_n_doublet_single_ns`` up to 121 ns, ``aux_p_doublet_single_ns`` up to 186 ns. The differential output does not show it (settle bench)
+   * - C5
+     - settling measured about the value 500 ns after the step, while a 0.15 to 0.20 mV tail lasts microseconds
+     - minor
+     - final values from the DC solution at either input level in the settle bench; the wake bench holds 7 us past ready
+     - fixed
+     - settle bench: tail_edge1_mv 0.20 (tt) to 0.32 (ss_cold) on the schematic; settling 93.9 to 121.8 ns
+   * - C6
+     - operating points only through ngspice's transient fallback
+     - minor
+     - nodesets from the rest bench (``scripts/make_nodesets.py``), chosen by supply, on the nets that the schematic and the extraction share
+     - fixed
+     - ``make op-table``: no fallback at the four corners, every node within 0.075 mV of the settled transient on the schematic; no fallback note from the loop and aux benches in ``signoff run signoff/driver.toml``
+   * - C7
+     - loop wiring typed twice in the loop and aux benches
+     - minor
+     - break points as pairs of the amplifier's ports, joined in the driver; the feedback network as its own subcircuit
+     - fixed
+     - loop and aux benches read the same figures before and after at tt and ff_cold
+
+Review of the preset change
+---------------------------
+
+The vpre booster of C1 changed the architecture, so the plan (design notes, section "Preset with a booster on vpre") was reviewed on paper against the specification alone. A first reading took the booster pfet as diode-connected on its own drain, which the plan had not made clear. The plan now states that its gate sits on vpre. The findings of the second reading are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 24 6 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Run and figure
+   * - P1
+     - during preset the CM loop is open, so a CMFB pair offset moves cm_ctrl away from its run value by the CMFB gain
+     - serious
+     - none; a switch on cm_ctrl to a replica would need a preset pin on the cmfb cell
+     - open
+     - ``signoff sim signoff/driver.toml wake --corner tt --samples 30``: cm_ctrl 3.3 mV sigma, 12.1 mV at worst against the 10 mV of preset_references; wake-up 1227 to 1259 ns and ready error at most 0.154 mV in every sample
+   * - P2
+     - a full-scale input steers the pair, so the o1 gates would carry the branch imbalance
+     - serious
+     - already in the design: the input short gate and the M-node short during preset
+     - covered
+     - wake bench, full-scale input held: preset_hold 0.54 mV at worst (ss_hot)
+   * - P3
+     - at the preset edge the MON gates share charge with vbn, so the booster sink and the vpre sink idle until vbn recovers
+     - minor
+     - none; the preset converges about 450 ns before release at ss_cold
+     - accepted
+     - wake bench: preset_references 2.54 mV at ss_cold; MON gate dip at the edge listed as ``preset_kick``
+   * - P4
+     - the rows read 1 ns before release and miss the charge that the hold gates inject at release
+     - minor
+     - none; the differential part cancels, and wake-up and ready accuracy are read after release
+     - covered
+     - wake bench: ready_accuracy 0.116 mV at worst
+   * - P5
+     - hold-gate leakage in power-down
+     - minor
+     - none needed
+     - covered
+     - supply bench: power-down current 1.66 uA at ff_cold, 125 C

@@ -33,7 +33,7 @@ def run(corner):
     operating = last_point(os.path.join(folder, "op.raw"))
 
     # the same nodes after 10 us of transient at rest
-    subprocess.run(["signoff", "sim", "design/design.toml", "rest", "--corner", corner], cwd=ROOT, check=True,
+    subprocess.run(["signoff", "sim", "design/design.toml", "rest", "--corner", corner, "--schematic"], cwd=ROOT, check=True,
                    capture_output=True)
     settled = last_point(os.path.join(ROOT, "build", "signoff", "design.sim.rest", "spec", "rest", corner, "rest.raw"))
     nodes = [name for name in settled if name.startswith("v(xdut.") and "#" not in name and name in operating]
