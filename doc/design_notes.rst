@@ -138,6 +138,11 @@ The first drawing used the first-cut sizes of the input stage. With full-height 
 
 In the first AuxP drawing the input pair and follower stood in a well on p as wide as the cell, which put 172 fF on p. ``signoff run signoff/driver.toml`` then read 26.1 degrees of follower margin at ff_cold (47.2 degrees on the schematic). The well was cut to one diffusion with the shunt halves beside it in their own vdd wells (p down to 31 fF, 35.6 degrees in ``signoff sim signoff/driver.toml aux --corner ff_cold``). The nfet row was moved next to it so that gcp_p and gcp_n stay short, and the compensation capacitors were placed beside their resistors. The margin is then 37.1 degrees at ff_cold. Schematic runs with added loads show about 6 degrees lost for every 12 fF on gcp_p and gcp_n, where the drawn cell puts about 21 fF.
 
+Gain at the fast, hot, low-supply crossing
+------------------------------------------
+
+``make crossings`` met every binding row at the five crossing corners with the drawn cells extracted, but the DC gain at ff, 1.62 V, 125 C with low passives read 107.9 dB, 2.9 dB above the limit and below the 130 dB stretch row. There the operating-point bench (``signoff sim design/design.toml op --corner ff_hot_1v62 --schematic``) puts MN only 38 mV above VDSsat, because the offset repair doubled the overdrive of the loads and their copies. A larger PTAT current out of the vref_hi tap (xmhi_ptat at 8.4 um instead of 7) lowered X by about 30 mV and raised MN's margin to 70 mV, but the gain only rose to 108.1 dB, so MN is not what limits it, and the AuxN output cascode fell from 72 to 34 mV above VDSsat at ss_cold. The tap was left as it was. The crossing stays listed in the crossings table.
+
 Simulator limits
 ----------------
 

@@ -645,6 +645,31 @@ def draw_input_stage(layout):
     return plan.finish()
 
 
+def compensation(plan, out_p, out_n):
+    """both compensation resistors, and their capacitors right above, which keeps rcp and rcn short"""
+    sizes = plan.sizes
+    w, l = sizes["xrcp"]
+    if sizes["xrcn"] != (w, l):
+        raise ValueError("xrcp and xrcn must be equal")
+    plan.resistor_row(nm(w), nm(l), [(out_p, "rcp"), (out_n, "rcn")])
+
+    w, l = sizes["xccp"]
+    if sizes["xccn"] != (w, l):
+        raise ValueError("xccp and xccn must be equal")
+    y = plan.y
+    plan.mim(-3000 - nm(w), y, w, l, "rcp", "vss", "left")
+    plan.mim(3000, y, w, l, "rcn", "vss", "right")
+    plan.y = y + nm(l) + 1500
+
+
+def follower_capacitor(plan, rail):
+    """the follower's capacitor on top of the cell"""
+    y = plan.y + 1000
+    w_gs, l_gs = plan.sizes["xcgs"]
+    plan.mim(-half(nm(w_gs)), y, w_gs, l_gs, "gs", rail, "right")
+    plan.y = y + nm(l_gs) + 1000
+
+
 def draw_aux_n(layout):
     plan = Floorplan(layout, "aux_n")
     sizes = plan.sizes
@@ -669,20 +694,7 @@ def draw_aux_n(layout):
         ([plan.device("xmc2n", "gcn_n", "qn", "vss")], "right", "qn"),
     ], None)
 
-    # compensation resistors
-    w, l = sizes["xrcp"]
-    if sizes["xrcn"] != (w, l):
-        raise ValueError("xrcp and xrcn must be equal")
-    plan.resistor_row(nm(w), nm(l), [("gcn_p", "rcp"), ("gcn_n", "rcn")])
-
-    # their capacitors right above, which keeps rcp and rcn short
-    w, l = sizes["xccp"]
-    if sizes["xccn"] != (w, l):
-        raise ValueError("xccp and xccn must be equal")
-    y = plan.y
-    plan.mim(-3000 - nm(w), y, w, l, "rcp", "vss", "left")
-    plan.mim(3000, y, w, l, "rcn", "vss", "right")
-    plan.y = y + nm(l) + 1500
+    compensation(plan, "gcn_p", "gcn_n")
 
     # pmos sources and cascodes in one well on vdd
     well_y0 = plan.y
@@ -697,11 +709,7 @@ def draw_aux_n(layout):
     well_y1 = plan.y - ROW_GAP
     cell.box(NWELL, plan.x_min - 800, well_y0 - 400, plan.x_max + 800, well_y1 + 200)
 
-    # the follower's capacitor on top
-    y = plan.y + 1000
-    w_gs, l_gs = sizes["xcgs"]
-    plan.mim(-half(nm(w_gs)), y, w_gs, l_gs, "gs", "vss", "right")
-    plan.y = y + nm(l_gs) + 1000
+    follower_capacitor(plan, "vss")
 
     plan.left = ["vss", "fnp", "vdd", "qp", "gcn_p", "vss", "xp", "rcp", "d1", "vdd", "ncas", "naux",
                  "vref_hi"]
@@ -736,20 +744,7 @@ def draw_aux_p(layout):
         ([plan.device("xmsinkn", "fnn", "vss", "naux")], "right"),
     ], "vss")
 
-    # compensation resistors
-    w, l = sizes["xrcp"]
-    if sizes["xrcn"] != (w, l):
-        raise ValueError("xrcp and xrcn must be equal")
-    plan.resistor_row(nm(w), nm(l), [("gcp_p", "rcp"), ("gcp_n", "rcn")])
-
-    # their capacitors right above, which keeps rcp and rcn short
-    w, l = sizes["xccp"]
-    if sizes["xccn"] != (w, l):
-        raise ValueError("xccp and xccn must be equal")
-    y = plan.y
-    plan.mim(-3000 - nm(w), y, w, l, "rcp", "vss", "left")
-    plan.mim(3000, y, w, l, "rcn", "vss", "right")
-    plan.y = y + nm(l) + 1500
+    compensation(plan, "gcp_p", "gcp_n")
 
     # pmos on vdd
     well_y0 = plan.y
@@ -763,11 +758,7 @@ def draw_aux_p(layout):
     ], "vdd")
     cell.box(NWELL, plan.x_min - 800, well_y0 - 400, plan.x_max + 800, plan.y - ROW_GAP + 200)
 
-    # the follower's capacitor on top
-    y = plan.y + 1000
-    w_gs, l_gs = sizes["xcgs"]
-    plan.mim(-half(nm(w_gs)), y, w_gs, l_gs, "gs", "vdd", "right")
-    plan.y = y + nm(l_gs) + 1000
+    follower_capacitor(plan, "vdd")
 
     plan.left = ["vss", "fnp", "vdd", "gcp_p", "vss", "yp", "rcp", "d1", "vdd", "vc2", "ncas",
                  "naux", "vref_lo"]

@@ -45,7 +45,7 @@ def main():
     print("================")
     print()
     print("Made by ``make crossings``, which runs ``signoff sim design/design.toml BENCH --corner CORNER``")
-    print("on the schematic for the shortest bench of each block. These runs are outside CI.")
+    print("with the drawn cells extracted, for the shortest bench of each block. These runs are outside CI.")
     print()
     print("=============  ==================================================")
     print("corner         process, supply, temperature, passives")
