@@ -2,7 +2,7 @@ Crossing corners
 ================
 
 Made by ``make crossings``, which runs ``signoff sim design/design.toml BENCH --corner CORNER``
-on the schematic for the shortest bench of each block. These runs are outside CI.
+with the drawn cells extracted, for the shortest bench of each block. These runs are outside CI.
 
 =============  ==================================================
 corner         process, supply, temperature, passives
@@ -124,4 +124,4 @@ tt_mid        wake     preset_outputs               met      0.0855 mV (at most 
 tt_mid        wake     preset_references            met      3.8411 mV (at most 10)
 ============  =======  ===========================  =======  ==========================
 
-1 rows missed or did not run.
+Rows missed or not run: 1 (the stretch gain row at ff_hot_1v62).

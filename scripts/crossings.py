@@ -72,7 +72,7 @@ def main():
         print("  ".join(str(text).ljust(width) for text, width in zip(line, widths)).rstrip())
     print(rule)
     print()
-    print(f"{misses} rows missed or did not run.")
+    print(f"Rows missed or not run: {misses}.")
     return 0
 
 
