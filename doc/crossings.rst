@@ -124,4 +124,4 @@ tt_mid        wake     preset_outputs               met      0.0855 mV (at most 
 tt_mid        wake     preset_references            met      3.8411 mV (at most 10)
 ============  =======  ===========================  =======  ==========================
 
-Rows missed or not run: 1 (the stretch gain row at ff_hot_1v62).
+Rows missed or not run: 1.
