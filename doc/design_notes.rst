@@ -27,7 +27,7 @@ A sigma from 30 samples carries about 13% of its own uncertainty, so the offset 
 5. Loads and copies at 40/1 and half copies at 20/1 keep the copies' gate area and double their overdrive. The margins stay at 76.2 degrees (tt) and 71.7 (ff_cold), the copy VSD - VDSsat is 141 mV at ss_cold, and the split falls to 2.49 mV. Kept.
 6. The input pair at 160/0.5 then holds the largest share. It adds gate capacitance at the summing node, so the lead capacitors Cf grow from 11 to 14.5 um square to keep Rf Cf = Rin Cin. Settling at tt is 94 ns against 68 ns before (a sweep of Cf from 11 to 16 um gave 119 to 93 ns, with the best near 15 um). Kept.
 
-With these sizes the split reads 2.14 mV at tt, and the offset bench reads a sigma of 2.45 mV over 30 samples at tt and ff_cold and 2.55 mV at ss_cold (``signoff sim signoff/driver.toml offset --corner CORNER``), 15% to 18% below the limit. The cost is settling time, which grew by about a third at every corner and still leaves 40% of the 200 ns.
+With these sizes the split reads 2.14 mV at tt, and the offset bench reads a sigma of 2.45 mV over 30 samples at tt and ff_cold and 2.55 mV at ss_cold (``signoff sim signoff/driver.toml offset --corner CORNER``), 15% to 18% below the limit. With the input stage drawn, its R_CMIN split into four units each and the cell extracted, ``signoff run signoff/driver.toml`` reads 2.08 mV at tt, where every finger of the extracted netlist takes its own mismatch draw. The cost is settling time, which grew by about a third at every corner and still leaves 40% of the 200 ns.
 
 AuxN output floor at ss_cold
 ----------------------------
