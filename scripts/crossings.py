@@ -1,12 +1,10 @@
 """Runs the shortest bench of each block at the crossing corners of design/design.toml and prints
 the rows that each run judged, as reStructuredText. A bench that does not run is reported as such."""
 
-import os
 import re
-import subprocess
 import sys
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+from signoff_sim import sim
 CORNERS = [
     ("ss_cold_1v98", "ss, 1.98 V, -40 C, resistors and capacitors high"),
     ("ff_hot_1v62", "ff, 1.62 V, 125 C, resistors and capacitors low"),
@@ -25,8 +23,7 @@ ROW = re.compile(r"^row (\S+), (met|missed|not met|failed)[^:]*: (.*)$")
 
 
 def run(bench, corner):
-    result = subprocess.run(["signoff", "sim", "design/design.toml", bench, "--corner", corner],
-                            cwd=ROOT, capture_output=True, text=True)
+    result, _ = sim("design/design.toml", bench, corner, check=False)
     rows = []
     for line in result.stdout.splitlines():
         match = ROW.match(line.strip())

@@ -4,10 +4,10 @@ xdut includes it, so that its operating point starts near the settled state and 
 ngspice's transient fallback. Each nodeset picks its value by the supply."""
 
 import os
-import subprocess
 import sys
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+from signoff_sim import ROOT, sim
+
 CORNERS = ["ss_cold", "tt", "ff_cold"]
 
 
@@ -35,14 +35,16 @@ def kept(name):
     return len(path) == 2 or (path[1] == "xamp" and len(path) in (3, 4))
 
 
+def rest_point(corner, schematic=False):
+    """every node voltage at the end of the rest bench"""
+    _, folder = sim("design/design.toml", "rest", corner, schematic)
+    return last_point(os.path.join(folder, "rest.raw"))
+
+
 def settled(corner, schematic=False):
-    command = ["signoff", "sim", "design/design.toml", "rest", "--corner", corner] + (["--schematic"] if schematic else [])
-    subprocess.run(command, cwd=ROOT, check=True, capture_output=True)
-    raw = os.path.join(ROOT, "build", "signoff", "design.sim.rest", "spec", "rest", corner, "rest.raw")
-    point = last_point(raw)
-    nodes = {name: value for name, value in point.items() if kept(name)}
+    nodes = {name: value for name, value in rest_point(corner, schematic).items() if kept(name)}
     if len(nodes) < 40:
-        raise SystemExit(f"{raw}: only {len(nodes)} driver nodes")
+        raise SystemExit(f"rest bench at {corner}: only {len(nodes)} driver nodes")
     return nodes
 
 

@@ -10,10 +10,9 @@ reStructuredText.
 import math
 import os
 import re
-import subprocess
 import sys
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+from signoff_sim import ROOT, sim
 BLOCKS = [("xbias", "bias"), ("xinput", "input_stage"), ("xauxn", "aux_n"), ("xauxp", "aux_p"),
           ("xoutput", "output_stage"), ("xcmfb", "cmfb")]
 DEVICE = re.compile(r"^(x\w+)\s.*\b(sky130_fd_pr__[np]fet_01v8)\s.*\bw=([0-9.]+)\s+l=([0-9.]+)", re.I)
@@ -102,9 +101,8 @@ def deck():
 
 
 def report(corner):
-    subprocess.run(["signoff", "sim", "design/design.toml", "offset_split", "--corner", corner, "--schematic"],
-                   cwd=ROOT, check=True, capture_output=True)
-    log = os.path.join(ROOT, "build", "signoff", "design.sim.offset_split", "spec", "offset_split", corner, "run.log")
+    _, folder = sim("design/design.toml", "offset_split", corner, schematic=True)
+    log = os.path.join(folder, "run.log")
     sens = {}
     with open(log) as handle:
         for line in handle:

@@ -2,21 +2,18 @@
 
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
-from make_nodesets import last_point  # noqa: E402
+from make_nodesets import last_point, rest_point  # noqa: E402
 from make_op_bench import DEVICES, NODES  # noqa: E402
+from signoff_sim import sim  # noqa: E402
 
-ROOT = os.path.join(os.path.dirname(__file__), "..")
 FIGURE = re.compile(r"^(op_\w+) = (-?[0-9.eE+-]+)$")
 
 
 def run(corner):
-    subprocess.run(["signoff", "sim", "design/design.toml", "op", "--corner", corner, "--schematic"], cwd=ROOT, check=True,
-                   capture_output=True)
-    folder = os.path.join(ROOT, "build", "signoff", "design.sim.op", "spec", "op", corner)
+    _, folder = sim("design/design.toml", "op", corner, schematic=True)
     log = os.path.join(folder, "run.log")
     figures = {}
     with open(log) as handle:
@@ -33,9 +30,7 @@ def run(corner):
     operating = last_point(os.path.join(folder, "op.raw"))
 
     # the same nodes after 10 us of transient at rest
-    subprocess.run(["signoff", "sim", "design/design.toml", "rest", "--corner", corner, "--schematic"], cwd=ROOT, check=True,
-                   capture_output=True)
-    settled = last_point(os.path.join(ROOT, "build", "signoff", "design.sim.rest", "spec", "rest", corner, "rest.raw"))
+    settled = rest_point(corner, schematic=True)
     nodes = [name for name in settled if name.startswith("v(xdut.") and "#" not in name and name in operating]
     if len(nodes) < 50:
         raise SystemExit(f"{corner}: only {len(nodes)} driver nodes in both the op and the rest bench")

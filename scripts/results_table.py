@@ -2,12 +2,10 @@
 once on the schematic (signoff sim ... --schematic), and prints the README's side-by-side table of
 the worst figure of each row."""
 
-import os
 import re
-import subprocess
 import sys
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+from signoff_sim import sim
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 ROWS = [
     ("settle", "settling", "settling, 1.6 V step", "ns", max),
@@ -23,15 +21,14 @@ ROW = re.compile(r"^row (\w+), \w[^:]*: (-?[0-9.eE+-]+) ")
 
 
 def figures(bench, corner, schematic):
-    command = ["signoff", "sim", "signoff/driver.toml", bench, "--corner", corner] + (["--schematic"] if schematic else [])
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    result, _ = sim("signoff/driver.toml", bench, corner, schematic, check=False)
     found = {}
     for line in result.stdout.splitlines():
         match = ROW.match(line.strip())
         if match:
             found[match.group(1)] = float(match.group(2))
     if result.returncode != 0 or not found:
-        raise SystemExit(f"{' '.join(command)} gave no rows:\n{result.stdout}{result.stderr}")
+        raise SystemExit(f"{' '.join(result.args)} gave no rows:\n{result.stdout}{result.stderr}")
     return found
 
 
