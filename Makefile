@@ -34,6 +34,7 @@ op-table: logic layout
 	python3 scripts/op_table.py $(CORNERS) > doc/operating_point.rst
 
 offset-split: logic layout
+	python3 scripts/offset_split.py
 	python3 scripts/offset_split.py --report tt > doc/offset_split.rst
 
 crossings: logic layout
