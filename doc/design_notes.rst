@@ -64,7 +64,21 @@ The wake bench read 2491 ns and a ready error of 145.6 mV at ss_cold, because th
 3. Output nfets at 192 um and o1 and booster gates at 32/64 held at the four corners, but a scan of supply and temperature read vpre 10.6 mV and cm_ctrl 10.7 mV off their run values at ff, 1.98 V, 125 C. vbn sat 2 to 3 mV above nbias, which made the booster's sink stronger than the leg's.
 4. The vpre leg's sink moved to vbn and the CMFB loads widened to 86. Over 17 points of supply and temperature every preset node was within 5.4 mV and wake-up took 1214 to 1227 ns. With the final value taken 7 us after ready, the ready error was at most 0.10 mV.
 
-With the drawn core extracted, ``signoff run signoff/driver.toml`` reads wake-up in 1237 to 1251 ns and a ready error of 0.094 to 0.116 mV at the four corners. Two brief excursions beyond the rails remain at power-up and are listed as ``preset_kick``: the MON gates dip to -0.14 V for about 1 ns at the preset edge, and o1 rises up to 0.23 V above vdd for about 5 ns when the bias core starts. A weaker Rlarge short (1/0.5) cut the o1 rise to 80 mV, but the MON gates then dipped to -0.11 V as o1 fell and took about 100 ns to settle, so it was reverted.
+With the drawn core extracted, ``signoff run signoff/driver.toml`` reads wake-up in 1237 to 1251 ns and a ready error of 0.094 to 0.116 mV at the four corners. Two brief excursions beyond the rails remain at power-up. They are described under Excursions at power-up.
+
+Excursions at power-up
+----------------------
+
+When power_on and preset rise together, the o1 gates close on vpre and the MON gates are released from vss while the bias core is still off. The pfets of the o1 and booster gates draw their channel charge from o1 and vpre, and the booster drains, left near vss in power-down, share charge with vpre, so o1 falls by about 80 mV. The MON gates float with vbn at that moment and follow o1 through Cbat. When the core starts a few hundred ns later, vbn rises to its level in a few ns, the closed Rlarge short lifts the MON gates with it, and Cbat lifts o1 and vpre above vdd before the vbn-biased sinks of the vpre leg and the booster conduct. Both excursions are read by ``signoff sim design/design.toml kick --corner CORNER`` (the lowest MON gate below vss and the highest o1 above vdd, up to 1.6 us).
+
+Before any change the bench read 116 and 215 mV at ss_cold, 103 and 237 mV at ff_cold, 65 and 219 mV at tt, and 57 and 192 mV at ss_hot. The attempts were:
+
+1. A weaker Rlarge short (1/0.5 in place of 4/0.15), from the wake bench before the kick bench existed. The o1 rise fell to 80 mV, but the MON gates dipped to -0.11 V as o1 fell and took about 100 ns to settle, so it was reverted.
+2. Pfets that hold both booster drains at vdd in power-down (1/0.15, gate power_ok). The dip fell to 55 mV at ss_cold and 77 mV at ff_cold, and is unchanged at tt and ss_hot (64 and 56 mV). The o1 rise is unchanged (225 mV at ss_cold, 243 mV at ff_cold). Power-down current is unchanged at 1.66 uA, and the wake rows at ss_cold are unchanged (1251 ns, ready error 0.10 mV). This change is kept.
+3. A third inverter for the MON-gate pull-down, so that it lets go only after the Rlarge short has closed. Neither figure moved, so it was reverted.
+4. Attempt 2 with the weaker short of attempt 1. The o1 rise fell to 91 mV at ss_cold and 87 mV at ff_cold, but as the core started the booster sink pulled o1 from vdd to 0.63 V within 4 ns and dragged the loosely held MON gates to -124 mV at ss_cold and -164 mV at ff_cold, so it was reverted.
+
+The battery must move from about vdd to about -0.15 V (o1 at vpre, 0.55 V, and the MON gate at vbn, 0.70 V, at ss_cold) while both ends stay inside the rails, and before the core starts no sink on o1 or vpre conducts. Neither excursion reaches a junction's forward voltage. The finding stays open as ``preset_kick`` with the figures of attempt 2.
 
 Preset with a booster on vpre
 -----------------------------

@@ -137,7 +137,7 @@ The first circuit was read from its netlists, a clean-clone CI run and waveforms
      - serious
      - vpre booster during preset, vpre's sink on vbn, a 28 uA vbn leg, wider hold switches, CMFB loads of 86; the preset state printed 1 ns before release and bounded by the rows preset_hold, preset_outputs and preset_references
      - fixed
-     - wake bench: wakeup 1237 to 1251 ns, ready_accuracy 0.094 to 0.116 mV, preset_hold 0.54 mV, preset_outputs 5.42 mV (ss_cold), preset_references 3.98 mV at worst. Start-up excursions beyond the rails listed as ``preset_kick``
+     - wake bench: wakeup 1237 to 1251 ns, ready_accuracy 0.094 to 0.116 mV, preset_hold 0.54 mV, preset_outputs 5.42 mV (ss_cold), preset_references 3.98 mV at worst. Start-up excursions beyond the rails stay open as ``preset_kick`` after three recorded attempts (``signoff sim design/design.toml kick``: MON gate 77 mV below vss and o1 243 mV above vdd, both at ff_cold)
    * - C2
      - AuxP margin read at the last crossing only, 39.7 deg at ff_cold
      - serious
