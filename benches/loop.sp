@@ -52,6 +52,9 @@ let pm_diff_deg = 180 + ph_diff
 let f_diff_mhz = f_diff / 1e6
 echo "f_diff_mhz = $&f_diff_mhz"
 echo "pm_diff_deg = $&pm_diff_deg"
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt tdiff_db tdiff_ph
 
 * common-mode loop
 alter vinjp ac = 0

@@ -46,7 +46,7 @@ csn samn 0 10p
 .control
 save v(vdd) v(enable) v(preset) v(ready) v(samp) v(samn) v(outp) v(outn) v(vocm)
 + v(xdut.xamp.o1p) v(xdut.xamp.o1n) v(xdut.xamp.vpre) v(xdut.xamp.vbn)
-+ v(xdut.xamp.xoutput.gnp) v(xdut.xamp.xoutput.gnn) v(xdut.cm_ctrl)
++ v(xdut.xamp.xoutput.gnp) v(xdut.xamp.xoutput.gnn) v(xdut.cm_ctrl) v(power_on)
 run
 
 * preset state 1 ns before release
@@ -113,8 +113,10 @@ echo "preset_reference_mv = $&preset_reference_mv"
 let vod = v(samp) - v(samn)
 let en = v(enable)
 let rdy = v(ready)
+let pon = v(power_on)
+let pre = v(preset)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt en vod rdy
+wrdata wake.txt en vod rdy pon pre
 .endc
 .end
