@@ -48,3 +48,12 @@ corners: logic layout
 
 clean:
 	rm -rf build
+
+.PHONY: plots datasheet
+
+plots: logic layout
+	python3 scripts/plots.py
+
+datasheet: logic layout
+	$(SIGNOFF) sim design/design.toml thd_floor --corner tt
+	python3 scripts/datasheet_figures.py doc/datasheet_figures.rst

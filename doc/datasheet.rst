@@ -1,0 +1,177 @@
+SAR-ADC driver datasheet
+========================
+
+The driver buffers a bridge-sensor signal into the sampling capacitors of a successive-approximation converter on SKY130. It is a fully differential, super-gain-boosted class AB-AB Miller amplifier in a unity-gain inverting loop, with Rin = Rf = 20 kOhm in res_high_po and a feedback factor of one half. The first stage is an NMOS pair with resistive local common-mode feedback, followed by regulated-cascode branches whose cascodes are driven by the auxiliary amplifiers AuxN and AuxP. A free class-AB output stage with a floating battery capacitor and series-RC Miller compensation drives 10 pF on each output. The driver is duty-cycled. A SystemVerilog sequencer clocked at 50 MHz wakes it from power-down, presets its internal nodes for a counted number of cycles and then releases the loop. The input stage, AuxN and AuxP are drawn and are simulated from their extracted layout, and the bias generator, the output stage and the common-mode feedback are simulated from their schematics.
+
+Block diagram
+-------------
+
+::
+
+   inp --Rin--+--------------------------------------Rf || Cf----------+
+              |                                                          |
+            [input_stage] --o1p/o1n--> [output_stage: MOP, MON, Cbat,    +-- outp
+              NMOS pair, RLCMFB loads,   Rlarge, Rc + Cc]                +-- outn
+              regulated cascodes                ^
+               ^ xp/xn      ^ yp/yn    ^ cm_ctrl |
+             [aux_n]      [aux_p]      [cmfb] <--+-- vocm
+   inn --Rin-- (mirror image)
+   [bias: beta multiplier, start-up, power-down] --> every block
+   [wake_sequencer] --> power_on, preset, ready
+
+Pins
+----
+
+Logic pins are 1.8 V CMOS levels referred to vdd and vss.
+
+.. list-table:: Driver (``driver`` in circuits/driver.spice)
+   :header-rows: 1
+   :widths: 14 12 30 44
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd
+     - supply
+     - 1.62 V to 1.98 V
+     - positive supply
+   * - vss
+     - supply
+     - 0 V
+     - ground
+   * - inp, inn
+     - input
+     - common mode vdd/2, 1.6 V differential full scale
+     - signal inputs, each through Rin to a summing node
+   * - outp, outn
+     - output
+     - common mode vocm, 1.6 V differential full scale
+     - inverted copy of the input, into the converter's sampling switches and capacitors
+   * - vocm
+     - input
+     - vdd/2
+     - output common-mode reference, supplied by the converter. The output preset switches hold the outputs at it during preset.
+   * - power_on
+     - input
+     - CMOS
+     - high enables the bias generator and every stage. Low powers the driver down, with every internal node tied to the rail that turns its devices off.
+   * - preset
+     - input
+     - CMOS
+     - high shorts the battery resistor, holds o1p and o1n at the replica voltage vpre, holds the outputs at vocm and removes the first stage's differential drive
+
+.. list-table:: Wake sequencer (``wake_sequencer`` in logic/wake_sequencer.sv)
+   :header-rows: 1
+   :widths: 14 12 30 44
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - clk
+     - input
+     - CMOS, 50 MHz
+     - sequencer clock
+   * - rst_n
+     - input
+     - CMOS, active low
+     - asynchronous reset to power-down
+   * - enable
+     - input
+     - CMOS, asynchronous
+     - wake request, synchronised by two flip-flops
+   * - power_on
+     - output
+     - CMOS
+     - to the driver's power_on pin
+   * - preset
+     - output
+     - CMOS
+     - to the driver's preset pin, high for COUNT cycles (56 by default)
+   * - ready
+     - output
+     - CMOS
+     - high READY_DELAY cycles (12 by default) after preset falls, until power_on falls. The converter may sample while it is high.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - supply vdd
+     - 1.62 V to 1.98 V
+   * - temperature
+     - -40 C to 125 C
+   * - load
+     - 10 pF on each output, through the converter's sampling switch (100 Ohm in the testbenches)
+   * - input and output common mode
+     - vdd/2
+   * - input source impedance
+     - 100 Ohm per side in the testbenches, in series with Rin
+   * - vocm source impedance
+     - 1 kOhm in the testbenches
+   * - sequencer clock
+     - 50 MHz, 0.5 ns edges in the testbenches
+
+The sign-off corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, high) and ff_cold (1.98 V, -40 C, low). Power-down current is taken at 125 C at every corner. ``doc/crossings.rst`` holds the crossings of these ranges that the four corners leave out.
+
+Wake-up
+-------
+
+While rst_n or enable is low, the sequencer holds power_on, preset and ready low and the driver draws only its power-down current. When enable rises, it passes the two-flop synchroniser, and on the next clock edge power_on and preset rise together, two to three clock cycles after enable. The bias generator starts, and the preset switches charge the battery capacitors and hold o1, the MON gates and the outputs at their quiescent levels. After 56 cycles (1.12 us) preset falls, and the loop closes from near its operating point and settles. ready rises 12 cycles (240 ns) later. Wake-up time is counted from the rise of enable to the output's entry into its 0.05% band, and the ``ready_accuracy`` row bounds the output error from the rise of ready on. When enable falls, the sequencer drops power_on, preset and ready within three clock cycles and the driver powers down.
+
+Note that the MON gates dip below vss and o1 rises above vdd for a few nanoseconds during power-up, which is listed as ``preset_kick`` in ``signoff/pending``.
+
+Figures
+-------
+
+Every row of the specification and of the project's own review is listed below, with its limit, the worst figure over its corners and the corner where it occurs. A binding row must hold at every corner, and a stretch row is printed and gates nothing. The verdict is the one that ``signoff run`` gave, and rows that stand in ``signoff/pending`` show their reason.
+
+The source column was decided from the configuration, not from ``spec/values.csv``. signoff labels every transistor figure "schematic" in that file because the bias generator, the output stage and the common-mode feedback stay schematic. A bench whose deck instantiates any of the drawn cells (input_stage, aux_n, aux_p, which have a ``layout`` key in ``signoff/driver.toml``) is marked "extracted core", and a bench that instantiates none of them (the bias start-up bench) is marked "schematic". Figures of the model bench are marked "model", the sequencer's Icarus bench "RTL in Icarus" and the sequencer's OpenROAD flow "routed netlist". The same settle, loop and aux figures with every cell on its schematic are in ``doc/results_table.md`` (``make results-table``), which holds the "schematic" marks beside the extracted ones.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. figures-start
+   :end-before: .. figures-end
+
+Distortion
+----------
+
+THD is taken at tt from an 80 us run with a 100 kHz, 1.6 Vpp differential sine, by a least-squares fit of the fundamental and its harmonics up to the ninth over the last seven whole periods. To show that the figure is not the bench's own floor, the same deck is run with the driver replaced by its feedback network alone (ideal 20 kOhm resistors for Rin and Rf on each side into the same 10 pF loads, no amplifier) with the same time step, window and fit. That bench is ``thd_floor`` in ``design/design.toml``.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. thd-start
+   :end-before: .. thd-end
+
+Input noise
+-----------
+
+The noise figures are an estimate from ngspice's ``.noise`` analysis at the operating point of the enabled driver. ngspice has no periodic noise analysis and its devices are silent in transient, so the duty-cycled operation, the preset switches and the sampling are not in these figures. The density is referred to the differential input at 100 kHz, and the output noise is integrated from 1 kHz to 100 MHz at the sampling capacitors. The noise bench splits both by device: the sixteen res_high_po units of Rin and Rf on both sides, the amplifier (every device inside it), and the testbench's own source, sampling and vocm resistors. At tt the feedback share agrees with four 20 kOhm resistors at unity gain each, sqrt(4 x 4kT x 20 kOhm) = 36.4 nV/rtHz, which shows that the poly resistors make their thermal noise in ``.noise``.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. noise-start
+   :end-before: .. noise-end
+
+Plots
+-----
+
+``make plots`` runs each bench below through ``signoff sim`` and draws its plot. Each picture carries the command and the commit of the circuit and bench files in its lower left corner.
+
+.. figure:: plot_settle.png
+
+   Settling after a 1.6 V differential step and its return at ss_cold, the slowest corner, from the settle bench (``signoff sim signoff/driver.toml settle --corner ss_cold``). The lower panel shows the error about the DC solution at the new input level with the 0.05% band.
+
+.. figure:: plot_loop.png
+
+   Differential loop gain and phase at tt from the loop bench (``signoff sim signoff/driver.toml loop --corner tt``), with the loop broken at the amplifier's inputs and the feedback network and loads in place.
+
+.. figure:: plot_wake.png
+
+   Wake-up at ss_cold from the wake bench (``signoff sim signoff/driver.toml wake --corner ss_cold``), with the sequencer co-simulated in Icarus and a full-scale input held. The lowest panel shows the output error about its value at the end of the run.
+
+.. figure:: layout_core.png
+
+   The drawn core (input stage, AuxN and AuxP), rendered from ``build/gds`` by ``layout/render_core.py``.
