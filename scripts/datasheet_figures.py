@@ -17,7 +17,8 @@ RUN = "build/signoff/driver"
 FLOOR_RUN = "build/signoff/design.sim.thd_floor/spec/thd_floor/tt"
 FLOOR_INPUTS = ["benches/thd_floor.sp", "benches/measure.py", "design/design.toml"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-COMMAND_SOURCES = {"model": "model", "sequencer": "RTL in Icarus", "sequencer_flow": "routed netlist"}
+# by bench name prefix, first match wins
+COMMAND_SOURCES = [("sequencer_flow", "routed netlist"), ("sequencer", "RTL in Icarus"), ("model", "model")]
 NOISE_FIGURES = ["vn_nv", "vn_feedback_nv", "vn_amplifier_nv", "vn_bench_nv",
                  "vout_uv", "vout_feedback_uv", "vout_amplifier_uv", "vout_bench_uv"]
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed|measured) ")
@@ -159,8 +160,9 @@ def sources(config, rows, read=read_text):
     found = {}
     for row in rows:
         bench = row["figure"].split(".")[0]
-        if bench in COMMAND_SOURCES:
-            found[bench] = COMMAND_SOURCES[bench]
+        command = [source for prefix, source in COMMAND_SOURCES if bench.startswith(prefix)]
+        if command:
+            found[bench] = command[0]
         elif bench not in benches:
             raise DatasheetError(f"row {row['name']}: no bench {bench} in {CONFIG}")
         elif "deck" not in benches[bench]:

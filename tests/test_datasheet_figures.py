@@ -119,10 +119,11 @@ def test_sources_from_the_configuration():
     rows = [{"name": "settling", "figure": "settle.settle_ns"}, {"name": "start", "figure": "startup.enable_start_ns"},
             {"name": "agreement", "figure": "model.settle_error_pct"},
             {"name": "reset", "figure": "sequencer.reset_unknowns"},
-            {"name": "route", "figure": "sequencer_flow.route_violations"}]
+            {"name": "route", "figure": "sequencer_flow.route_violations"},
+            {"name": "record", "figure": "model_record.error_lsb"}]
     found = sheet.sources(CONFIG, rows, read_files)
     assert found == {"settle": "extracted core", "startup": "schematic", "model": "model",
-                     "sequencer": "RTL in Icarus", "sequencer_flow": "routed netlist"}
+                     "sequencer": "RTL in Icarus", "sequencer_flow": "routed netlist", "model_record": "model"}
 
 
 @pytest.mark.parametrize("figure", ["absent.x_ns", "odd.x_ns"])
