@@ -117,7 +117,7 @@ Operating conditions
    * - sequencer clock
      - 50 MHz, 0.5 ns edges in the testbenches
 
-The sign-off corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, high) and ff_cold (1.98 V, -40 C, low). Power-down current is taken at 125 C at every corner. ``doc/crossings.rst`` holds the crossings of these ranges that the four corners leave out.
+The sign-off corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, high) and ff_cold (1.98 V, -40 C, low). Power-down current is taken at 125 C at every corner. The crossings of these ranges that the four corners leave out are in Crossing corners.
 
 Wake-up
 -------
@@ -131,7 +131,7 @@ Figures
 
 Every row of the specification and of the project's own review is listed below, with its limit, the worst figure over its corners and the corner where it occurs. A binding row must hold at every corner, and a stretch row is printed and gates nothing. The verdict is the one that ``signoff run`` gave, and rows that stand in ``signoff/pending`` show their reason.
 
-The source column was decided from the configuration, not from ``spec/values.csv``. signoff labels every transistor figure "schematic" in that file because the bias generator, the output stage and the common-mode feedback stay schematic. A bench whose deck instantiates any of the drawn cells (input_stage, aux_n, aux_p, which have a ``layout`` key in ``signoff/driver.toml``) is marked "extracted core", and a bench that instantiates none of them (the bias start-up bench) is marked "schematic". Figures of the model bench are marked "model", the sequencer's Icarus bench "RTL in Icarus" and the sequencer's OpenROAD flow "routed netlist". The same settle, loop and aux figures with every cell on its schematic are in ``doc/results_table.md`` (``make results-table``), which holds the "schematic" marks beside the extracted ones.
+The source column was decided from the configuration, not from ``spec/values.csv``. signoff labels every transistor figure "schematic" in that file because the bias generator, the output stage and the common-mode feedback stay schematic. A bench whose deck instantiates any of the drawn cells (input_stage, aux_n, aux_p, which have a ``layout`` key in ``signoff/driver.toml``) is marked "extracted core", and a bench that instantiates none of them (the bias start-up bench) is marked "schematic". Figures of the model bench are marked "model", the sequencer's Icarus bench "RTL in Icarus" and the sequencer's OpenROAD flow "routed netlist". The same settle, loop and aux figures with every cell on its schematic stand beside the extracted ones in the side-by-side table of the README's Results section (``make results-table``).
 
 .. include:: datasheet_figures.rst
    :start-after: .. figures-start

@@ -174,6 +174,18 @@ def sources(config, rows, read=read_text):
     return found
 
 
+def check_extracted(config, read=read_text):
+    """signoff marks every figure of this configuration "schematic", so the run's own netlists
+    must show that each drawn cell was simulated as Magic extracted it."""
+    for cell in config.get("cell", []):
+        if not cell.get("layout"):
+            continue
+        name = f"{RUN}/netlists/{cell['name']}.spice"
+        lines = read(name).splitlines()
+        if not lines or "extracted by Magic" not in lines[0]:
+            raise DatasheetError(f"{name}: not an extracted netlist, so the mark 'extracted core' would be wrong")
+
+
 def file_hash(name):
     digest = hashlib.sha256()
     with open(path_of(name), "rb") as handle:
@@ -271,6 +283,7 @@ def generate():
     except ValueError as error:
         raise DatasheetError(f"{RUN}/report.json: {error}") from None
     judged = verdicts(report)
+    check_extracted(config)
     source_of = sources(config, rows)
     commit = commit_of(run_inputs(report, config))
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(path_of(values_name)), datetime.timezone.utc)
