@@ -26,7 +26,7 @@ csp samp 0 10p
 rswn outn samn 100
 csn samn 0 10p
 
-* three periods to settle, five to measure
+* the first period settles, the fit takes the last seven
 .tran 10n 80u 0 10n
 
 .control

@@ -22,7 +22,7 @@ def main():
     for name in CELLS:
         path = os.path.join(source, f"{name}.gds")
         if not os.path.exists(path):
-            continue
+            sys.exit(f"{path} is missing; make layout draws it")
         part = db.Layout()
         part.read(path)
         cell = layout.create_cell(name)
