@@ -48,3 +48,7 @@ corners: logic layout
 
 clean:
 	rm -rf build
+
+.PHONY: flow
+flow:
+	SIGNOFF_DIR=$(CURDIR)/build/flow bash scripts/sequencer_flow.sh
