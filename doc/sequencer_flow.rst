@@ -1,0 +1,91 @@
+Wake sequencer flow
+===================
+
+The wake sequencer (``logic/wake_sequencer.sv``) is taken from RTL to GDS by the stock OpenROAD-flow-scripts on the
+sky130hd platform (sky130_fd_sc_hd) at 50 MHz. ``scripts/sequencer_flow.sh`` runs the flow with the files in
+``flow/``, times the routed block and prints the five figures below. It is the command bench ``sequencer_flow`` of
+``signoff/driver.toml`` and works in the folder that signoff gives it. ``make flow`` runs it by hand into
+``build/flow``. The flow takes about 80 s on two cores.
+
+.. image:: sequencer_layout.png
+   :width: 400
+
+The routed block, drawn from ``6_final.gds`` by ``scripts/render_sequencer.py`` (diffusion, poly, li1 and met1 to
+met5).
+
+Flow settings
+-------------
+
+Yosys reads the SystemVerilog with its own reader and maps it with the flow's default script. The floorplan aims at
+30% core utilization, which gives a die 49.2 um square, and placement runs at a density of 0.6. Every timing repair
+sees two Liberty corners at once, ss_100C_1v60 as the slow corner and ff_n40C_1v95 as the fast one, which are the
+slow and fast corners that signoff takes for sky130hd. The repair after clock tree synthesis is moved into a step of
+its own (``flow/sequencer/post_cts.tcl``). It reads the constraints again once the tree exists, so that the port
+delays count from the mean clock arrival at the registers, and it repairs hold with a margin of 0.1 ns. Everything else
+is the platform's default.
+
+The constraints (``flow/sequencer/constraint.sdc``) are those of a block on a 50 MHz bench clock.
+
+======================  ==========================================================================
+item                    constraint
+======================  ==========================================================================
+clk                     20 ns period, uncertainty 0.25 ns for setup and 0.05 ns for hold
+inputs                  driven by sky130_fd_sc_hd__buf_4
+outputs                 10 fF load, output delay 0 ns (hold) to 4 ns (setup)
+rst_n                   asynchronous reset, released on clk, input delay 0.2 ns to 4 ns
+enable                  asynchronous, into the two-flop synchroniser, at most 20 ns, no hold check
+derate                  0.95 early and 1.05 late on cells and nets
+======================  ==========================================================================
+
+Input and output delays use ``at_mean_arrival`` from signoff's ``sdc.tcl``. Once the tree is built it refers each
+budget to the register whose clock arrives nearest the mean. The release of rst_n is therefore held to the recovery and removal checks of every
+register.
+
+Results
+-------
+
+``flow/slack.tcl`` times the routed block in OpenROAD with one Liberty corner loaded per session. It reads
+``6_final.odb`` and the flow's own extraction ``6_final.spef`` (OpenRCX with the platform's nominal rules), sources
+the committed constraints with the derate, and fails when ``check_setup`` finds an unconstrained endpoint or when no
+path is timed. The violation count is taken from the detailed router's report ``5_route_drc.rpt`` and must agree with
+the router's last count in its log.
+
+The figures come from ``bash scripts/sequencer_flow.sh`` in a clean clone of commit 8f02e6c with an empty HOME.
+``signoff sim signoff/driver.toml sequencer_flow`` gave the same figures and met all five rows.
+
+======================  =========  ========
+figure                  limit      value
+======================  =========  ========
+setup_slack_slow_ns     0 or more  13.975
+hold_slack_slow_ns      0 or more  0.631
+setup_slack_fast_ns     0 or more  15.082
+hold_slack_fast_ns      0 or more  0.158
+route_violations        0          0
+======================  =========  ========
+
+The worst setup path at the slow corner is the release of rst_n at the recovery check of a register. The worst hold
+path at the fast corner is the removal check of rst_n, which the flow padded with one delay cell. The flow's own final
+report reads 13.97 ns of setup slack with both corners loaded together.
+
+Synthesis gives 60 cells of 669 um2. The routed block holds 69 logic cells of 797 um2 (39% of the core), along with
+27 tap cells and 185 fill cells.
+
+======================  =====  ===========
+cells                   count  area (um2)
+======================  =====  ===========
+sequential              14     351.6
+combinational           43     297.8
+inverters               2      7.5
+clock buffers           3      41.3
+timing repair buffers   7      65.1
+tap cells               27     33.8
+======================  =====  ===========
+
+What the flow does not cover
+----------------------------
+
+No LVS was run. The flow's ``make lvs`` fails on sky130hd as installed, because its KLayout deck cannot read a
+resistor of the cells' CDL. No DRC deck was run on the GDS either. The violation count is the detailed router's own
+check, and the router skips the LEF58_ENCLOSURE rules of the via layers (warning DRT-0349). The parasitics are the
+flow's nominal extraction, not minimum and maximum RC. The routed netlist is not simulated, and no equivalence check
+against the RTL was run.
