@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# Wake sequencer through OpenROAD-flow-scripts on sky130hd: prints the routed block's slack at the slow and fast
-# Liberty corners and the detailed router's violation count.
+# wake sequencer through OpenROAD-flow-scripts on sky130hd, with slack at both Liberty corners and route violations
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 work="${SIGNOFF_DIR:-$root/build/flow}"
