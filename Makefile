@@ -57,3 +57,7 @@ plots: logic layout
 datasheet: logic layout
 	$(SIGNOFF) sim design/design.toml thd_floor --corner tt
 	python3 scripts/datasheet_figures.py doc/datasheet_figures.rst
+
+.PHONY: flow
+flow:
+	SIGNOFF_DIR=$(CURDIR)/build/flow bash scripts/sequencer_flow.sh
