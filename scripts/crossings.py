@@ -2,6 +2,7 @@
 the rows that each run judged, as reStructuredText. A bench that does not run is reported as such."""
 
 import re
+import subprocess
 import sys
 
 from signoff_sim import sim
@@ -37,12 +38,22 @@ def run(bench, corner):
     return rows
 
 
+def tree_commit():
+    """The commit that the run simulated, marked when the working tree differed from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                              ":!doc/crossings.rst"], capture_output=True, text=True, check=True).stdout.strip()
+    return f"{commit} with uncommitted changes" if changed else commit
+
+
 def main():
     print("Crossing corners")
     print("================")
     print()
     print("Made by ``make crossings``, which runs ``signoff sim design/design.toml BENCH --corner CORNER``")
     print("with the drawn cells extracted, for the shortest bench of each block. These runs are outside CI.")
+    print(f"This table was made from the tree of commit {tree_commit()}.")
     print()
     print("=============  ==================================================")
     print("corner         process, supply, temperature, passives")
