@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 
 include logic/logic.mk
 
-.PHONY: all layout settle test unit signoff op-table offset-split crossings results-table corners clean
+.PHONY: all layout settle test unit signoff op-table offset-split crossings results-table corners clean model-record
 
 all: logic
 
@@ -48,3 +48,6 @@ corners: logic layout
 
 clean:
 	rm -rf build
+
+model-record:
+	python3 scripts/model_record.py
