@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import time as time_module
 
 import numpy as np
 
@@ -65,12 +66,14 @@ def spectrum(samples, cycles, harmonics=HARMONICS):
 
 
 def settling_error(time, vid, vod, frequency, closed_gain, offset):
-    """Error of each sample against the static transfer, and what is left after the best-fitting delay."""
+    """Error of each sample against the static transfer, the delay and gain error that fit it best,
+    and what is left after both."""
     error = vod + closed_gain * (vid + offset)
     slope = -closed_gain * AMPLITUDE_V * 2 * math.pi * frequency * np.cos(2 * math.pi * frequency * time)
-    delay = -float(np.dot(error, slope) / np.dot(slope, slope))
-    residual = error + delay * slope
-    return error, delay, residual
+    level = -closed_gain * AMPLITUDE_V * np.sin(2 * math.pi * frequency * time)
+    (delay, gain_error), *_ = np.linalg.lstsq(np.column_stack([-slope, level]), error, rcond=None)
+    residual = error + delay * slope - gain_error * level
+    return error, float(delay), float(gain_error), residual
 
 
 def model_defaults():
@@ -83,12 +86,12 @@ def model_defaults():
         raise RecordError(f"driver_model.sv has no default for {error}") from None
 
 
-def run(work):
+def run(work, step_ns=STEP_NS, samples=SAMPLES, cycles=CYCLES):
     os.makedirs(work, exist_ok=True)
     binary = os.path.join(work, "model_record.vvp")
     samples_path = os.path.join(work, "samples.txt")
-    overrides = [f"-Pmodel_record_tb.STEP_NS={STEP_NS}", f"-Pmodel_record_tb.SAMPLES={SAMPLES}",
-                 f"-Pmodel_record_tb.CYCLES={CYCLES}", f"-Pmodel_record_tb.SAMPLE_PERIOD_NS={1e9 / SAMPLE_RATE_HZ}",
+    overrides = [f"-Pmodel_record_tb.STEP_NS={step_ns}", f"-Pmodel_record_tb.SAMPLES={samples}",
+                 f"-Pmodel_record_tb.CYCLES={cycles}", f"-Pmodel_record_tb.SAMPLE_PERIOD_NS={1e9 / SAMPLE_RATE_HZ}",
                  f"-Pmodel_record_tb.ACQUISITION_NS={ACQUISITION_NS}", f"-Pmodel_record_tb.AMPLITUDE_V={AMPLITUDE_V}"]
     subprocess.run(["iverilog", "-g2012", "-Wall", *overrides, "-o", binary,
                     os.path.join(ROOT, "model", "driver_model.sv"),
@@ -99,19 +102,22 @@ def run(work):
     return samples_path
 
 
-def report(time, vid, vod, commit):
+def report(time, vid, vod, commit, elapsed):
     frequency = CYCLES * SAMPLE_RATE_HZ / SAMPLES
     sndr, thd = spectrum(vod, CYCLES)
     defaults = model_defaults()
     loop = 0.5 * 10 ** (defaults["GAIN_DB"] / 20)
-    error, delay, residual = settling_error(time, vid, vod, frequency, loop / (1 + loop), defaults["OFFSET_V"])
+    error, delay, gain_error, residual = settling_error(time, vid, vod, frequency, loop / (1 + loop),
+                                                        defaults["OFFSET_V"])
     rows = [
         ("SNDR", f"{sndr:.1f} dB"),
         ("THD, harmonics 2 to 9", f"{thd:.1f} dB"),
         ("settling error at the sample instants, largest", f"{np.abs(error).max() * 1e3:.3f} mV"),
         ("settling error at the sample instants, rms", f"{np.sqrt(np.mean(error ** 2)) * 1e3:.3f} mV"),
         ("delay that fits the error best", f"{delay * 1e9:.2f} ns"),
-        ("error left after that delay, largest", f"{np.abs(residual).max() * 1e6:.1f} uV"),
+        ("gain error that fits it best", f"{gain_error * 1e6:.1f} ppm"),
+        ("error left after both, largest", f"{np.abs(residual).max() * 1e6:.2f} uV"),
+        ("Icarus run time", f"{elapsed:.0f} s"),
     ]
     width = max(len(name) for name, _ in rows)
     value_width = max(len(value) for _, value in rows)
@@ -124,11 +130,11 @@ def report(time, vid, vod, commit):
 
 This page is written by ``scripts/model_record.py`` (``{COMMAND}``) at commit {commit}. Do not edit it by hand.
 
-The real-number model of the driver, with its default parameters (the tt values), drives an ideal sampler. The input is a full-scale sine of 1.6 Vpp differential at {frequency / 1e3:.4f} kHz ({CYCLES} cycles in {SAMPLES} samples, so the record is coherent and needs no window). The converter runs at {SAMPLE_RATE_HZ / 1e6:g} MS/s, and each sample is taken at the end of a {ACQUISITION_NS:g} ns acquisition window, that is {ACQUISITION_NS:g} ns after the start of each conversion period. The sampler is ideal, so it neither loads the driver nor kicks charge back into it, and the 10 pF load of the model stays connected. The record starts 30 us after power_on and preset rise together, with preset held for 1.12 us. Icarus runs the model with a fixed step of {STEP_NS:g} ns. On a 1024-sample record at 100.6 kHz a step of 0.25 ns moved the fitted delay by 0.4 ns and the error left after it by 5 uV.
+The real-number model of the driver, with its default parameters (the tt values), drives an ideal sampler. The input is a full-scale sine of 1.6 Vpp differential at {frequency / 1e3:.4f} kHz ({CYCLES} cycles in {SAMPLES} samples, so the record is coherent and needs no window). The converter runs at {SAMPLE_RATE_HZ / 1e6:g} MS/s, and each sample is taken at the end of a {ACQUISITION_NS:g} ns acquisition window, that is {ACQUISITION_NS:g} ns after the start of each conversion period. The sampler is ideal, so it neither loads the driver nor kicks charge back into it, and the 10 pF load of the model stays connected. The record starts 30 us after power_on and preset rise together, with preset held for 1.12 us. Icarus runs the model with a fixed step of {STEP_NS:g} ns, which ``tests/test_model_bench.py`` compares with a step of 0.25 ns on a short record.
 
 {chr(10).join(table)}
 
-The settling error of a sample is its difference from the model's static transfer of the input at the same instant. It is almost all the delay of the closed loop at the tone frequency, which the converter sees as a fixed delay of the sampled signal. What is left after that delay comes from the slow pole-zero pair.
+The settling error of a sample is its difference from the model's static transfer of the input at the same instant. It is almost all the delay of the closed loop at the tone frequency, which the converter sees as a fixed delay of the sampled signal. The small gain error at the tone comes from the slow pole-zero pair.
 
 Transistor noise is not in the model, so the SNDR is set by the model's own distortion and the arithmetic. The model's only nonlinearity is its soft slew limit, so the THD above is a property of that limit and not a prediction of the transistors' distortion, which the thd bench measures.
 """
@@ -140,11 +146,13 @@ def main(argv):
     parser.add_argument("--output", default=os.path.join(ROOT, "doc", "model_record.rst"))
     arguments = parser.parse_args(argv[1:])
     try:
+        started = time_module.monotonic()
         samples_path = run(arguments.work)
+        elapsed = time_module.monotonic() - started
         time, vid, vod = read_samples(samples_path, SAMPLES)
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        text = report(time, vid, vod, commit)
+        text = report(time, vid, vod, commit, elapsed)
     except (RecordError, subprocess.CalledProcessError, subprocess.TimeoutExpired, OSError) as error:
         print(f"model_record.py: {error}", file=sys.stderr)
         return 1
