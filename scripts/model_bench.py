@@ -215,9 +215,24 @@ def run_model(parameters, vdd, level, work):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"vvp failed on the model step, see {work}/model_step.log")
-    time, stimulus, response = measure.read_columns(waveform, ["time", "vid", "vod"])
+    time, stimulus, response, preset = measure.read_columns(waveform, ["time", "vid", "vod", "preset"])
     finals = [model_final(parameters, level), model_final(parameters, -level)]
-    return measure.settling(time, stimulus, response, band=BAND_V, finals=finals)
+    release = release_settling(time, stimulus, response, preset, finals[1], BAND_V)
+    return measure.settling(time, stimulus, response, band=BAND_V, finals=finals), release
+
+
+def release_settling(time, stimulus, response, preset, final, band):
+    """Settling after preset falls, up to the next edge of the input."""
+    falls = np.nonzero((preset[:-1] > 0.5) & (preset[1:] < 0.5))[0]
+    if falls.size != 1:
+        raise BenchError(f"preset falls {falls.size} times in the model's step, expected once")
+    release = time[falls[0] + 1]
+    edges = [edge for edge in measure.step_edges(time, stimulus) if edge > release] + [time[-1]]
+    held = (time >= release) & (time < edges[0] - 2e-9)
+    outside = np.nonzero(held & (np.abs(response - final) > band))[0]
+    if outside.size == 0:
+        raise BenchError("the model's output never leaves the band after release")
+    return time[outside[-1]] - release
 
 
 def main():
@@ -243,7 +258,7 @@ def main():
     transistor = measure.settling(time, stimulus, response, band=BAND_V, finals=finals)
     level = 0.5 * abs(transistor[0]["step"])
 
-    model = run_model(parameters, vdd, level, work)
+    model, release = run_model(parameters, vdd, level, work)
     transistor_ns = max(result["settle"] for result in transistor) * 1e9
     model_ns = max(result["settle"] for result in model) * 1e9
 
@@ -255,6 +270,7 @@ def main():
         print(f"model_edge{index + 1}_ns = {ours['settle'] * 1e9:.3f}")
         print(f"transistor_edge{index + 1}_ns = {theirs['settle'] * 1e9:.3f}")
     print(f"step_v = {2 * level:.4f}")
+    print(f"model_release_ns = {release * 1e9:.3f}")
     print(f"model_settle_ns = {model_ns:.3f}")
     print(f"transistor_settle_ns = {transistor_ns:.3f}")
     print(f"settle_error_pct = {100 * abs(model_ns - transistor_ns) / transistor_ns:.3f}")

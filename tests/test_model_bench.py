@@ -169,16 +169,19 @@ def run_model_step(tmp_path, parameters):
     waveform = tmp_path / "step.txt"
     subprocess.run(["vvp", "-n", str(binary), "+vdd=1.8", "+level=0.8", f"+out={waveform}"], check=True,
                    capture_output=True)
-    return model_bench.measure.read_columns(str(waveform), ["time", "vid", "vod"])
+    return model_bench.measure.read_columns(str(waveform), ["time", "vid", "vod", "preset"])
 
 
 def test_model_settles_as_one_pole_with_half_feedback(tmp_path):
     # every other pole far away and no slew limit: tau is 1/(2 pi beta GBW)
     parameters = {"GAIN_DB": 160.0, "GBW_HZ": 40e6, "POLE2_HZ": 1e12, "INPUT_POLE_HZ": 1e12,
                   "DOUBLET_ZERO_HZ": 1e5, "DOUBLET_POLE_HZ": 1e5, "SLEW_V_PER_US": 1e6, "STEP_NS": 0.01}
-    time, stimulus, response = run_model_step(tmp_path, parameters)
-    results = model_bench.measure.settling(time, stimulus, response, band=0.8e-3, finals=[-0.8, 0.8])
+    time, stimulus, response, preset = run_model_step(tmp_path, parameters)
     tau = 1 / (2 * math.pi * 0.5 * 40e6)
+    release = model_bench.release_settling(time, stimulus, response, preset, 0.8, 0.8e-3)
+    # from 0 V to 0.8 V, half the step
+    assert release == pytest.approx(tau * math.log(0.8 / 0.8e-3), rel=0.03)
+    results = model_bench.measure.settling(time, stimulus, response, band=0.8e-3, finals=[-0.8, 0.8])
     # the input edge takes 1 ns, which delays the exponential by about half of it
     expected = tau * math.log(1.6 / 0.8e-3) + 0.5e-9
     for result in results:
@@ -189,7 +192,7 @@ def test_model_settles_as_one_pole_with_half_feedback(tmp_path):
 def test_model_slews_at_its_limit(tmp_path):
     parameters = {"GAIN_DB": 160.0, "GBW_HZ": 40e6, "POLE2_HZ": 1e12, "INPUT_POLE_HZ": 1e12,
                   "DOUBLET_ZERO_HZ": 1e5, "DOUBLET_POLE_HZ": 1e5, "SLEW_V_PER_US": 20.0, "STEP_NS": 0.05}
-    time, stimulus, response = run_model_step(tmp_path, parameters)
+    time, stimulus, response, _ = run_model_step(tmp_path, parameters)
     edges = model_bench.measure.step_edges(time, stimulus)
     rates = model_bench.slew_rate(time[time > edges[0] - 10e-9], stimulus[time > edges[0] - 10e-9],
                                   response[time > edges[0] - 10e-9])
@@ -240,3 +243,9 @@ def test_record_step_against_a_finer_one(tmp_path):
         figures.append((delay, np.abs(residual).max()))
     assert figures[1][0] == pytest.approx(figures[0][0], abs=0.5e-9)
     assert figures[1][1] == pytest.approx(figures[0][1], abs=10e-6)
+
+
+def test_release_that_never_happens_fails():
+    time = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.release_settling(time, np.zeros_like(time), np.zeros_like(time), np.ones_like(time), 0.8, 0.8e-3)

@@ -43,7 +43,7 @@ module model_step_tb;
         if (!$value$plusargs("out=%s", path)) $fatal(1, "model_step_tb: no +out");
         file = $fopen(path, "w");
         if (file == 0) $fatal(1, "model_step_tb: cannot open %s", path);
-        $fwrite(file, "time vid vod\n");
+        $fwrite(file, "time vid vod preset\n");
 
         // woken through preset, then held long enough at the low level for every tail to go
         vocm = 0.5 * vdd_v;
@@ -61,11 +61,11 @@ module model_step_tb;
         $finish;
     end
 
-    // record from 100 ns before the first edge
+    // record from 100 ns before the release
     initial begin
-        #3900;
+        #1400;
         forever begin
-            $fwrite(file, "%.6e %.9e %.9e\n", ($realtime - 3900.0) * 1.0e-9, inp - inn, outp - outn);
+            $fwrite(file, "%.6e %.9e %.9e %0d\n", $realtime * 1.0e-9, inp - inn, outp - outn, preset);
             #0.1;
         end
     end
