@@ -161,6 +161,8 @@ def extract(work, logs):
     frequency, real, imaginary = measure.read_columns(os.path.join(work, "loop_ac.txt"), ["frequency", "loop_re", "loop_im"])
     loop_gain = real + 1j * imaginary
     crossover, margin, product_low, ratio, middle = loop_figures(frequency, loop_gain)
+    if margin <= 0:
+        raise BenchError(f"the loop has {margin:.1f} degrees of phase margin, so no second pole fits it")
     pole2 = crossover / math.tan(math.radians(90.0 - margin)) if margin < 89.9 else 1000.0 * crossover
     parameters["GAIN_DB"] = 20 * math.log10(abs(loop_gain[0]) / BETA)
     parameters["GBW_HZ"] = crossover * math.sqrt(1.0 + (crossover / pole2) ** 2) / (BETA * ratio)
