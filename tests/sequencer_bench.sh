@@ -1,14 +1,18 @@
 #!/usr/bin/env bash
-# Icarus reset test of the wake sequencer: prints reset_unknowns, the outputs found unknown after reset.
+# Icarus bench of the wake sequencer around the driver model: prints bench_failures, with each failed
+# check named, and reset_unknowns, the outputs found unknown after reset.
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
-work="${SIGNOFF_DIR:-$root/build/tests/sequencer_reset}"
+work="${SIGNOFF_DIR:-$root/build/tests/sequencer_bench}"
 mkdir -p "$work"
 
-iverilog -g2012 -Wall -s wake_sequencer_tb -o "$work/reset.vvp" \
-    "$root/logic/wake_sequencer.sv" "$root/tests/cases/wake_sequencer_tb.sv"
-timeout 120 vvp -n "$work/reset.vvp" > "$work/reset.log" 2>&1
+iverilog -g2012 -Wall -s wake_sequencer_tb -o "$work/bench.vvp" \
+    "$root/logic/wake_sequencer.sv" "$root/model/driver_model.sv" "$root/tests/cases/wake_sequencer_tb.sv"
+timeout 300 vvp -n "$work/bench.vvp" > "$work/bench.log" 2>&1
 
-# the same bench also counts functional failures, which belong to the bench around the driver model
-line=$(grep -E '^reset_unknowns = [0-9]+$' "$work/reset.log") || { echo "no reset_unknowns in $work/reset.log" >&2; exit 1; }
-echo "$line"
+grep -E '^FAIL ' "$work/bench.log" || true
+status=0
+for figure in bench_failures reset_unknowns; do
+    grep -E "^$figure = [0-9]+\$" "$work/bench.log" || { echo "no $figure in $work/bench.log" >&2; status=1; }
+done
+exit $status

@@ -98,11 +98,11 @@ check rearm_ready_delay_ns 239.5 240.5 "$log"
 for variant in default short; do
     parameters=()
     if [ "$variant" = short ]; then
-        parameters=(-Pwake_sequencer_tb.COUNT=1 -Pwake_sequencer_tb.READY_DELAY=1)
+        parameters=(-Pwake_sequencer_tb.COUNT=1 -Pwake_sequencer_tb.READY_DELAY=1 -Pwake_sequencer_tb.CHECK_OUTPUT=0)
     fi
     log=$work/icarus_$variant.log
     if iverilog -g2012 -Wall -s wake_sequencer_tb "${parameters[@]}" -o "$work/icarus_$variant.vvp" \
-        "$root/logic/wake_sequencer.sv" "$root/tests/cases/wake_sequencer_tb.sv" > "$log" 2>&1 &&
+        "$root/logic/wake_sequencer.sv" "$root/model/driver_model.sv" "$root/tests/cases/wake_sequencer_tb.sv" > "$log" 2>&1 &&
         timeout 120 vvp -n "$work/icarus_$variant.vvp" >> "$log" 2>&1; then
         pass "Icarus $variant run"
     else

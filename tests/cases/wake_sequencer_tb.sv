@@ -5,8 +5,18 @@ module wake_sequencer_tb;
     parameter int COUNT = 56;
     parameter int READY_DELAY = 12;
 
+    // the output check needs counts that cover the driver's wake-up
+    parameter bit CHECK_OUTPUT = 1'b1;
+
     localparam realtime PERIOD = 20.0;
     localparam realtime TOLERANCE = 0.001;
+
+    // full-scale differential input, and 0.05% of the 1.6 V step
+    localparam real VDD = 1.8;
+    localparam real INPUT_DIFFERENTIAL = 0.8;
+    localparam real SETTLED_BAND = 0.0008;
+    localparam real FINAL_BAND = 0.01;
+    localparam int HOLD_CYCLES = 150;
 
     logic clk = 1'b0;
     logic rst_n;
@@ -15,6 +25,13 @@ module wake_sequencer_tb;
     logic preset;
     logic ready;
     logic [2:0] outputs;
+
+    real inp = VDD / 2 + INPUT_DIFFERENTIAL / 2;
+    real inn = VDD / 2 - INPUT_DIFFERENTIAL / 2;
+    real vocm = VDD / 2;
+    real outp;
+    real outn;
+    real ready_outputs[$];
 
     int failures = 0;
     int unknowns = 0;
@@ -40,6 +57,18 @@ module wake_sequencer_tb;
         .power_on(power_on),
         .preset(preset),
         .ready(ready)
+    );
+
+    driver_model #(
+        .VDD_V(VDD)
+    ) driver (
+        .power_on(power_on),
+        .preset(preset),
+        .inp(inp),
+        .inn(inn),
+        .vocm(vocm),
+        .outp(outp),
+        .outn(outn)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -70,6 +99,12 @@ module wake_sequencer_tb;
         end
     end
 
+    // differential output, every nanosecond while ready
+    always #1 begin
+        if (ready === 1'b1)
+            ready_outputs.push_back(outp - outn);
+    end
+
     function automatic void fail(input string message);
         failures++;
         $display("FAIL at %.3f ns: %s", $realtime, message);
@@ -82,7 +117,7 @@ module wake_sequencer_tb;
     task automatic expect_outputs(input logic power_on_value, input logic preset_value,
                                   input logic ready_value, input string where);
         if ({power_on, preset, ready} !== {power_on_value, preset_value, ready_value})
-            fail($sformatf("%s: power_on preset ready = %b%b%b, expected %b%b%b", where,
+            fail($sformatf("%s: power_on preset ready %b%b%b, expected %b%b%b", where,
                            power_on, preset, ready, power_on_value, preset_value, ready_value));
     endtask
 
@@ -94,7 +129,36 @@ module wake_sequencer_tb;
         enable_edge = $realtime;
     endtask
 
+    // every output from ready onwards within 0.05% of the step of the last one
+    task automatic check_settled(input string where);
+        real final_output;
+        real worst = 0.0;
+        real deviation;
+
+        if (!CHECK_OUTPUT)
+            return;
+        if (ready_outputs.size() == 0) begin
+            fail({where, ": no output sampled while ready"});
+            return;
+        end
+        final_output = ready_outputs[ready_outputs.size() - 1];
+        foreach (ready_outputs[i]) begin
+            deviation = ready_outputs[i] - final_output;
+            if (deviation < 0.0)
+                deviation = -deviation;
+            if (deviation > worst)
+                worst = deviation;
+        end
+
+        if (worst > SETTLED_BAND)
+            fail($sformatf("%s: output %.3f mV from final while ready", where, worst * 1e3));
+        if (final_output > -INPUT_DIFFERENTIAL + FINAL_BAND || final_output < -INPUT_DIFFERENTIAL - FINAL_BAND)
+            fail($sformatf("%s: final output %.4f V for an input of %.4f V", where, final_output,
+                           INPUT_DIFFERENTIAL));
+    endtask
+
     task automatic full_wake(input string where);
+        ready_outputs.delete();
         set_enable(1'b1);
         repeat (3 + COUNT + READY_DELAY + 2) @(posedge clk);
         #1;
@@ -109,11 +173,12 @@ module wake_sequencer_tb;
         if (!near(ready_rise - preset_fall, READY_DELAY * PERIOD))
             fail($sformatf("%s: ready rose %.3f ns after preset fell", where, ready_rise - preset_fall));
 
-        // ready holds while enabled
-        repeat (20) begin
+        // ready holds while enabled, long enough for the output to be final
+        repeat (HOLD_CYCLES) begin
             @(negedge clk);
             expect_outputs(1'b1, 1'b0, 1'b1, {where, ", holding"});
         end
+        check_settled(where);
     endtask
 
     task automatic power_down(input string where);
@@ -191,6 +256,7 @@ module wake_sequencer_tb;
         #1;
         expect_outputs(1'b0, 1'b0, 1'b0, "reset while ready");
         @(negedge clk);
+        ready_outputs.delete();
         rst_n = 1'b1;
         wake_start = $realtime;
         repeat (3 + COUNT + READY_DELAY + 2) @(posedge clk);
@@ -200,6 +266,8 @@ module wake_sequencer_tb;
             fail($sformatf("power_on rose %.3f ns after reset release", power_on_rise - wake_start));
         if (!near(preset_fall - preset_rise, COUNT * PERIOD))
             fail($sformatf("wake after reset release: preset width %.3f ns", preset_fall - preset_rise));
+        repeat (HOLD_CYCLES) @(negedge clk);
+        check_settled("wake after reset release");
         power_down("enable low after reset release");
 
         $display("bench_failures = %0d", failures);
