@@ -13,12 +13,15 @@ vpre pre 0 0
 xamp vdd 0 ap an outp outn vocm pon pre cm_out cm_in gcn_n gcn_n gcp_n gcp_n amplifier
 xfeedback 0 inp inn outp outn sp sn feedback
 
-* differential injection between each summing node and its amplifier pin
+* differential injection between each summing node and its amplifier pin, a voltage and then a current
 vinjp ap sp dc 0 ac 0.5
 vinjn an sn dc 0 ac -0.5
+iinjp 0 sp dc 0 ac 0
+iinjn 0 sn dc 0 ac 0
 
 * common-mode injection between the cmfb output and the stage-2 gates
 vinjc cm_in cm_out dc 0 ac 0
+iinjc 0 cm_out dc 0 ac 0
 
 * bridge source at vdd/2 through 100 Ohm, ac drive for the gain reading
 vcm src_cm 0 {vdd/2}
@@ -41,9 +44,18 @@ op
 let vo1 = v(xamp.o1p)
 echo "o1p_v = $&vo1"
 
-* differential loop
+* differential loop, from Middlebrook's voltage and current ratios. the amplifier's input
+* capacitance is not small against the summing node's impedance near the crossover, so the
+* voltage ratio alone reads too much gain and phase there
 ac dec 40 1k 2g
-let tdiff = -(v(sp) - v(sn)) / (v(ap) - v(an))
+let tdiff_v = -(v(sp) - v(sn)) / (v(ap) - v(an))
+alter vinjp ac = 0
+alter vinjn ac = 0
+alter iinjp ac = 0.5
+alter iinjn ac = -0.5
+ac dec 40 1k 2g
+let tdiff_i = -(0.5 + i(vinjp)) / i(vinjp)
+let tdiff = (ac1.tdiff_v * tdiff_i - 1) / (ac1.tdiff_v + tdiff_i + 2)
 let tdiff_db = db(tdiff)
 let tdiff_ph = cph(tdiff) * 180 / pi
 meas ac f_diff when tdiff_db=0 fall=1
@@ -57,11 +69,16 @@ set wr_vecnames
 wrdata loop.txt tdiff_db tdiff_ph
 
 * common-mode loop
-alter vinjp ac = 0
-alter vinjn ac = 0
+alter iinjp ac = 0
+alter iinjn ac = 0
 alter vinjc ac = 1
 ac dec 40 1k 2g
-let tcm = -v(cm_out) / v(cm_in)
+let tcm_v = -v(cm_out) / v(cm_in)
+alter vinjc ac = 0
+alter iinjc ac = 1
+ac dec 40 1k 2g
+let tcm_i = -(1 + i(vinjc)) / i(vinjc)
+let tcm = (ac3.tcm_v * tcm_i - 1) / (ac3.tcm_v + tcm_i + 2)
 let tcm_db = db(tcm)
 let tcm_ph = cph(tcm) * 180 / pi
 meas ac f_cm when tcm_db=0 fall=1
@@ -70,6 +87,8 @@ let pm_cm_deg = 180 + ph_cm
 let f_cm_mhz = f_cm / 1e6
 echo "f_cm_mhz = $&f_cm_mhz"
 echo "pm_cm_deg = $&pm_cm_deg"
+alter iinjc ac = 0
+alter vinjc ac = 1
 ac lin 1 1m 1m
 let cm_loop_db = db(-v(cm_out) / v(cm_in))
 echo "cm_loop_db = $&cm_loop_db"

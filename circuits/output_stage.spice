@@ -26,11 +26,14 @@ xcbn o1n gnn sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 xrlp gnp vbn vss sky130_fd_pr__res_high_po_0p35 l=366
 xrln gnn vbn vss sky130_fd_pr__res_high_po_0p35 l=366
 
-* miller compensation, Cc about 4 pF for a 20 MHz loop crossover, Rc near 1/gm of the output pair
+* miller compensation, Cc about 4 pF for a 25 MHz loop crossover
 xccp o1p ccp sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 xccn o1n ccn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-xrcp ccp vop vss sky130_fd_pr__res_high_po_2p85 l=3
-xrcn ccn von vss sky130_fd_pr__res_high_po_2p85 l=3
+* Rc about 1.5 kOhm, several times 1/gm of the output pair, which puts the zero in the left half
+* plane near the crossover, where it returns the phase that the M nodes and summing nodes take.
+* a larger Rc holds more drop while slewing and overshoots after it
+xrcp ccp vop vss sky130_fd_pr__res_high_po_2p85 l=12
+xrcn ccn von vss sky130_fd_pr__res_high_po_2p85 l=12
 
 * preset: battery resistor shorted
 xmrsp gnp preset_on vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

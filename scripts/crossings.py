@@ -19,6 +19,7 @@ BENCHES = [
     ("aux", "AuxN and AuxP"),
     ("settle", "whole driver"),
     ("wake", "sequencer and wake-up"),
+    ("model", "real-number model against the transistors"),
 ]
 ROW = re.compile(r"^row (\S+), (met|missed|not met|failed)[^:]*: (.*)$")
 

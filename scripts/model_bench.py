@@ -128,18 +128,26 @@ def input_pole(frequency, closed, loop_gain):
 
 
 def slew_rate(time, stimulus, response):
-    """Steepest output slope of each edge, over 2 ns, in V/us."""
+    """Mean output slope of each edge between 20% and 80% of its swing, in V/us."""
     edges = measure.step_edges(time, stimulus)
     if len(edges) != 2:
         raise BenchError(f"the slew run has {len(edges)} edges, expected 2")
-    grid = np.arange(time[0], time[-1], 0.1e-9)
-    output = np.interp(grid, time, response)
-    slope = (output[20:] - output[:-20]) / 2e-9
-    centre = grid[10:-10]
     rates = []
     for start, end in zip(edges, edges[1:] + [time[-1]]):
-        window = (centre > start) & (centre < end)
-        rates.append(np.abs(slope[window]).max() * 1e-6)
+        window = (time > start) & (time < end)
+        before = response[np.searchsorted(time, start) - 1]
+        after = response[window][-1]
+        swing = after - before
+        crossings = []
+        for share in (0.2, 0.8):
+            level = before + share * swing
+            beyond = np.nonzero(window & ((response - level) * np.sign(swing) >= 0))[0]
+            if beyond.size == 0:
+                raise BenchError(f"the output never reaches {share:.0%} of its swing after the edge at {start:.4g} s")
+            index = beyond[0]
+            fraction = (level - response[index - 1]) / (response[index] - response[index - 1])
+            crossings.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+        rates.append(abs(0.6 * swing) / (crossings[1] - crossings[0]) * 1e-6)
     return rates
 
 
