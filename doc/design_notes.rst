@@ -157,6 +157,26 @@ Gain at the fast, hot, low-supply crossing
 
 ``make crossings`` met every binding row at the five crossing corners with the drawn cells extracted, but the DC gain at ff, 1.62 V, 125 C with low passives read 107.9 dB, 2.9 dB above the limit and below the 130 dB stretch row. There the operating-point bench (``signoff sim design/design.toml op --corner ff_hot_1v62 --schematic``) puts MN only 38 mV above VDSsat, because the offset repair doubled the overdrive of the loads and their copies. A larger PTAT current out of the vref_hi tap (xmhi_ptat at 8.4 um instead of 7) lowered X by about 30 mV and raised MN's margin to 70 mV, but the gain only rose to 108.1 dB, so MN is not what limits it, and the AuxN output cascode fell from 72 to 34 mV above VDSsat at ss_cold. The tap was left as it was. The crossing stays listed in the crossings table.
 
+Loop gain from the injected voltage alone
+-----------------------------------------
+
+The loop bench read the differential loop gain as the ratio of the voltages on either side of a source in series with each amplifier input, and put the margin at 82 to 91 degrees. The model bench, which injects a current into the summing nodes as well and combines both ratios (Middlebrook), read 49.3 degrees at tt, 53.9 at ss_cold, 54.7 at ss_hot and 44.0 at ff_cold (``signoff sim signoff/driver.toml model --corner CORNER``). Near the crossover the amplifier's input capacitance is not small against the summing node's impedance, so the voltage ratio alone reads too much gain and phase, and it also hides the summing-node pole that the lead capacitors only partly cancel. Three results agree with the lower figures. The closed-loop response divided by T/(1+T) is then a single pole, a fit to the closed-loop ac alone gives about 50 degrees at tt, and the step overshoots by 57 mV after slewing at ff_cold and rings near 30 MHz. The loop bench now reads both the differential and the common-mode loop from both injections. The common-mode margin moved by about 2 degrees (66.4 at tt, 62.6 at ff_cold).
+
+The loop was then short of the specification's 60 degrees at every corner. The attempts below were read with the loop bench at tt and ff_cold.
+
+1. The lead capacitors Cf at 10, 18 and 22 um instead of 14.5 um gave 39.3, 51.5 and 49.4 degrees at tt, because a larger Cf also raises the crossover. Cf was kept.
+2. The Miller resistor Rc, about 0.4 kOhm (l=3) near 1/gm of the output pair, was lengthened so that its zero moves into the left half plane near the crossover. At l=6, 10, 14 and 18 the margin read 58.0, 67.8, 74.0 and 72.2 degrees at tt and 52.2, 61.6, 68.2 and 69.5 at ff_cold, with the crossover rising from 22 to 44 MHz.
+3. Rc at l=8 with Cc at 48 um met 63.1 degrees at worst, but settling rose to 131 ns at ss_cold and the model's agreement missed at tt (22.6%).
+
+A larger Rc holds a larger drop while the output slews, and the output overshoots when slewing ends (10.5 mV at ff_cold with l=14, about three times the small-signal overshoot). The model has no such term, so its agreement fell as Rc grew: 13.9, 4.5, 3.8 and 17.7% at tt, ss_cold, ss_hot and ff_cold with l=14. Rc at l=12 (about 1.5 kOhm) is the chosen value. It meets every row at the four corners, and both the settling and the margins are better than with the first Rc.
+
+The model's slew limit was also taken as the steepest 2 ns slope of its 2 V step, which reads about 50% above the mean rate over the step. It is now the mean slope between 20% and 80% of that step. A model with a lead section for the Miller zero after the slew limit, fitted to the loop gain, agreed to 5.6, 15.2, 21.4 and 16.6% with l=14 and was not kept, because the fit moved the zero from 17 to 51 MHz across the corners.
+
+Model fault and the agreement row
+---------------------------------
+
+The model follows slips in the output stage. With the first Rc, Cc halved read 16.6% (tt) and 15.2% (ff_cold), Rc shorted 17.8% and 6.3%, Rlarge a hundred times too small 0.6% and 6.9%, and Cc at four times its value 4.3% and 5.2%. The agreement row therefore cannot catch such a slip at every corner. The planted fault types Cc ten times too large, and the project's row ``model_settling`` holds the model's own step to the specification's 200 ns, which the fault misses at all four corners (449 to 789 ns with the first Rc).
+
 Simulator limits
 ----------------
 

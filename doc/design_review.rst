@@ -226,3 +226,37 @@ The vpre booster of C1 changed the architecture, so the plan (design notes, sect
      - none needed
      - covered
      - supply bench: power-down current 1.66 uA at ff_cold, 125 C
+
+Findings of the model bench
+---------------------------
+
+The model bench reads the loop with its own decks, and three of its results changed the design or the bench. The figures are from ``signoff run signoff/driver.toml`` after the repair, with the drawn cells extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 24 6 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Run and figure
+   * - M1
+     - the loop bench read the loop gain from the injected voltage alone, which overstates the margin when the amplifier's input capacitance loads the summing node; with both injections the differential margin was 44.0 to 54.7 degrees against 60
+     - serious
+     - loop bench reads both loops from Middlebrook's voltage and current injections; Rc lengthened from about 0.4 to 1.5 kOhm, so that its zero lies in the left half plane near the crossover
+     - fixed
+     - loop bench: pm_diff_deg 65.4 (ff_cold) to 77.6 (ss_hot) with the crossover at 21.6 to 32.9 MHz, pm_cm_deg 76.0 to 83.1; settle bench: 74.3 to 95.1 ns (121.8 ns at ss_cold before)
+   * - M2
+     - the model has no overshoot after slewing, which a larger Rc brings, so its agreement shrinks as Rc grows
+     - minor
+     - Rc held at 1.5 kOhm, where every corner agrees within 15%; the model's slew is the mean rate from 20% to 80% of a 2 V step
+     - accepted
+     - model bench: settle_error_pct 3.4 (ss_cold) to 14.7 (ss_hot); with Rc at 1.8 kOhm (l=14) it read 17.7 at ff_cold
+   * - M3
+     - the agreement row follows slips in the output stage, because the model is rebuilt from the faulty circuit
+     - minor
+     - project row ``model_settling`` holds the model's own step to 200 ns; the planted fault types Cc ten times too large
+     - fixed
+     - faults: ``miller_capacitor_tenfold`` caught by ``model_settling`` at every corner
