@@ -56,7 +56,7 @@ Each first-order section is stepped with its exact response to an input held ove
 Parameters
 ----------
 
-Every parameter is a module parameter with its unit in its name. The defaults are the tt values of ``signoff sim signoff/driver.toml model --corner tt`` at commit 18b0be9, rounded to four digits. The model bench writes the values of its own corner to ``model_parameters.txt`` in its run folder.
+Every parameter is a module parameter with its unit in its name. The defaults are the tt values of ``signoff run signoff/driver.toml`` at commit b871ffc, rounded to four digits. The model bench writes the values of its own corner to ``model_parameters.txt`` in its run folder.
 
 .. list-table::
    :header-rows: 1
@@ -76,11 +76,11 @@ Every parameter is a module parameter with its unit in its name. The defaults ar
    * - GBW_HZ
      - Hz
      - from the loop gain's 0 dB crossover fc and the second pole, fc sqrt(1 + (fc/f2)^2) / (0.5 k), where k is the gain step of the pole-zero pair, ac run
-     - 54.42e6
+     - 53.70e6
    * - POLE2_HZ
      - Hz
      - fc / tan(90 deg - phase margin), ac run
-     - 25.03e6
+     - 79.73e6
    * - INPUT_POLE_HZ
      - Hz
      - phase of the closed-loop response over the loop gain's T/(1+T), median of f/tan(-phase) from 0.5 to 5 MHz, ac run
@@ -88,11 +88,11 @@ Every parameter is a module parameter with its unit in its name. The defaults ar
    * - DOUBLET_ZERO_HZ, DOUBLET_POLE_HZ
      - Hz
      - the step k of |T| f between 60 dB under the DC gain and a tenth of the crossover, centred where |T| f is halfway on a log scale, ac run
-     - 71.09e3, 74.05e3
+     - 71.08e3, 74.05e3
    * - SLEW_V_PER_US
      - V/us
-     - steepest output slope over 2 ns, mean of both edges of a 2 V differential step, transient run (``benches/model/slew.sp``)
-     - 36.83
+     - mean output slope between 20% and 80% of the swing, mean of both edges of a 2 V differential step, transient run (``benches/model/slew.sp``)
+     - 32.92
    * - OFFSET_V
      - V
      - minus the differential output with the inputs at vdd/2, DC run (``benches/model/loop.sp``)
@@ -110,14 +110,14 @@ Every parameter is a module parameter with its unit in its name. The defaults ar
      - fixed time step; 0.05 in the model bench, 1 in the long record
      - 0.05
 
-The loop gain is measured by Middlebrook's method, with a voltage injected in series between each summing node and its amplifier pin and then a current injected into the summing node. Near the crossover the amplifier's input capacitance is not small against the impedance of the summing node, so the voltage ratio alone reads too much gain and phase there (85.9 degrees of margin at tt against 49.3 degrees from both injections, in the same run). With both injections the closed-loop response divided by T/(1+T) is a single pole at 16.5 MHz to within 0.5 dB up to 20 MHz at tt, which is the lead network's pole that INPUT_POLE_HZ carries.
+The loop gain is measured by Middlebrook's method, with a voltage injected in series between each summing node and its amplifier pin and then a current injected into the summing node. Near the crossover the amplifier's input capacitance is not small against the impedance of the summing node, so the voltage ratio alone reads too much gain and phase there (with the first Miller resistor, 85.9 degrees of margin at tt against 49.3 degrees from both injections, in the same run). With both injections the closed-loop response divided by T/(1+T) is a single pole at 16.5 MHz at tt (a fit of a pole and a zero from 0.3 MHz to the crossover puts the zero beyond any frequency of interest), which is the lead network's pole that INPUT_POLE_HZ carries.
 
 No parameter is taken from the transistor step that the agreement is judged on. The offset of the nominal circuit is below 1 uV at every corner, because the model bench runs without mismatch. A sample of the offset can be given to OFFSET_V by hand.
 
 Power-down, preset and wake-up
 ------------------------------
 
-The wake sequencer raises power_on and preset together, holds preset for 56 cycles (1.12 us) and then releases it. In the model the bias is up BIAS_START_NS after power_on rises (366 ns at tt, 497 ns at ss_hot), inside the preset window. While preset is asserted the differential output is zero and the common mode is vocm, as the transistor preset holds them. When preset falls, the loop starts from that state and settles to -(v_in + OFFSET_V) times the closed-loop gain. The model bench reads this settling from the model's own step run (``model_release_ns``, with the input held at -0.8 V): 84.8 to 87.9 ns at the four corners, well inside the 12 cycles (240 ns) before ready.
+The wake sequencer raises power_on and preset together, holds preset for 56 cycles (1.12 us) and then releases it. In the model the bias is up BIAS_START_NS after power_on rises (366 ns at tt, 497 ns at ss_hot), inside the preset window. While preset is asserted the differential output is zero and the common mode is vocm, as the transistor preset holds them. When preset falls, the loop starts from that state and settles to -(v_in + OFFSET_V) times the closed-loop gain. The model bench reads this settling from the model's own step run (``model_release_ns``, with the input held at -0.8 V): 37.8 to 51.9 ns at the four corners, well inside the 12 cycles (240 ns) before ready.
 
 While power_on is low, the transistor driver's output stage is off and the feedback and common-mode sense resistors tie the outputs to the inputs. The model then sets the output common mode to the input common mode and the differential output to POWERDOWN_GAIN_V_PER_V times the input difference (0.58 at every corner). This is the DC value. The transistors reach it through the 10 pF loads with a time constant of several hundred nanoseconds, which the model leaves out.
 
@@ -128,7 +128,7 @@ Agreement with the transistors
 
 The model bench (``scripts/model_bench.py``, bench ``model`` in ``signoff/driver.toml``) runs four decks under ``benches/model/`` at each corner with the netlist that signoff gives, extracted where the cells are drawn: the loop (DC and ac), the bias start-up, the 2 V slew step and the 1.6 V transistor step. It writes the parameters, runs the model's own 1.6 V step in Icarus (``tests/cases/model_step_tb.sv``) with the transistor step's exact size at the driver pins, and compares the 0.05% settling times, the worse edge of each. Both are read with the settle bench's measurement, from the DC final values. The row ``model_settling_agreement`` bounds the difference at 15%, and the project's row ``model_settling`` holds the model's own settling to the specification's 200 ns. The bench takes about 30 s per corner.
 
-The figures below come from ``signoff sim signoff/driver.toml model --corner CORNER`` at commit 18b0be9.
+The figures below come from ``signoff run signoff/driver.toml`` at commit b871ffc, which ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -140,33 +140,35 @@ The figures below come from ``signoff sim signoff/driver.toml model --corner COR
      - Phase margin, deg
      - Slew, V/us
    * - tt
-     - 99.27
-     - 109.05
-     - 9.8
-     - 49.3
-     - 36.8
+     - 94.09
+     - 81.28
+     - 13.6
+     - 71.6
+     - 32.9
    * - ss_cold
-     - 121.79
-     - 115.11
-     - 5.5
-     - 53.9
-     - 26.5
+     - 95.07
+     - 98.33
+     - 3.4
+     - 76.8
+     - 24.9
    * - ss_hot
-     - 115.27
-     - 112.16
-     - 2.7
-     - 54.7
-     - 32.0
+     - 92.87
+     - 106.53
+     - 14.7
+     - 77.6
+     - 30.0
    * - ff_cold
-     - 93.95
-     - 102.87
-     - 9.5
-     - 44.0
-     - 46.4
+     - 74.25
+     - 65.62
+     - 11.6
+     - 65.4
+     - 39.1
 
-The first cut read the loop gain from the injected voltage alone and put the second pole where that reading's phase margin (82 to 91 degrees) placed it. It met the row at tt (6.4%), ss_cold (5.9%) and ss_hot (5.0%) but read 25.2% at ff_cold, where the transistors overshoot by 57 mV after slewing and ring at about 30 MHz while the model did not ring. The loop gain from both injections gives the margins above and the ringing that the transistors show.
+The model is faster than the transistors at tt and ff_cold and slower at ss_hot, so the margin to the 15% limit is thin at tt and ss_hot. The transistors overshoot after slewing by a few mV (2.4 mV at tt, 10.5 mV at ff_cold with a 1.8 kOhm Miller resistor), because the Miller resistor holds a drop while the output slews, and the model has no such term. At ss_hot the transistors' last millivolts settle faster than the model's input pole allows. The model bench at the crossing corners is in Crossing corners.
 
-The planted fault ``miller_capacitor_tenfold`` types both Miller capacitors ten times too large. The model follows the slower circuit (8% to 34% from the transistors), and its own settling of 449 to 789 ns fails ``model_settling`` at all four corners (``signoff run signoff/driver.toml --only faults``).
+The first cut read the loop gain from the injected voltage alone and put the second pole where that reading's phase margin (82 to 91 degrees) placed it. It met the row at tt (6.4%), ss_cold (5.9%) and ss_hot (5.0%) but read 25.2% at ff_cold, where the transistors overshoot by 57 mV after slewing and ring at about 30 MHz while the model did not ring. The loop gain from both injections then gave margins of 44.0 to 54.7 degrees, below the specification's 60, and the Miller resistor was lengthened to about 1.5 kOhm (design notes, Loop gain from the injected voltage alone).
+
+The planted fault ``miller_capacitor_tenfold`` types both Miller capacitors ten times too large. The model follows the slower circuit (19% to 63% from the transistors' 569 to 635 ns), and its own settling of 678 to 1025 ns fails ``model_settling`` at all four corners (``signoff run signoff/driver.toml`` at commit b871ffc).
 
 Long record
 -----------
@@ -182,5 +184,6 @@ What the model leaves out
 - The auxiliary loops' own pole-zero pairs. They lie near the auxiliary crossovers, above the main crossover, and the ac run does not separate them from the second pole, which carries them.
 - Higher poles and the notch in the loop gain above the crossover, and the onset delay of a few nanoseconds before the transistor output starts to slew.
 - Any dependence of the slew rate on the size of the step, because class-AB drive grows with the error at the amplifier input. The slew rate comes from a 2 V step.
+- The overshoot after slewing that the drop across the Miller resistor causes.
 - Mismatch, supply and temperature drift within a run, and the output swing limit other than the supply rails.
 - The time constant of the power-down state, and wake-up from a state other than preset.
