@@ -124,7 +124,7 @@ Wake-up
 
 While rst_n or enable is low, the sequencer holds power_on, preset and ready low and the driver draws only its power-down current. When enable rises, it passes the two-flop synchroniser, and on the next clock edge power_on and preset rise together, two to three clock cycles after enable. The bias generator starts, and the preset switches charge the battery capacitors and hold o1, the MON gates and the outputs at their quiescent levels. After 56 cycles (1.12 us) preset falls, and the loop closes from near its operating point and settles. ready rises 12 cycles (240 ns) later. Wake-up time is counted from the rise of enable to the output's entry into its 0.05% band, and the ``ready_accuracy`` row bounds the output error from the rise of ready on. When enable falls, the sequencer drops power_on, preset and ready within three clock cycles and the driver powers down.
 
-Note that the MON gates dip below vss and o1 rises above vdd for a few nanoseconds during power-up, which is listed as ``preset_kick`` in ``signoff/pending``.
+Note that during power-up the MON gates dip up to 77 mV below vss for about 1 ns when preset closes, and o1 rises up to 243 mV above vdd for about 5 ns when the bias core starts (both at ff_cold, ``signoff sim design/design.toml kick --corner ff_cold``). Neither reaches a junction's forward voltage. The excursions are listed as ``preset_kick`` in ``signoff/pending``.
 
 Figures
 -------

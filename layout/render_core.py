@@ -31,25 +31,30 @@ def main():
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x - box.left, -box.bottom)))
         x += box.width() + 10000
 
+    with tempfile.TemporaryDirectory() as folder:
+        merged = os.path.join(folder, "core.gds")
+        layout.write(merged)
+        picture(merged, target, SHOWN, 1400, 1000)
+
+
+def picture(source, target, shown, width, height):
+    """Draws the layers in shown, as (layer, datatype), of a GDS file into a PNG."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    with tempfile.TemporaryDirectory() as folder:
-        merged = os.path.join(folder, "core.gds")
-        layout.write(merged)
-        view.load_layout(merged, True)
+    view.load_layout(source, True)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     view.load_layer_props(os.path.join(pdk, "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     it = view.begin_layers()
     while not it.at_end():
         props = it.current()
-        props.visible = (props.source_layer, props.source_datatype) in SHOWN
+        props.visible = (props.source_layer, props.source_datatype) in shown
         view.set_layer_properties(it, props)
         it.next()
     view.max_hier()
     view.zoom_fit()
-    view.save_image(target, 1400, 1000)
+    view.save_image(target, width, height)
 
 
 if __name__ == "__main__":

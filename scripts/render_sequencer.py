@@ -1,38 +1,24 @@
 """Generates doc/sequencer_layout.png from the routed wake sequencer.
 
-Run as: klayout -zz -r scripts/render_sequencer.py -rd gds=build/flow/.../6_final.gds -rd png=doc/sequencer_layout.png
+Run as: $PYTHON_EXE scripts/render_sequencer.py build/flow/.../6_final.gds doc/sequencer_layout.png
 """
 
 import os
+import sys
 
-import pya
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
+from render_core import picture  # noqa: E402
 
 # diffusion, poly, li1 and met1 to met5
 SHOWN = [(65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20)]
 
 
 def main():
-    source = globals().get("gds")
-    target = globals().get("png", "doc/sequencer_layout.png")
-    if not source or not os.path.isfile(source):
-        raise SystemExit(f"render_sequencer: no GDS at {source!r}; pass -rd gds=PATH")
-
-    view = pya.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.load_layout(source, True)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    view.load_layer_props(os.path.join(pdk, "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-    it = view.begin_layers()
-    while not it.at_end():
-        props = it.current()
-        props.visible = (props.source_layer, props.source_datatype) in SHOWN
-        view.set_layer_properties(it, props)
-        it.next()
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(target, 700, 700)
+    if len(sys.argv) < 2 or not os.path.isfile(sys.argv[1]):
+        sys.exit("render_sequencer: give the routed GDS as the first argument")
+    target = sys.argv[2] if len(sys.argv) > 2 else "doc/sequencer_layout.png"
+    picture(sys.argv[1], target, SHOWN, 700, 700)
 
 
-main()
+if __name__ == "__main__":
+    main()
