@@ -39,7 +39,7 @@ First review
      - serious
      - lead capacitor Cf of about 0.25 pF across each Rf
      - fixed
-     - loop bench: pm_diff_deg 71.6 (ff_cold) to 81.3, pm_cm_deg 70.0 to 75.0. A pole table is not written yet
+     - loop bench: pm_diff_deg 71.6 (ff_cold) to 81.3, pm_cm_deg 70.0 to 75.0. These were read from the injected voltage alone, which hid part of the summing-node pole; finding M1 gives the margins from both injections. A pole table is not written yet
    * - R5
      - power-down keeps MOP on through vpre
      - serious
