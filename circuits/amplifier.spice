@@ -9,6 +9,7 @@
 * open a pair to inject, so they share this wiring with the product. The aux outputs are opened
 * on side n because the operating-point testbench probes gcn_p and gcp_p inside the amplifier.
 .subckt amplifier vdd vss vip vin vop von vocm power_on preset
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 trim_on chop integrate latch decision
 + cm_out cm_ctrl gcn_n gcn_n_gate gcp_n gcp_n_gate
 
 xbias vdd vss power_on nbias pbias ncas pcas vref_hi vref_lo vbn vpre naux paux bias
