@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIG := signoff/driver.toml
 CELL_CONFIGS := signoff/input_stage.toml signoff/aux_n.toml signoff/aux_p.toml
-CORNERS := tt ss_cold ss_hot ff_cold
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 include logic/logic.mk
 
@@ -49,9 +49,16 @@ corners: logic layout
 clean:
 	rm -rf build
 
-.PHONY: plots datasheet
+.PHONY: plots plot-tools datasheet
 
-plots: logic layout
+# matplotlib is used by the plots alone, so the tests do not install it
+plot-tools:
+	@python3 -c "import matplotlib, numpy" 2> /dev/null || { \
+		echo "make plots: matplotlib is missing, installing it with python3 -m pip install matplotlib numpy"; \
+		python3 -m pip install -q matplotlib numpy; }
+	@python3 -c "import matplotlib, numpy" || { echo "make plots: no matplotlib after the install" >&2; exit 1; }
+
+plots: plot-tools logic layout
 	python3 scripts/plots.py
 
 datasheet: logic layout

@@ -48,13 +48,13 @@ echo "o1p_v = $&vo1"
 * differential loop, from Middlebrook's voltage and current ratios. the amplifier's input
 * capacitance is not small against the summing node's impedance near the crossover, so the
 * voltage ratio alone reads too much gain and phase there
-ac dec 40 1k 2g
+ac dec 40 1m 2g
 let tdiff_v = -(v(sp) - v(sn)) / (v(ap) - v(an))
 alter vinjp ac = 0
 alter vinjn ac = 0
 alter iinjp ac = 0.5
 alter iinjn ac = -0.5
-ac dec 40 1k 2g
+ac dec 40 1m 2g
 let tdiff_i = -(0.5 + i(vinjp)) / i(vinjp)
 let tdiff = (ac1.tdiff_v * tdiff_i - 1) / (ac1.tdiff_v + tdiff_i + 2)
 let tdiff_db = db(tdiff)
@@ -73,11 +73,11 @@ wrdata loop.txt tdiff_db tdiff_ph
 alter iinjp ac = 0
 alter iinjn ac = 0
 alter vinjc ac = 1
-ac dec 40 1k 2g
+ac dec 40 1m 2g
 let tcm_v = -v(cm_out) / v(cm_in)
 alter vinjc ac = 0
 alter iinjc ac = 1
-ac dec 40 1k 2g
+ac dec 40 1m 2g
 let tcm_i = -(1 + i(vinjc)) / i(vinjc)
 let tcm = (ac3.tcm_v * tcm_i - 1) / (ac3.tcm_v + tcm_i + 2)
 let tcm_db = db(tcm)

@@ -190,6 +190,22 @@ let xauxp_xmpbp_margin_mv = (vds - vdsat) * 1000
 let xauxp_xmpbp_vth_mv = abs(@m.xdut.xamp.xauxp.xmpbp.msky130_fd_pr__pfet_01v8[vth]) * 1000
 echo "op_xauxp_xmpbp_margin_mv = $&xauxp_xmpbp_margin_mv"
 echo "op_xauxp_xmpbp_vth_mv = $&xauxp_xmpbp_vth_mv"
+let xoutput_xmpdop_off_na = abs(@m.xdut.xamp.xoutput.xmpdop.msky130_fd_pr__pfet_01v8[id]) * 1e9
+echo "op_xoutput_xmpdop_off_na = $&xoutput_xmpdop_off_na"
+let xoutput_xmpdgp_off_na = abs(@m.xdut.xamp.xoutput.xmpdgp.msky130_fd_pr__nfet_01v8[id]) * 1e9
+echo "op_xoutput_xmpdgp_off_na = $&xoutput_xmpdgp_off_na"
+let xoutput_xmrsp_off_na = abs(@m.xdut.xamp.xoutput.xmrsp.msky130_fd_pr__nfet_01v8[id]) * 1e9
+echo "op_xoutput_xmrsp_off_na = $&xoutput_xmrsp_off_na"
+let xoutput_xmo1pn_off_na = abs(@m.xdut.xamp.xoutput.xmo1pn.msky130_fd_pr__nfet_01v8[id]) * 1e9
+echo "op_xoutput_xmo1pn_off_na = $&xoutput_xmo1pn_off_na"
+let xoutput_xmo1pp_off_na = abs(@m.xdut.xamp.xoutput.xmo1pp.msky130_fd_pr__pfet_01v8[id]) * 1e9
+echo "op_xoutput_xmo1pp_off_na = $&xoutput_xmo1pp_off_na"
+let xinput_xmshm_off_na = abs(@m.xdut.xamp.xinput.xmshm.msky130_fd_pr__nfet_01v8[id]) * 1e9
+echo "op_xinput_xmshm_off_na = $&xinput_xmshm_off_na"
+let xinput_xmshn_off_na = abs(@m.xdut.xamp.xinput.xmshn.msky130_fd_pr__nfet_01v8[id]) * 1e9
+echo "op_xinput_xmshn_off_na = $&xinput_xmshn_off_na"
+let xinput_xmshp_off_na = abs(@m.xdut.xamp.xinput.xmshp.msky130_fd_pr__pfet_01v8[id]) * 1e9
+echo "op_xinput_xmshp_off_na = $&xinput_xmshp_off_na"
 let node_o1p = v(xdut.xamp.o1p) * 1000
 echo "op_o1p_mv = $&node_o1p"
 let node_xp = v(xdut.xamp.xp) * 1000

@@ -3,17 +3,11 @@
 * enable inverters
 * the inverters and the switches that hold off full vdd use l = 0.5, because minimum-length
 * devices leak about 0.2 uA each at ff, 125 C in power-down
-* small, drives switch gates only
 xmen_inv_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* small
 xmen_inv_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* small
 xmen_buf_p en_buf en_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* small
 xmen_buf_n en_buf en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* estimate
 cen_n en_n vss 3f
-* estimate, fans out to the clamps
 cen_buf en_buf vss 8f
 
 * core
@@ -22,31 +16,21 @@ cen_buf en_buf vss 8f
 * its 1 % band.
 * N unit, 10 uA, its gate is nbias
 xmcore_n1 core_n1 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* N unit size cascode
 xmcore_ncas1 nbias ncas core_n1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * four N units (K = 4), moderate inversion gives a dVGS near 55 mV
 xmcore_n2 core_n2 nbias core_source vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * about 5.5 kOhm sets 10 uA at tt
 xrcore core_source vss vss sky130_fd_pr__res_high_po w=1 l=15.75
-* same size as the device below
 xmcore_ncas2 pbias ncas core_n2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* P unit mirror
 xmcore_p1 core_p1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* P unit size cascode
 xmcore_pcas1 nbias pcas core_p1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * P unit, 10 uA, its gate is pbias
 xmcore_p2 core_p2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* P unit size cascode
 xmcore_pcas2 pbias pcas core_p2 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* estimate
 ccore_source core_source vss 5f
-* estimate
 ccore_n1 core_n1 vss 5f
-* estimate
 ccore_n2 core_n2 vss 5f
-* estimate
 ccore_p1 core_p1 vss 5f
-* estimate
 ccore_p2 core_p2 vss 5f
 
 * start-up
@@ -59,25 +43,17 @@ xmstart_pull_bottom start en_n start_pull vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2
 xmstart_sense start nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * pulls pbias down by tens of uA while start is high
 xmstart_inject pbias start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum size clamp
 xmstart_off start en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* estimate
 cstart start vss 3f
-* estimate
 cstart_pull start_pull vss 2f
 
 * core clamps
-* minimum size, holds the core in its zero state
+* hold the core in its zero state while en is low; they carry no current when on, so they are minimum size
 xmoff_nbias nbias en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum size
 xmoff_pbias pbias en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum size
 xmoff_core_n1 core_n1 en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* minimum size
 xmoff_core_n2 core_n2 en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* minimum size
 xmoff_core_p1 core_p1 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum size
 xmoff_core_p2 core_p2 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vbn leg
@@ -85,7 +61,6 @@ xmoff_core_p2 core_p2 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=
 xmvbn_p vbn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
 * four 0.7 N units, same density as nbias
 xmvbn_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-* minimum size clamp
 xmoff_vbn vbn en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ncas leg
@@ -95,9 +70,7 @@ xmncas_p ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.
 xrncas ncas ncas_diode vss sky130_fd_pr__res_high_po w=0.35 l=60
 * narrow diode, its offset from nbias is trimmed out by the resistor
 xmncas_n ncas_diode ncas_diode vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* minimum size clamp
 xmoff_ncas ncas en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* estimate
 cncas_diode ncas_diode vss 3f
 
 * pcas leg
@@ -107,9 +80,7 @@ xmpcas_p pcas_diode pcas_diode vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad
 xrpcas pcas_diode pcas vss sky130_fd_pr__res_high_po w=0.35 l=110
 * copy of the aux N unit, 2 uA, avoids a narrow mirror off nbias
 xmpcas_n pcas naux vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* minimum size clamp
 xmoff_pcas pcas en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* estimate
 cpcas_diode pcas_diode vss 3f
 
 * naux leg
@@ -117,7 +88,6 @@ cpcas_diode pcas_diode vss 3f
 xmnaux_p naux pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.9 l=0.5 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
 * aux N unit diode
 xmnaux_n naux naux vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* minimum size clamp
 xmoff_naux naux en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * paux leg
@@ -125,7 +95,6 @@ xmoff_naux naux en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 
 xmpaux_p paux paux vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * copy of the aux N unit, so the 2 uA needs no narrow mirror
 xmpaux_n paux naux vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* minimum size clamp
 xmoff_paux paux en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vpre replica
@@ -134,7 +103,6 @@ xmvpre_p vpre vpre vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.
 * 1.5 N units, 15 uA, fingers kept in the wide-device bin. the gate is vbn, like MON's and the
 * preset booster's, so that vpre copies MOP at the current MON carries
 xmvpre_n vpre vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
-* minimum size clamp
 xmoff_vpre vpre en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vref_lo
@@ -155,17 +123,11 @@ xrlo_top lo_link vref_lo vss sky130_fd_pr__res_high_po w=0.35 l=323
 xrlo_bottom vref_lo lo_foot vss sky130_fd_pr__res_high_po w=0.35 l=177
 * switch, small against the divider, long for low leakage
 xmlo_foot lo_foot en_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum size clamps
 xmoff_lo_top lo_top en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* minimum size
 xmoff_vref_lo vref_lo en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* estimate
 clo_top lo_top vss 3f
-* estimate
 clo_diode lo_diode vss 3f
-* estimate
 clo_link lo_link vss 2f
-* estimate
 clo_foot lo_foot vss 2f
 
 * vref_hi
@@ -185,15 +147,10 @@ xrhi_top vref_hi hi_head vss sky130_fd_pr__res_high_po w=0.35 l=47
 xmhi_head hi_head en_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * long wide-bin device, about 3 uA out of the tap
 xmhi_ptat vref_hi nbias vss vss sky130_fd_pr__nfet_01v8 w=7 l=4 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* minimum size clamps
 xmoff_hi_diode hi_diode en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum size
 xmoff_vref_hi vref_hi en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* estimate
 chi_diode hi_diode vss 4f
-* estimate
 chi_link hi_link vss 2f
-* estimate
 chi_head hi_head vss 2f
 
 .ends bias

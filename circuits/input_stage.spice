@@ -58,12 +58,13 @@ xmi1p preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xmi2n preset_on preset_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmi2p preset_on preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input short during preset; the nfet carries it at mid-rail, about 300 Ohm against 10 kOhm of source
-xmshn vip preset_on vin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21 ps=21
-xmshp vip preset_b vin vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21 ps=21
+* input short during preset; the nfet carries it at mid-rail, about 1 kOhm against 10 kOhm of source.
+* l = 0.5 on this switch and the M-node short, because both sit on high-impedance nodes when off
+xmshn vip preset_on vin vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21 ps=21
+xmshp vip preset_b vin vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21 ps=21
 
 * M nodes shorted during preset; at ss_cold the input gate above stops conducting at mid-rail, while
 * the M nodes sit one VSG below vdd, low enough for an nfet
-xmshm m_p preset_on m_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21 ps=21
+xmshm m_p preset_on m_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21 ps=21
 
 .ends input_stage

@@ -36,15 +36,16 @@ xrcp ccp vop vss sky130_fd_pr__res_high_po_2p85 l=12
 xrcn ccn von vss sky130_fd_pr__res_high_po_2p85 l=12
 
 * preset: battery resistor shorted
-xmrsp gnp preset_on vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrsn gnn preset_on vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* every preset switch on o1 and the MON gates is l = 0.5 to keep its off leakage at 125 C small
+xmrsp gnp preset_on vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrsn gnn preset_on vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * preset: o1 held at the MOP gate replica
 * transmission gates, because at 1.62 V neither device alone conducts at mid-rail with its body effect
-xmo1pn o1p preset_on vpre vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68 ps=68
-xmo1pp o1p preset_b vpre vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=132 ps=132
-xmo1nn o1n preset_on vpre vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68 ps=68
-xmo1np o1n preset_b vpre vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=132 ps=132
+xmo1pn o1p preset_on vpre vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68 ps=68
+xmo1pp o1p preset_b vpre vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=18.56 as=18.56 pd=132 ps=132
+xmo1nn o1n preset_on vpre vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68 ps=68
+xmo1np o1n preset_b vpre vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=18.56 as=18.56 pd=132 ps=132
 
 * preset: vpre booster, eight copies of the replica leg at its density
 * the drains are switched, so the booster draws no current outside preset and its gates stay put
@@ -64,10 +65,12 @@ xmvnn von preset_on vocm vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48 ad=55.68
 xmvnp von preset_b vocm vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33 ps=33
 
 * power-down: o1 to vdd turns MOP off, MON gate to vss
-xmpdop o1p power_ok vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpdon o1n power_ok vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpdgp gnp power_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpdgn gnn power_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* l = 1 because these sit at VGS = 0 in normal operation, where a short device leaks across o1 and
+* the MON gate at ff, 125 C and the gain boost multiplies the loss
+xmpdop o1p power_ok vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpdon o1n power_ok vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpdgp gnp power_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpdgn gnn power_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * power-down: booster drains at vdd, so that preset closing on them does not pull vpre and o1 down
 xmpdbp bst_p power_ok vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpdbn bst_n power_ok vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

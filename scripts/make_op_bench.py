@@ -37,6 +37,18 @@ DEVICES = [
     ("xauxp.xmpbp", PFET, "AuxP output source (R8)"),
 ]
 
+# devices that are off in normal operation on a high-impedance node: (path, model, table label)
+OFF_DEVICES = [
+    ("xoutput.xmpdop", PFET, "o1 power-down pull-up"),
+    ("xoutput.xmpdgp", NFET, "MON gate power-down pull-down"),
+    ("xoutput.xmrsp", NFET, "Rlarge preset short"),
+    ("xoutput.xmo1pn", NFET, "o1 preset switch, nfet"),
+    ("xoutput.xmo1pp", PFET, "o1 preset switch, pfet"),
+    ("xinput.xmshm", NFET, "M-node preset short"),
+    ("xinput.xmshn", NFET, "input preset short, nfet"),
+    ("xinput.xmshp", PFET, "input preset short, pfet"),
+]
+
 # nodes of the headroom table
 NODES = [
     ("o1p", "o1p"),
@@ -100,10 +112,20 @@ def device_lines(path, model):
     ]
 
 
+def off_lines(path, model):
+    name = path.replace(".", "_")
+    return [
+        f"let {name}_off_na = abs(@m.xdut.xamp.{path}.m{model}[id]) * 1e9",
+        f'echo "op_{name}_off_na = $&{name}_off_na"',
+    ]
+
+
 def main(out):
     lines = [HEAD]
     for path, model, _ in DEVICES:
         lines += device_lines(path, model)
+    for path, model, _ in OFF_DEVICES:
+        lines += off_lines(path, model)
     for path, label in NODES:
         variable = "node_" + label
         lines.append(f"let {variable} = v(xdut.xamp.{path}) * 1000")

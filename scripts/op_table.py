@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
 from make_nodesets import last_point, rest_point  # noqa: E402
-from make_op_bench import DEVICES, NODES  # noqa: E402
+from make_op_bench import DEVICES, NODES, OFF_DEVICES  # noqa: E402
 from signoff_sim import sim  # noqa: E402
 
 FIGURE = re.compile(r"^(op_\w+) = (-?[0-9.eE+-]+)$")
@@ -22,6 +22,7 @@ def run(corner):
             if match:
                 figures[match.group(1)] = float(match.group(2))
     expected = [f"op_{path.replace('.', '_')}_margin_mv" for path, _, _ in DEVICES]
+    expected += [f"op_{path.replace('.', '_')}_off_na" for path, _, _ in OFF_DEVICES]
     missing = [name for name in expected if name not in figures]
     if missing:
         raise SystemExit(f"{corner}: missing {', '.join(missing)} in {log}")
@@ -69,6 +70,17 @@ def main(corners):
     rows = [[label] + [f"{results[c].get(f'op_{label}_mv', float('nan')):.0f}" for c in corners] for _, label in NODES]
     print(table(header, rows))
     print()
+    print("Devices that are off in normal operation and touch a high-impedance node are drawn at l = 0.5")
+    print("or more, because a short device leaks across the node at ff and 125 C and the gain boost")
+    print("multiplies the loss. Their drain currents at the operating point, in nA:")
+    print()
+    header = ["off device (nA)"] + list(corners)
+    rows = []
+    for path, _, label in OFF_DEVICES:
+        name = path.replace(".", "_")
+        rows.append([label] + [f"{results[c][f'op_{name}_off_na']:.3g}" for c in corners])
+    print(table(header, rows))
+    print()
     print("The operating point starts from the nodesets of ``benches/nodesets.inc``. The table below compares")
     print("every node of the driver with the same node after 10 us of transient at rest (the rest bench of")
     print("``design/design.toml``), and says whether ngspice fell back to its transient operating point.")
@@ -80,4 +92,4 @@ def main(corners):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:] or ["tt", "ss_cold", "ss_hot", "ff_cold"])
+    main(sys.argv[1:] or ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"])
