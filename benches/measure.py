@@ -49,10 +49,11 @@ def step_edges(time, stimulus):
     return edges
 
 
-def settling(time, stimulus, response, band, hold=2e-9, finals=None):
+def settling(time, stimulus, response, band, hold=2e-9, finals=None, tail_start=150e-9):
     """Settling time after each stimulus edge: the last exit from +/-band around the final value.
     The final value is finals[0] after a rising and finals[1] after a falling edge where finals is
-    given (the DC solution), or else the value that the response holds just before the next edge."""
+    given (the DC solution), or else the value that the response holds just before the next edge.
+    The tail is the worst distance from the final value from tail_start after the edge on."""
     edges = step_edges(time, stimulus)
     if not edges:
         raise MeasureError("the stimulus has no step")
@@ -79,8 +80,12 @@ def settling(time, stimulus, response, band, hold=2e-9, finals=None):
         e0 = abs(response[last] - final) - band
         e1 = abs(response[last + 1] - final) - band
         t_exit = time[last] + (time[last + 1] - time[last]) * e0 / (e0 - e1) if e0 != e1 else time[last]
+        late = (time > edge + tail_start) & (time < end - hold)
+        if not late.any():
+            raise MeasureError(f"no samples later than {tail_start * 1e9:.0f} ns after the edge at {edge:.4g} s")
+        tail = np.abs(response[late] - final).max()
         results.append({"edge": edge, "settle": t_exit - edge, "step": after - before, "final": final,
-                        "held": held})
+                        "held": held, "tail": tail})
     return results
 
 
@@ -154,6 +159,7 @@ def main(argv):
                 print(f"step_edge{index + 1}_v = {result['step']:.4f}")
                 print(f"tail_edge{index + 1}_mv = {(result['held'] - result['final']) * 1e3:.4f}")
             print(f"settle_ns = {max(result['settle'] for result in results) * 1e9:.3f}")
+            print(f"tail_mv = {max(result['tail'] for result in results) * 1e3:.4f}")
         elif kind == "wake":
             time, enable, response, ready = read_columns(path, ["time", "en", "vod", "rdy"])
             # five time constants of Rlarge against Cbat and the MON gate, 1.3 us at ss_hot

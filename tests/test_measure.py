@@ -163,3 +163,37 @@ def test_short_hold_after_ready_is_an_error():
     time, enable, response, ready = wake_record(10e-9, 1600e-9)
     with pytest.raises(measure.MeasureError):
         measure.wake(time, enable, response, ready, band=0.8e-3, min_hold=6.5e-6)
+
+
+def slow_tails(first_mv, second_mv, tau_fast=10e-9, tau_slow=2e-6):
+    time, stimulus, response = two_steps(tau_fast, tau_fast)
+    rise = (time >= 100e-9) & (time < 600e-9)
+    fall = time >= 600e-9
+    response[rise] += first_mv * 1e-3 * np.exp(-(time[rise] - 100e-9) / tau_slow)
+    response[fall] -= second_mv * 1e-3 * np.exp(-(time[fall] - 600e-9) / tau_slow)
+    return time, stimulus, response
+
+
+def test_tail_of_a_known_slow_exponential():
+    time, stimulus, response = slow_tails(0.3, 0.1)
+    results = measure.settling(time, stimulus, response, band=0.8e-3, finals=[-0.8, 0.8])
+    # the worst point of a decaying tail is its start, 150 ns after the edge
+    assert results[0]["tail"] == pytest.approx(0.3e-3 * math.exp(-150e-9 / 2e-6), rel=0.01)
+    assert results[1]["tail"] == pytest.approx(0.1e-3 * math.exp(-150e-9 / 2e-6), rel=0.01)
+
+
+@pytest.mark.parametrize("first_mv, second_mv", [(0.3, 0.1), (0.1, 0.3)])
+def test_worst_tail_in_both_orders(tmp_path, first_mv, second_mv):
+    time, stimulus, response = slow_tails(first_mv, second_mv)
+    path = tmp_path / "settle.txt"
+    write(path, ["time", "vid", "vod"], [time, stimulus, response])
+    (tmp_path / "finals.txt").write_text("-0.8 0.8\n")
+    output = subprocess.run([sys.executable, SCRIPT, "settle", str(path)], capture_output=True, text=True, check=True).stdout
+    figures = dict(line.split(" = ") for line in output.splitlines())
+    assert float(figures["tail_mv"]) == pytest.approx(0.3 * math.exp(-150e-9 / 2e-6), rel=0.01)
+
+
+def test_tail_needs_samples_after_its_start():
+    time, stimulus, response = two_steps(10e-9, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settling(time, stimulus, response, band=0.8e-3, tail_start=600e-9)
