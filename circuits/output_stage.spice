@@ -22,7 +22,7 @@ xmonn von gnn vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=12 ad=34.8 as=34.8 
 xcbp o1p gnp sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 xcbn o1n gnn sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 
-* large bias resistor, about 2 MOhm. the MON gate recovers through it with a time constant near 4 us,
+* large bias resistor, about 800 kOhm. the MON gate recovers through it with a time constant near 4 us,
 * and the output's slow tail after a step shrinks with that frequency, to about 0.1 mV at tt
 xrlp gnp vbn vss sky130_fd_pr__res_high_po_0p35 l=732
 xrln gnn vbn vss sky130_fd_pr__res_high_po_0p35 l=732
