@@ -12,15 +12,20 @@ module driver_model #(
     parameter real OFFSET_V = 0.0,
     parameter real POWERDOWN_GAIN_V_PER_V = 0.5820,
     parameter real BIAS_START_NS = 366.1,
-    parameter real STEP_NS = 0.05
+    parameter real STEP_NS = 0.05,
+    parameter real DAC_WEIGHT_V = 62.5e-6,
+    parameter real SENSE_THRESHOLD_V = 0.0
 ) (
     input  logic power_on,
     input  logic preset,
     input  real  inp,
     input  real  inn,
     input  real  vocm,
+    input  logic [9:0] trim_code = 10'd512,
+    input  logic latch = 1'b0,
     output real  outp,
-    output real  outn
+    output real  outn,
+    output logic decision
 );
 
     localparam real PI = 3.14159265358979;
@@ -53,6 +58,9 @@ module driver_model #(
     logic bias_ready;
     logic powered;
     logic running;
+
+    // trim at the driver's input, half a binary LSB for each unit of the offset-binary code
+    wire real trim_offset = $isunknown(trim_code) ? 0.0 : -0.5 * (real'(trim_code) - 512.0) * DAC_WEIGHT_V;
 
     function automatic real finite(input real value);
         if (value != value || value > 1.0e6 || value < -1.0e6) return 0.0;
@@ -130,7 +138,7 @@ module driver_model #(
             output_next = DIRECT * second_next + (1.0 - DIRECT) * third_next;
             gain_total = (1.0 - DECAY2) * GAIN1;
             gain_total = DIRECT * gain_total + (1.0 - DIRECT) * (1.0 - DECAY3) * gain_total;
-            amplifier_input = -BETA * (input_filtered + OFFSET_V + output_next) / (1.0 + BETA * gain_total);
+            amplifier_input = -BETA * (input_filtered + OFFSET_V + trim_offset + output_next) / (1.0 + BETA * gain_total);
 
             // soft slew limit on the dominant stage, linear for small steps
             first_next = held + GAIN1 * amplifier_input;
@@ -145,5 +153,10 @@ module driver_model #(
         outp = clamp(common + 0.5 * differential);
         outn = clamp(common - 0.5 * differential);
     end
+
+    // the sense latch compares V(sp) - V(sn), with sp = (inn + outn)/2 and sn = (inp + outp)/2
+    initial decision = 1'b0;
+    always @(posedge latch)
+        decision <= -0.5 * (finite(inp) - finite(inn) + outp - outn) > SENSE_THRESHOLD_V;
 
 endmodule

@@ -204,7 +204,7 @@ def test_model_holds_preset_and_power_down(tmp_path):
     bench.write_text("""
 `timescale 1ns/1ps
 module hold_tb;
-    logic power_on, preset;
+    logic power_on, preset, decision;
     real inp, inn, vocm, outp, outn;
     driver_model #(.POWERDOWN_GAIN_V_PER_V(0.5), .BIAS_START_NS(300.0)) dut (.*);
     initial begin
