@@ -24,7 +24,14 @@ module wake_sequencer_tb;
     logic power_on;
     logic preset;
     logic ready;
-    logic [2:0] outputs;
+    logic [9:0] trim_code;
+    logic chop;
+    logic integrate;
+    logic latch;
+    logic trim_on;
+    logic trim_done;
+    logic decision;
+    logic [17:0] outputs;
 
     real inp = VDD / 2 + INPUT_DIFFERENTIAL / 2;
     real inn = VDD / 2 - INPUT_DIFFERENTIAL / 2;
@@ -47,16 +54,25 @@ module wake_sequencer_tb;
     realtime preset_fall;
     realtime ready_rise;
 
-    wake_sequencer #(
+    // the control top with trim held low, so the trim outputs must stay idle
+    driver_control #(
         .COUNT(COUNT),
         .READY_DELAY(READY_DELAY)
     ) dut (
         .clk(clk),
         .rst_n(rst_n),
         .enable(enable),
+        .trim(1'b0),
+        .decision(decision),
         .power_on(power_on),
         .preset(preset),
-        .ready(ready)
+        .ready(ready),
+        .trim_code(trim_code),
+        .chop(chop),
+        .integrate(integrate),
+        .latch(latch),
+        .trim_on(trim_on),
+        .trim_done(trim_done)
     );
 
     driver_model #(
@@ -67,14 +83,17 @@ module wake_sequencer_tb;
         .inp(inp),
         .inn(inn),
         .vocm(vocm),
+        .trim_code(trim_code),
+        .latch(latch),
         .outp(outp),
-        .outn(outn)
+        .outn(outn),
+        .decision(decision)
     );
 
     always #(PERIOD / 2) clk = ~clk;
 
     // $isunknown is given a vector because it always returns 1 on a concatenation in Icarus 13
-    assign outputs = {power_on, preset, ready};
+    assign outputs = {power_on, preset, ready, trim_code, chop, integrate, latch, trim_on, trim_done};
 
     // edge times
     always @(posedge clk) last_clock = $realtime;
@@ -86,9 +105,16 @@ module wake_sequencer_tb;
     always @(posedge ready) ready_rise = $realtime;
 
     // registered outputs move only on a clock or reset edge
-    always @(power_on, preset, ready) begin
+    always @(outputs) begin
         if (reset_seen && $realtime != last_clock && $realtime != last_reset)
             fail($sformatf("output changed at %.3f ns, away from a clock or reset edge", $realtime));
+    end
+
+    // trim outputs idle at every clock once reset has been asserted
+    always @(negedge clk) begin
+        if (reset_seen && {trim_code, chop, integrate, latch, trim_on, trim_done} !== {10'd512, 5'b0})
+            fail($sformatf("trim outputs moved without a request: code %0d, chop integrate latch trim_on trim_done %b%b%b%b%b",
+                           trim_code, chop, integrate, latch, trim_on, trim_done));
     end
 
     // unknown outputs once reset has been asserted
