@@ -147,9 +147,13 @@ module driver_control_tb;
             fail("trim_sense driven while the driver is off");
     end
 
+    // the first failures name the slip, and a wrong code repeats on every later cycle
     function automatic void fail(input string message);
         failures++;
-        $display("FAIL at %.3f ns: %s", $realtime, message);
+        if (failures <= 20)
+            $display("FAIL at %.3f ns: %s", $realtime, message);
+        else if (failures == 21)
+            $display("FAIL at %.3f ns: further failures are counted and not shown", $realtime);
     endfunction
 
     // V(sp) - V(sn) of the model from the equal resistors of the feedback network
@@ -299,7 +303,8 @@ module driver_control_tb;
         repeat (50) @(negedge clk);
         expected = expected_code();
         residual = 2.0 * (summing_difference() - THRESHOLD_UV * 1.0e-6);
-        $display("%s: code %0d, driver-input residual %.2f uV about twice the threshold", where, code, residual * 1e6);
+        $display("%s: code %0d, offset at the driver's input %.2f uV from twice the sense threshold", where, code,
+                 residual * 1e6);
         if (code !== 10'(expected))
             fail($sformatf("%s: search ended on code %0d, expected %0d", where, code, expected));
         if (crossing_code() > 1.0 && crossing_code() < 1023.0) begin
