@@ -42,7 +42,7 @@ module offset_trim #(
     localparam int LONG_HALVES = 2 * LONG_PERIODS;
 
     function automatic int largest(input int a, input int b);
-        return (a > b) ? a : b;
+        largest = (a > b) ? a : b;
     endfunction
 
     localparam int LONGEST_PHASE = largest(largest(SETTLE_CYCLES, RESET_CYCLES),
