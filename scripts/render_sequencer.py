@@ -1,4 +1,4 @@
-"""Generates doc/sequencer_layout.png from the routed wake sequencer.
+"""Generates doc/sequencer_layout.png from the routed control top.
 
 Run as: $PYTHON_EXE scripts/render_sequencer.py build/flow/.../6_final.gds doc/sequencer_layout.png
 """

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# wake sequencer through OpenROAD-flow-scripts on sky130hd, with slack at both Liberty corners and route violations
+# control top (wake sequencer and offset trim) through OpenROAD-flow-scripts on sky130hd, with slack at both
+# Liberty corners and route violations
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 work="${SIGNOFF_DIR:-$root/build/flow}"

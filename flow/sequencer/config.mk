@@ -1,8 +1,9 @@
-export DESIGN_NAME = wake_sequencer
+export DESIGN_NAME = driver_control
 export DESIGN_NICKNAME = sequencer
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(DESIGN_DIR)/../../logic/wake_sequencer.sv
+export VERILOG_FILES = $(DESIGN_DIR)/../../logic/driver_control.sv $(DESIGN_DIR)/../../logic/wake_sequencer.sv \
+    $(DESIGN_DIR)/../../logic/offset_trim.sv
 export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
 
 # the flow drops SDC_FILE before the clock tree, so the post-tree step reads this one
