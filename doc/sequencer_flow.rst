@@ -1,11 +1,12 @@
 Wake sequencer flow
 ===================
 
-The wake sequencer (``logic/wake_sequencer.sv``) is taken from RTL to GDS by the stock OpenROAD-flow-scripts on the
+The control top ``driver_control`` (``logic/driver_control.sv``, with ``logic/wake_sequencer.sv`` and
+``logic/offset_trim.sv``, Offset trim logic) is taken from RTL to GDS by the stock OpenROAD-flow-scripts on the
 sky130hd platform (sky130_fd_sc_hd) at 50 MHz. ``scripts/sequencer_flow.sh`` runs the flow with the files in
-``flow/``, times the routed block and prints the five figures below. It is the command bench ``sequencer_flow`` of
-``signoff/driver.toml`` and works in the folder that signoff gives it. ``make flow`` runs it by hand into
-``build/flow``. The flow takes about 80 s on two cores.
+``flow/sequencer/``, times the routed block and prints the five figures below. It is the command bench
+``sequencer_flow`` of ``signoff/driver.toml`` and works in the folder that signoff gives it. ``make flow`` runs it by
+hand into ``build/flow``. The flow takes about 150 s on two cores.
 
 .. image:: sequencer_layout.png
    :width: 400
@@ -17,7 +18,7 @@ Flow settings
 -------------
 
 Yosys reads the SystemVerilog with its own reader and maps it with the flow's default script. The floorplan aims at
-30% core utilization, which gives a die 49.2 um square, and placement runs at a density of 0.6. Every timing repair
+30% core utilization, which gives a die 113.8 um square, and placement runs at a density of 0.6. Every timing repair
 sees two Liberty corners at once, ss_100C_1v60 as the slow corner and ff_n40C_1v95 as the fast one, which are the
 slow and fast corners that signoff takes for sky130hd. The repair after clock tree synthesis is moved into a step of
 its own (``flow/sequencer/post_cts.tcl``). It reads the constraints again once the tree exists, so that the port
@@ -33,7 +34,8 @@ clk                     20 ns period, uncertainty 0.25 ns for setup and 0.05 ns 
 inputs                  driven by sky130_fd_sc_hd__buf_4
 outputs                 10 fF load, output delay 0 ns (hold) to 4 ns (setup)
 rst_n                   asynchronous reset, released on clk, input delay 0.2 ns to 4 ns
-enable                  asynchronous, into the two-flop synchroniser, at most 20 ns, no hold check
+decision                input delay 0.2 ns to 4 ns
+enable, trim            asynchronous, into two-flop synchronisers, at most 20 ns, no hold check
 derate                  0.95 early and 1.05 late on cells and nets
 ======================  ==========================================================================
 
@@ -50,36 +52,37 @@ the committed constraints with the derate, and fails when ``check_setup`` finds 
 path is timed. The violation count is taken from the detailed router's report ``5_route_drc.rpt`` and must agree with
 the router's last count in its log.
 
-The figures come from ``bash scripts/sequencer_flow.sh`` in a clean clone of commit 8f02e6c with an empty HOME.
-``signoff sim signoff/driver.toml sequencer_flow`` gave the same figures and met all five rows.
+The figures come from ``bash scripts/sequencer_flow.sh`` in a clean clone of commit 4de493e with an empty HOME.
+``make flow`` in the working tree gave the same figures.
 
 ======================  =========  ========
 figure                  limit      value
 ======================  =========  ========
-setup_slack_slow_ns     0 or more  13.975
-hold_slack_slow_ns      0 or more  0.631
-setup_slack_fast_ns     0 or more  15.082
-hold_slack_fast_ns      0 or more  0.158
+setup_slack_slow_ns     0 or more  9.436
+hold_slack_slow_ns      0 or more  0.617
+setup_slack_fast_ns     0 or more  13.764
+hold_slack_fast_ns      0 or more  0.154
 route_violations        0          0
 ======================  =========  ========
 
-The worst setup path at the slow corner is the release of rst_n at the recovery check of a register. The worst hold
-path at the fast corner is the removal check of rst_n, which the flow padded with one delay cell. The flow's own final
-report reads 13.97 ns of setup slack with both corners loaded together.
+The worst setup path at both corners runs from decision through the keep logic of the search into trim_code[7]. The
+worst hold path at both corners is the second stage of the enable synchroniser. The release of rst_n leaves 13.2 ns of
+recovery slack at the slow corner and 0.80 ns of removal slack. The flow's own final report reads 9.44 ns of setup
+slack with both corners loaded together.
 
-Synthesis gives 60 cells of 669 um2. The routed block holds 69 logic cells of 797 um2 (39% of the core), along with
-27 tap cells and 185 fill cells.
+Synthesis gives 411 cells of 3751 um2. The routed block holds 440 logic cells of 4250 um2, which with the tap cells
+fill 37% of the core, along with 1218 fill cells. The areas are the cells' LEF sizes.
 
-======================  =====  ===========
-cells                   count  area (um2)
-======================  =====  ===========
-sequential              14     351.6
-combinational           43     297.8
-inverters               2      7.5
-clock buffers           3      41.3
-timing repair buffers   7      65.1
-tap cells               27     33.8
-======================  =====  ===========
+==============================  =====  ===========
+cells                           count  area (um2)
+==============================  =====  ===========
+sequential                      67     1680.4
+combinational                   309    1910.6
+inverters                       16     75.1
+clock buffers                   10     229.0
+buffers, synthesis and repair   38     355.3
+tap cells                       168    210.2
+==============================  =====  ===========
 
 What the flow does not cover
 ----------------------------
