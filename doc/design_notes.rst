@@ -181,3 +181,28 @@ Simulator limits
 ----------------
 
 ngspice does not expand control variables inside ``@device[param]`` probes, so the operating-point bench is typed out by ``scripts/make_op_bench.py``. Its ``meas`` command does not read noise plots, so the noise bench takes the density from a one-point sweep at 100 kHz. The co-simulated sequencer cannot be reset between two transients in one ngspice session, so the wake bench runs one transient.
+
+Trim time against its budget
+----------------------------
+
+The trim time from ``trim`` to trim_done is budgeted at 20 us and bounded at 25 us. With a window of four chop periods
+(1.28 us) for every decision a search takes 963 cycles, and the sequencer bench's trim run read 19313 ns. Longer
+windows for the last decisions were then tried in the same run: eight periods for the last decision read 20593 ns, and
+eight periods for the last two read 21873 ns. The last two decisions set the two lowest bits of the code, and the decision noise
+of 29 to 43 uV rms in a 1.28 us window is as large as half an LSB (31 uV), so the longer window on both is kept. The search meets the 25 us bound and is 1.9 us over the budget. Shorter settle or reset phases would win the time
+back, but neither has been measured against the transistor sense cell yet.
+
+Constant functions in the flow's Yosys reader
+---------------------------------------------
+
+The first ``offset_trim`` returned the larger of two counts from a constant function with ``return``. Icarus took it,
+and the flow stopped in its first Yosys step with a syntax error at that line. The function now assigns its result to
+its own name, which both readers accept.
+
+Wildcard instances of the model
+-------------------------------
+
+The model's hold test in ``tests/test_model_bench.py`` connects the model with ``.*``, and it stopped elaborating when
+the model gained the decision output, because a wildcard connection needs a signal of the same name for every port
+that has no default. The test now declares decision. The model's trim_code and latch inputs have default values (code
+512 and latch low), so every named instantiation that leaves them out still elaborates and runs untrimmed.

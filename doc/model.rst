@@ -29,10 +29,22 @@ Ports
      - input
      - real, V
      - output common mode
+   * - trim_code
+     - input
+     - logic [9:0]
+     - offset-binary trim code (Offset trim logic), 512 when left out or unknown
+   * - latch
+     - input
+     - logic
+     - the sense latch takes its decision at each rising edge, low when left out
    * - outp, outn
      - output
      - real, V
      - driver outputs, clamped to 0 V and VDD_V
+   * - decision
+     - output
+     - logic
+     - 1 when V(sp) - V(sn) exceeded SENSE_THRESHOLD_V at the last rising edge of latch, 0 before the first
 
 Equations
 ---------
@@ -41,7 +53,7 @@ The amplifier input u is the difference of the two summing nodes. With Rin = Rf 
 
     u = -(v_in + OFFSET_V + v_od) / 2
 
-where v_od = outp - outn and v_in is the input difference inp - inn after a single pole at INPUT_POLE_HZ. The lead capacitors Cf across Rf keep the feedback factor flat at one half, but they also put a pole, at 1/(2 pi Rf Cf), on the path from the input to the summing node alone, so the model applies that pole to the input and not inside the loop.
+where v_od = outp - outn and v_in is the input difference inp - inn after a single pole at INPUT_POLE_HZ. The lead capacitors Cf across Rf keep the feedback factor flat at one half, but they also put a pole, at 1/(2 pi Rf Cf), on the path from the input to the summing node alone, so the model applies that pole to the input and not inside the loop. A trim code adds -(trim_code - 512) DAC_WEIGHT_V / 2 to OFFSET_V, and the sense latch compares -(inp - inn + outp - outn)/2, the difference of the summing nodes that the equal resistors give, with SENSE_THRESHOLD_V.
 
 The amplifier's gain from u to v_od is
 
@@ -109,6 +121,14 @@ Every parameter is a module parameter with its unit in its name. The defaults ar
      - ns
      - fixed time step; 0.05 in the model bench, 1 in the long record
      - 0.05
+   * - DAC_WEIGHT_V
+     - V
+     - offset change at the driver's input per LSB of the binary trim code, the plan's LSB until a DAC bench gives it
+     - 62.5e-6
+   * - SENSE_THRESHOLD_V
+     - V
+     - input-referred threshold of the sense latch at the summing nodes, 0 until a sense bench gives it
+     - 0.0
 
 The loop gain is measured by Middlebrook's method, with a voltage injected in series between each summing node and its amplifier pin and then a current injected into the summing node. Near the crossover the amplifier's input capacitance is not small against the impedance of the summing node, so the voltage ratio alone reads too much gain and phase there (with the first Miller resistor, 85.9 degrees of margin at tt against 49.3 degrees from both injections, in the same run). With both injections the closed-loop response divided by T/(1+T) is a single pole at 16.5 MHz at tt (a fit of a pole and a zero from 0.3 MHz to the crossover puts the zero beyond any frequency of interest), which is the lead network's pole that INPUT_POLE_HZ carries.
 
