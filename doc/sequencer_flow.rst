@@ -53,7 +53,8 @@ path is timed. The violation count is taken from the detailed router's report ``
 the router's last count in its log.
 
 The figures come from ``bash scripts/sequencer_flow.sh`` in a clean clone of commit 4de493e with an empty HOME.
-``make flow`` in the working tree gave the same figures.
+``make flow`` in the working tree and ``signoff sim signoff/driver.toml sequencer_flow`` gave the same figures, and
+the latter met all five rows.
 
 ======================  =========  ========
 figure                  limit      value
