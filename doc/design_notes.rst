@@ -206,3 +206,26 @@ The model's hold test in ``tests/test_model_bench.py`` connects the model with `
 the model gained the decision output, because a wildcard connection needs a signal of the same name for every port
 that has no default. The test now declares decision. The model's trim_code and latch inputs have default values (code
 512 and latch low), so every named instantiation that leaves them out still elaborates and runs untrimmed.
+
+Gain at ff and 125 C
+--------------------
+
+The fifth corner, ff_hot (ff, 1.62 V, 125 C, passives low), read 107.9 dB of DC gain while every other corner read 134.8 dB or more. The power-down pull-ups on o1 and the MON-gate pull-downs were pfets and nfets of l = 0.15 at VGS = 0, and at ff and 125 C their subthreshold leakage loaded the node that the gain boost multiplies. Every device that is off in normal operation and touches o1, the MON gates, the M nodes or the summing nodes is now drawn at l = 0.5 or more (the pull-ups and pull-downs at l = 1, the preset switches, the Rlarge short and the input and M-node shorts at l = 0.5). ``signoff sim signoff/driver.toml loop --corner ff_hot`` then read 154.4 dB, with the margins unchanged (65.9 and 75.9 degrees), and the wake bench at ss_cold kept its figures (wake-up 1231 ns, preset_hold 0.35 mV). The operating-point table lists the drain current of each of these devices at every corner.
+
+Slow tail after a step
+----------------------
+
+The settle bench reads its final value from the DC solution, and 150 ns after a 1.6 V step the output still sat 0.20 to 0.32 mV away from it. The design bench ``tail`` (``signoff sim design/design.toml tail --corner tt``) holds one step for 10 us. With Rlarge of about 400 kOhm the output error decayed with a time constant of 2.14 us, and the MON gates' difference, 10.3 mV away from its DC value 1 us after the step, recovered with 2.33 us. The tail is therefore the MON gates returning to vbn through Rlarge after the step has moved o1 and, through Cbat, the gates with it. The loop gain at the frequency of that pole divides the tail, so the tail shrinks as the pole moves down.
+
+Over the 30 mismatch samples of the offset row the tail reached 0.391 mV at ff_hot (sample 17), half of the 0.8 mV band. Rlarge was doubled to about 800 kOhm (l = 732). The tail bench then read a time constant of 4.24 us (gate 4.60 us) and 0.119 mV at 300 ns at tt, and the settle bench read 0.157 mV nominal and 0.210 mV at worst over the samples at ff_hot. Wake-up at ss_cold stayed at 1231 ns with a ready error of 0.046 mV, because the preset shorts Rlarge while Cbat charges. The rows ``settling_tail`` and ``settling_tail_mismatch`` hold the tail to 0.4 mV, half of the band, at every corner and on every sample.
+
+Model agreement after slewing
+-----------------------------
+
+The model matched the transistor step within 15% at every corner, but only just at tt (13.4%, 14.6% once Rlarge was doubled) and ss_hot (14.7%), and Rc had been held at 1.5 kOhm partly for that agreement. Three further models were built and run with ``signoff sim signoff/driver.toml model`` at tt and ss_hot:
+
+1. The Miller resistor's zero and the output pole placed after the slew limit, so that the output leads the slewing stage, with an all-pass for the excess phase of the input and M-node poles. The four sections were fitted to the loop gain from a tenth of the crossover to three times it (3.4% rms on the logarithm), then set to give the measured crossover and phase margin exactly. tt read 10.4%, ss_hot 20.3%.
+2. The all-pass moved ahead of the slew limit, where the input and M-node poles act. tt read 12.1%.
+3. The input pole and an all-pass on the signal path fitted to the closed-loop response over the model's own loop gain (0.8% rms). tt read 17.6%.
+
+A harder slew limit than the tanh (a knee of order 4 and 8) moved tt by less than 2 ns. None of these reached the 5% aimed at, so the model keeps its two-pole loop. The cause was read from the runs: the transistors' step undershoots by 4.3 mV at 70 ns after slewing and recovers with a time constant near 12 ns, which sets their 0.05% time (93.9 ns at tt). A 20 mV step undershoots as well, by 0.06%, and the step computed from the closed-loop ac response alone shows the same undershoot, so the mechanism is linear and the slewing enlarges it. The loop gain's |T| f dips by 6% between 5 and 20 MHz, which is the likely source, and no fitted set of sections above reproduced it. The Miller resistor is not its cause: at 1.2, 1.5 and 1.8 kOhm the transistors settle in 91.4, 93.9 and 93.3 ns at tt, with undershoots of 9.0, 4.3 and 1.8 mV. Rc stays at 1.5 kOhm, now chosen on the transistors' own settling and margin.

@@ -260,3 +260,55 @@ The model bench reads the loop with its own decks, and three of its results chan
      - project row ``model_settling`` holds the model's own step to 200 ns; the planted fault types Cc ten times too large
      - fixed
      - faults: ``miller_capacitor_tenfold`` caught by ``model_settling`` at every corner
+
+Review of the built driver
+--------------------------
+
+The built driver was read from its netlists, a clean-clone run of the tests and single benches, and trials on a copy. The lock then gained the corner ff_hot (ff, 1.62 V, 125 C, passives low). The figures below are from the runs that each row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 24 6 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Run and figure
+   * - D1
+     - the DC gain falls to 107.9 dB at ff, 125 C, because the o1 pull-ups and the MON-gate pull-downs (l = 0.15, VGS = 0) leak across the node that the gain boost multiplies
+     - serious
+     - every device that is off in normal operation on o1, the MON gates, the M nodes and the summing nodes at l = 0.5 or more (the VGS = 0 pull-ups and pull-downs at l = 1); their drain currents in the operating-point table
+     - fixed
+     - ``signoff sim signoff/driver.toml loop --corner ff_hot``: aol_db 154.4 (107.9 before), margins 65.9 and 75.9 degrees unchanged; the stretch row of 130 dB at all five corners in ``signoff run signoff/driver.toml``; ``make op-table``: off currents at all five corners
+   * - D2
+     - the model agrees within 15% only just (14.7% at ss_hot), because its step has no undershoot after slewing
+     - serious
+     - three models with the Miller zero after the slew limit, an all-pass for the excess phase and a fitted input path, each fitted to the loop gain with the measured crossover and margin (design notes, section "Model agreement after slewing"); none reached the 5% aimed at, and the two-pole model stays. Rc is chosen on the transistors' settling (91.4, 93.9 and 93.3 ns at 1.2, 1.5 and 1.8 kOhm at tt)
+     - open
+     - ``signoff sim signoff/driver.toml model`` at five corners: settle_error_pct 1.6 (ss_cold) to 14.6 (tt); the undershoot of 4.3 mV at 70 ns in the transistor step is linear in origin (0.06% in a 20 mV step) and the model does not carry it
+   * - D3
+     - a tail of 0.2 to 0.3 mV 150 ns after the step, which under mismatch takes half the band
+     - minor
+     - the source named by a 10 us hold: the MON gates recover through Rlarge (time constants 2.14 us at the output and 2.33 us at the gates); Rlarge doubled to about 800 kOhm; rows ``settling_tail`` and ``settling_tail_mismatch`` at 0.4 mV
+     - fixed
+     - ``signoff sim design/design.toml tail --corner tt``: 0.119 mV at 300 ns, time constant 4.24 us; settle bench at ff_hot: tail_mv 0.157, 0.210 at worst over 30 samples (0.294 and 0.391 before)
+   * - D4
+     - the loop-gain plot starts at 1 kHz and hides the DC gain and the slow pair
+     - minor
+     - the loop bench sweeps both loops from 1 mHz
+     - fixed
+     - ``make plots``: plot_loop.png from 1 mHz, 171 dB at tt
+   * - D5
+     - bias.spice marks devices "small", "minimum size" and "estimate" with no reason
+     - minor
+     - labels without a reason removed, the clamps given theirs
+     - fixed
+     - read of circuits/bias.spice
+   * - D6
+     - ``make plots`` stops on a fresh machine at a missing matplotlib
+     - minor
+     - the target checks for matplotlib, installs it with pip when it is missing and says so, and fails if it is still missing
+     - fixed
+     - ``make plots`` on a clean clone with an empty HOME and no matplotlib installed: it printed the install step and wrote the three plots

@@ -43,8 +43,8 @@ def expand(text, environment):
     return text
 
 
-def run_deck(name, environment, work):
-    with open(os.path.join(ROOT, "benches", "model", name + ".sp")) as handle:
+def run_deck(name, environment, work, folder="model"):
+    with open(os.path.join(ROOT, "benches", folder, name + ".sp")) as handle:
         deck = expand(handle.read(), environment)
     path = os.path.join(work, name + ".sp")
     with open(path, "w") as handle:
@@ -245,19 +245,23 @@ def release_settling(time, stimulus, response, preset, final, band):
     return time[outside[-1]] - release
 
 
-def main():
+def prepare():
+    """The run's environment, its folder and supply, with the amplifier written there without its leaves."""
     environment = {name: os.environ.get(name, "") for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")}
     environment["ROOT"] = ROOT
     missing = [name for name, value in environment.items() if not value]
     if missing:
         raise BenchError(f"not set: {', '.join(missing)}")
     work = environment["SIGNOFF_DIR"]
-    vdd = float(environment["SIGNOFF_VDD"])
-
     with open(os.path.join(ROOT, "circuits", "amplifier.spice")) as handle:
         amplifier = amplifier_without_leaves(handle.read())
     with open(os.path.join(work, "amplifier.spice"), "w") as handle:
         handle.write(amplifier)
+    return environment, work, float(environment["SIGNOFF_VDD"])
+
+
+def main():
+    environment, work, vdd = prepare()
     logs = {name: run_deck(name, environment, work) for name in DECKS}
 
     parameters, figures = extract(work, logs)
