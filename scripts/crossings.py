@@ -8,7 +8,7 @@ import sys
 from signoff_sim import sim
 CORNERS = [
     ("ss_cold_1v98", "ss, 1.98 V, -40 C, resistors and capacitors high"),
-    ("ff_hot_1v62", "ff, 1.62 V, 125 C, resistors and capacitors low"),
+    ("ff_hot_1v98", "ff, 1.98 V, 125 C, resistors and capacitors low"),
     ("ff_rc_high", "ff, 1.98 V, -40 C, resistors and capacitors high"),
     ("ss_rc_low", "ss, 1.62 V, 125 C, resistors and capacitors low"),
     ("tt_mid", "tt, 1.70 V, 70 C, typical passives"),
