@@ -4,6 +4,7 @@
 .include aux_p.spice
 .include output_stage.spice
 .include cmfb.spice
+.include trim_sense.spice
 
 * every pair of ports after preset is one net in the driver. The loop and aux testbenches
 * open a pair to inject, so they share this wiring with the product. The aux outputs are opened
@@ -24,6 +25,8 @@ xoutput vdd vss o1p o1n vop von vbn vpre vocm preset power_on output_stage
 
 xcmfb vdd vss vop von vocm cm_out nbias pbias cmfb
 
+xsense vdd vss vip vin chop integrate latch trim_on decision nbias pbias trim_sense
+
 * wire estimates between blocks
 cw1 nbias vss 20f
 cw2 pbias vss 20f
@@ -40,5 +43,14 @@ cw12 gcn_n vss 5f
 cw13 gcp_p vss 5f
 cw14 gcp_n vss 5f
 cw15 cm_ctrl vss 10f
+* the sense cell sits beside the input pair; its stubs on vip and vin are part of the 20 fF
+* that the summing nodes may gain
+cw_sense_vip vip vss 2f
+cw_sense_vin vin vss 2f
+cw_sense_chop chop vss 5f
+cw_sense_integrate integrate vss 5f
+cw_sense_latch latch vss 5f
+cw_sense_trim_on trim_on vss 5f
+cw_sense_decision decision vss 5f
 
 .ends amplifier

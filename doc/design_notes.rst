@@ -181,3 +181,16 @@ Simulator limits
 ----------------
 
 ngspice does not expand control variables inside ``@device[param]`` probes, so the operating-point bench is typed out by ``scripts/make_op_bench.py``. Its ``meas`` command does not read noise plots, so the noise bench takes the density from a one-point sweep at 100 kHz. The co-simulated sequencer cannot be reset between two transients in one ngspice session, so the wake bench runs one transient.
+
+Sense cell threshold and noise at ss_cold
+-----------------------------------------
+
+The trim_sense bench meets its rows at every corner, but at ss_cold the spread of the integrator's threshold over five mismatch samples is 23.1 uV sigma at the driver's input (both chop orders averaged), against the 20 uV of the trim budget, and a single chop order reaches 37.6 uV. At ff_hot one order of one sample reads 43.2 uV while the mean of the orders stays at 8 uV. Two causes were found. The integrator is leaky (its time constant is a few hundred ns, set by the loads, the auto-zero sinks and the charge that the output chopper moves from c and d at each edge), so the last half period weighs more and a constant residual after the auto-zero no longer cancels. The sign of that part follows the chop order. At ss_cold the chopper switches are also close to off near 0.81 V, which slows the integrator and raises the chopper's injection. The attempts, each with ``signoff sim signoff/driver.toml trim_sense`` on five samples:
+
+1. Loads of 17/2 without degeneration, 40/0.5 cascodes, a latch with 8 um2 inputs and a clocked tail at full current: an integrator gain of 300 at tt, and two of five samples decided +/- 2 LSB wrongly, because the latch's offset reached about 15 mV.
+2. Loads at 17/1 with 7 kOhm of degeneration, 10/0.5 cascodes, a current-limited latch tail from the cell's N unit and 16 um2 latch inputs: gain 381 at tt, no wrong decision, a threshold sigma of 10.9 uV at tt and 39.4 uV at ss_cold.
+3. Output chopper gates from 0.5/1 um to 2 um, because at ss_cold c stood several mV away from the integrator: gain at ss_cold from 152 to 223, threshold sigma 23.1 uV at ss_cold and 9.4 uV at tt.
+
+The fix that remains is a longer integrator time constant: a cascode on the PMOS loads (which the pfet threshold near 1.1 V at -40 C leaves little room for at 1.62 V) and smaller parasitics on c and d, which would also let the leaky-integrator residual cancel. The decision noise, printed as a stretch row, is 29.5 uV at tt and 48.7 uV at ss_cold from the preamplifier alone. At ss_cold the chopper and isolation switches give 19 and 15 nV/rtHz each at the pins, more than the pair. Wider switches would lower it, but the 20 fF that each summing node may gain outside trim holds the chopper switches to 4 um and the isolation switches to 6 um.
+
+Attaching the cell leaves every driver row within its limit, but the settle bench at ss_cold moves from 95.1 to 116.2 ns (tt 95.1 ns). The same bench with 6 fF or 16 fF of plain capacitance on each summing node in place of the cell read 111.6 and 114.5 ns, so any added capacitance moves the last entry into the 0.05% band to a later ringing lobe at that corner.
