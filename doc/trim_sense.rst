@@ -43,7 +43,7 @@ preamplifier noise, nV/rtHz       23.7   38.4    34.3    17.6    29.6
 decision noise, uVrms             29.5   48.7    42.9    21.7    36.8
 ================================= ====== ======= ======= ======= =======
 
-The off-state current is the same powered and powered down. The capacitance that the cell adds to each summing node outside trim is 16.2 fF at tt (15.4 fF at ff_hot, 16.1 fF at ss_cold, read at 10 MHz), and the amplifier adds 2 fF of stub, 18 fF in all. During trim each summing node carries the pair's gate through the closed switches, 133 fF at tt.
+The off-state current is the same powered and powered down. The offset bench at ff_hot reads a sigma of 2.097 mV over 30 samples without the cell and 2.091 mV with it. Single samples move by up to 45 uV, because the cell's devices shift the mismatch draws of the devices listed after them. With the cell in place but its sp and sn pins left on nets of their own, two samples read the same offset as with the cell attached to within 0.02 uV, in line with the attach offset above. The capacitance that the cell adds to each summing node outside trim is 16.2 fF at tt (15.4 fF at ff_hot, 16.1 fF at ss_cold, read at 10 MHz), and the amplifier adds 2 fF of stub, 18 fF in all. During trim each summing node carries the pair's gate through the closed switches, 133 fF at tt.
 
 Noise
 -----
