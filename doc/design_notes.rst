@@ -229,3 +229,16 @@ The model matched the transistor step within 15% at every corner, but only just 
 3. The input pole and an all-pass on the signal path fitted to the closed-loop response over the model's own loop gain (0.8% rms). tt read 17.6%.
 
 A harder slew limit than the tanh (a knee of order 4 and 8) moved tt by less than 2 ns. None of these reached the 5% aimed at, so the model keeps its two-pole loop. The cause was read from the runs: the transistors' step undershoots by 4.3 mV at 70 ns after slewing and recovers with a time constant near 12 ns, which sets their 0.05% time (93.9 ns at tt). A 20 mV step undershoots as well, by 0.06%, and the step computed from the closed-loop ac response alone shows the same undershoot, so the mechanism is linear and the slewing enlarges it. The loop gain's |T| f dips by 6% between 5 and 20 MHz, which is the likely source, and no fitted set of sections above reproduced it. The Miller resistor is not its cause: at 1.2, 1.5 and 1.8 kOhm the transistors settle in 91.4, 93.9 and 93.3 ns at tt, with undershoots of 9.0, 4.3 and 1.8 mV. Rc stays at 1.5 kOhm, now chosen on the transistors' own settling and margin.
+
+Sense cell threshold and noise at ss_cold
+-----------------------------------------
+
+The trim_sense bench meets its rows at every corner, but at ss_cold the spread of the integrator's threshold over five mismatch samples is 23.1 uV sigma at the driver's input (both chop orders averaged), against the 20 uV of the trim budget, and a single chop order reaches 37.6 uV. At ff_hot one order of one sample reads 43.2 uV while the mean of the orders stays at 8 uV. Two causes were found. The integrator is leaky (its time constant is a few hundred ns, set by the loads, the auto-zero sinks and the charge that the output chopper moves from c and d at each edge), so the last half period weighs more and a constant residual after the auto-zero no longer cancels. The sign of that part follows the chop order. At ss_cold the chopper switches are also close to off near 0.81 V, which slows the integrator and raises the chopper's injection. The attempts, each with ``signoff sim signoff/driver.toml trim_sense`` on five samples:
+
+1. Loads of 17/2 without degeneration, 40/0.5 cascodes, a latch with 8 um2 inputs and a clocked tail at full current: an integrator gain of 300 at tt, and two of five samples decided +/- 2 LSB wrongly, because the latch's offset reached about 15 mV.
+2. Loads at 17/1 with 7 kOhm of degeneration, 10/0.5 cascodes, a current-limited latch tail from the cell's N unit and 16 um2 latch inputs: gain 381 at tt, no wrong decision, a threshold sigma of 10.9 uV at tt and 39.4 uV at ss_cold.
+3. Output chopper gates from 0.5/1 um to 2 um, because at ss_cold c stood several mV away from the integrator: gain at ss_cold from 152 to 223, threshold sigma 23.1 uV at ss_cold and 9.4 uV at tt.
+
+The fix that remains is a longer integrator time constant: a cascode on the PMOS loads (which the pfet threshold near 1.1 V at -40 C leaves little room for at 1.62 V) and smaller parasitics on c and d, which would also let the leaky-integrator residual cancel. The decision noise, printed as a stretch row, is 29.5 uV at tt and 48.7 uV at ss_cold from the preamplifier alone. At ss_cold the chopper and isolation switches give 19 and 15 nV/rtHz each at the pins, more than the pair. Wider switches would lower it, but the 20 fF that each summing node may gain outside trim holds the chopper switches to 4 um and the isolation switches to 6 um.
+
+Attaching the cell leaves every driver row within its limit, but the settle bench at ss_cold moves from 95.1 to 116.2 ns (tt 95.1 ns). The same bench with 6 fF or 16 fF of plain capacitance on each summing node in place of the cell read 111.6 and 114.5 ns, so any added capacitance moves the last entry into the 0.05% band to a later ringing lobe at that corner.
