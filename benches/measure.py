@@ -49,7 +49,7 @@ def step_edges(time, stimulus):
     return edges
 
 
-def settling(time, stimulus, response, band, hold=2e-9, finals=None, tail_start=150e-9):
+def settling(time, stimulus, response, band, hold=2e-9, finals=None, tail_start=200e-9):
     """Settling time after each stimulus edge: the last exit from +/-band around the final value.
     The final value is finals[0] after a rising and finals[1] after a falling edge where finals is
     given (the DC solution), or else the value that the response holds just before the next edge.

@@ -31,8 +31,8 @@ xrfn3 rfn2 rfn3 vss sky130_fd_pr__res_high_po_0p69 l=9.5
 xrfn4 rfn3 outn vss sky130_fd_pr__res_high_po_0p69 l=9.5
 
 * lead capacitors, Rf Cf = Rin Cin with Cin the summing node's own capacitance
-xcfp sn outp sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-xcfn sp outn sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xcfp sn outp sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcfn sp outn sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * wire estimates
 cw1 sp vss 10f

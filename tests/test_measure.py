@@ -177,9 +177,9 @@ def slow_tails(first_mv, second_mv, tau_fast=10e-9, tau_slow=2e-6):
 def test_tail_of_a_known_slow_exponential():
     time, stimulus, response = slow_tails(0.3, 0.1)
     results = measure.settling(time, stimulus, response, band=0.8e-3, finals=[-0.8, 0.8])
-    # the worst point of a decaying tail is its start, 150 ns after the edge
-    assert results[0]["tail"] == pytest.approx(0.3e-3 * math.exp(-150e-9 / 2e-6), rel=0.01)
-    assert results[1]["tail"] == pytest.approx(0.1e-3 * math.exp(-150e-9 / 2e-6), rel=0.01)
+    # the worst point of a decaying tail is its start, 200 ns after the edge
+    assert results[0]["tail"] == pytest.approx(0.3e-3 * math.exp(-200e-9 / 2e-6), rel=0.01)
+    assert results[1]["tail"] == pytest.approx(0.1e-3 * math.exp(-200e-9 / 2e-6), rel=0.01)
 
 
 @pytest.mark.parametrize("first_mv, second_mv", [(0.3, 0.1), (0.1, 0.3)])
@@ -190,7 +190,7 @@ def test_worst_tail_in_both_orders(tmp_path, first_mv, second_mv):
     (tmp_path / "finals.txt").write_text("-0.8 0.8\n")
     output = subprocess.run([sys.executable, SCRIPT, "settle", str(path)], capture_output=True, text=True, check=True).stdout
     figures = dict(line.split(" = ") for line in output.splitlines())
-    assert float(figures["tail_mv"]) == pytest.approx(0.3 * math.exp(-150e-9 / 2e-6), rel=0.01)
+    assert float(figures["tail_mv"]) == pytest.approx(0.3 * math.exp(-200e-9 / 2e-6), rel=0.01)
 
 
 def test_tail_needs_samples_after_its_start():
