@@ -7,6 +7,8 @@
 .nodeset v(xdut.sp)={vdd < 1.71 ? 0.80710 : vdd < 1.89 ? 0.89846 : 0.98858}
 .nodeset v(xdut.xamp.gcn_p)={vdd < 1.71 ? 0.28358 : vdd < 1.89 ? 0.62983 : 0.70034}
 .nodeset v(xdut.xamp.gcp_p)={vdd < 1.71 ? 1.00823 : vdd < 1.89 ? 0.96141 : 0.99711}
+.nodeset v(xdut.xamp.m_n)={vdd < 1.71 ? 0.38839 : vdd < 1.89 ? 0.65459 : 0.75061}
+.nodeset v(xdut.xamp.m_p)={vdd < 1.71 ? 0.38839 : vdd < 1.89 ? 0.65459 : 0.75061}
 .nodeset v(xdut.xamp.naux)={vdd < 1.71 ? 0.67544 : vdd < 1.89 ? 0.62567 : 0.65720}
 .nodeset v(xdut.xamp.nbias)={vdd < 1.71 ? 0.69922 : vdd < 1.89 ? 0.65176 : 0.67800}
 .nodeset v(xdut.xamp.ncas)={vdd < 1.71 ? 0.88815 : vdd < 1.89 ? 0.87186 : 0.88600}
@@ -68,8 +70,6 @@
 .nodeset v(xdut.xamp.xinput.cm1)={vdd < 1.71 ? 0.38839 : vdd < 1.89 ? 0.65459 : 0.75061}
 .nodeset v(xdut.xamp.xinput.dn)={vdd < 1.71 ? 0.66277 : vdd < 1.89 ? 0.61742 : 0.64558}
 .nodeset v(xdut.xamp.xinput.dp)={vdd < 1.71 ? 0.66277 : vdd < 1.89 ? 0.61742 : 0.64558}
-.nodeset v(xdut.xamp.xinput.m_n)={vdd < 1.71 ? 0.38839 : vdd < 1.89 ? 0.65459 : 0.75061}
-.nodeset v(xdut.xamp.xinput.m_p)={vdd < 1.71 ? 0.38839 : vdd < 1.89 ? 0.65459 : 0.75061}
 .nodeset v(xdut.xamp.xinput.preset_b)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
 .nodeset v(xdut.xamp.xinput.preset_on)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
 .nodeset v(xdut.xamp.xinput.tail)={vdd < 1.71 ? 0.14508 : vdd < 1.89 ? 0.27165 : 0.31623}
@@ -85,5 +85,12 @@
 .nodeset v(xdut.xamp.xoutput.preset_b)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
 .nodeset v(xdut.xamp.xoutput.preset_on)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
 .nodeset v(xdut.xamp.xp)={vdd < 1.71 ? 1.36903 : vdd < 1.89 ? 1.56301 : 1.73710}
+.nodeset v(xdut.xamp.xtrim.lsb)={vdd < 1.71 ? 0.27081 : vdd < 1.89 ? 0.33178 : 0.28943}
+.nodeset v(xdut.xamp.xtrim.ng)={vdd < 1.71 ? 0.86561 : vdd < 1.89 ? 0.85166 : 0.85566}
+.nodeset v(xdut.xamp.xtrim.ota_mirror)={vdd < 1.71 ? 0.72708 : vdd < 1.89 ? 0.67670 : 0.70438}
+.nodeset v(xdut.xamp.xtrim.ota_out)={vdd < 1.71 ? 1.01220 : vdd < 1.89 ? 0.96088 : 0.99881}
+.nodeset v(xdut.xamp.xtrim.ota_tail)={vdd < 1.71 ? 1.43790 : vdd < 1.89 ? 1.38530 : 1.50410}
+.nodeset v(xdut.xamp.xtrim.rtop)={vdd < 1.71 ? 0.24389 : vdd < 1.89 ? 0.24853 : 0.25495}
+.nodeset v(xdut.xamp.xtrim.vp)={vdd < 1.71 ? 0.42244 : vdd < 1.89 ? 0.70854 : 0.78762}
 .nodeset v(xdut.xamp.yn)={vdd < 1.71 ? 0.24350 : vdd < 1.89 ? 0.24798 : 0.25461}
 .nodeset v(xdut.xamp.yp)={vdd < 1.71 ? 0.24350 : vdd < 1.89 ? 0.24798 : 0.25461}

@@ -206,7 +206,7 @@ let node_vref_lo = v(xdut.xamp.vref_lo) * 1000
 echo "op_vref_lo_mv = $&node_vref_lo"
 let node_vpre = v(xdut.xamp.vpre) * 1000
 echo "op_vpre_mv = $&node_vpre"
-let node_m_p = v(xdut.xamp.xinput.m_p) * 1000
+let node_m_p = v(xdut.xamp.m_p) * 1000
 echo "op_m_p_mv = $&node_m_p"
 let node_tail = v(xdut.xamp.xinput.tail) * 1000
 echo "op_tail_mv = $&node_tail"

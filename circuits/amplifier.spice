@@ -4,6 +4,7 @@
 .include aux_p.spice
 .include output_stage.spice
 .include cmfb.spice
+.include trim_dac.spice
 
 * every pair of ports after preset is one net in the driver. The loop and aux testbenches
 * open a pair to inject, so they share this wiring with the product. The aux outputs are opened
@@ -15,7 +16,7 @@
 xbias vdd vss power_on nbias pbias ncas pcas vref_hi vref_lo vbn vpre naux paux bias
 
 xinput vdd vss vip vin o1p o1n xp xn yp yn gcn_p gcn_n_gate gcp_p gcp_n_gate cm_ctrl nbias pbias
-+ preset input_stage
++ preset m_p m_n input_stage
 
 xauxn vdd vss xp xn vref_hi gcn_p gcn_n ncas pcas naux paux aux_n
 xauxp vdd vss yp yn vref_lo gcp_p gcp_n ncas pcas naux paux aux_p
@@ -23,6 +24,9 @@ xauxp vdd vss yp yn vref_lo gcp_p gcp_n ncas pcas naux paux aux_p
 xoutput vdd vss o1p o1n vop von vbn vpre vocm preset power_on output_stage
 
 xcmfb vdd vss vop von vocm cm_out nbias pbias cmfb
+
+* raising the code sinks more from m_n, which lowers V(vip) - V(vin) and so the driver's offset
+xtrim vdd vss m_p m_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 power_on pbias vref_lo trim_dac
 
 * wire estimates between blocks
 cw1 nbias vss 20f
@@ -40,5 +44,7 @@ cw12 gcn_n vss 5f
 cw13 gcp_p vss 5f
 cw14 gcp_n vss 5f
 cw15 cm_ctrl vss 10f
+cw16 m_p vss 3f
+cw17 m_n vss 3f
 
 .ends amplifier

@@ -1,4 +1,5 @@
 .subckt input_stage vdd vss vip vin o1p o1n xp xn yp yn gcn_p gcn_n gcp_p gcp_n cm_ctrl nbias pbias preset
++ m_p m_n
 
 * tail, 6 N units for 2 Ib = 60 uA; wide so that vdsat stays near 70 mV at ss_cold
 xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=121 ps=121

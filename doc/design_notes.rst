@@ -181,3 +181,16 @@ Simulator limits
 ----------------
 
 ngspice does not expand control variables inside ``@device[param]`` probes, so the operating-point bench is typed out by ``scripts/make_op_bench.py``. Its ``meas`` command does not read noise plots, so the noise bench takes the density from a one-point sweep at 100 kHz. The co-simulated sequencer cannot be reset between two transients in one ngspice session, so the wake bench runs one transient.
+
+Trim DAC
+--------
+
+The trim DAC sinks a current from each M node. Its unit is vref_lo over a resistor of 23 segments of the bias core's own res_high_po (w=1, l=15.75), copied by a 4:1 PMOS mirror into four diode-connected unit sinks. The pair's gm follows 1/R of the core resistor, and so does the unit, which holds the mean weight between 42.97 uV (tt) and 44.32 uV (ff_hot) at the driver's input over the five corners (``signoff sim signoff/driver.toml trim_dac --corner CORNER``). A unit sink is four nfets of w=1, l=19 in series (76 um2, about 0.3% sigma) at 125 nA. t5 to t9 take 1 to 16 units, and the last unit is split by 32 equal fingers on the same gate line into t0 to t4 and a fixed half LSB on m_p, which balances mid-scale.
+
+Over 8 mismatch samples at tt the smallest binary carry is 0.57 LSB and the t0 step at least 0.47 LSB. The largest single step at a carry reaches 67.3 uV in one sample, above the 62.5 uV that the nominal row holds (47.2 uV at worst over the corners), because a carry step of 1.5 LSB is within the units' matching.
+
+Three faults are open.
+
+1. The M nodes carry 102 fF (mid-scale) to 131 fF (every bit on one side) of DAC capacitance at tt, against 30 fF, from the drains of the long unit sinks and the fingers that the steering switches connect (an ac run of the DAC and the bias alone, 1 MHz into m_p). With the DAC wired, settling at ss_cold rose from 95.1 to 116.8 ns and the differential margin at ff_hot fell from 65.8 to 63.6 degrees. The capacitance is the likely cause, which no run has yet separated from the 2 uA that the sinks add to each load's current. The fix is a cascode per bit between the sinks and the switches, so that an M node sees only small drains. At ss_cold the M nodes sit at 0.38 V, which leaves about 0.1 V for the cascode above the sinks' 0.27 V.
+2. The gate line carries about 25 pF of unit gate area. The diode units charge it from zero with 0.5 uA, so the DAC current reaches 99% of its final value 35 us after power_on rises (a transient of the DAC and the bias alone at tt and ss_cold). At mid-scale the two sides rise together and the wake bench does not see it, but a trimmed part would wake with its trim still rising. The fix needs less gate area (thermometer-coded upper bits, which relax the unit's matching about four times for three bits) together with a driver of the gate line that can slew it within the preset count.
+3. Without nodesets ngspice finds no operating point for the DAC's reference loop, and its transient fallback leaves the gate line short of its value. The DAC's reference nodes were added to ``benches/nodesets.inc`` and ``benches/nodesets_amplifier.inc`` from settled operating points at ss_cold, tt and ff_cold, because the rest bench that types those files out starts from no nodesets and runs 10 us, less than the DAC needs. The trim bench follows every change of temperature with a second op. Even so, in 3 of the 8 samples at tt the op at -40 C ends with the gate line at 0.70 V while its mirror supplies 0.5 uA that the diode units do not carry, so those samples read a cold drift of -1.1, -0.17 and +4.6 mV, which is the untrimmed offset. At -35 C the same samples converge and drift by a few uV.

@@ -94,7 +94,7 @@ FOLD = {
 }
 
 PORTS = {
-    "input_stage": "vdd vss vip vin o1p o1n xp xn yp yn gcn_p gcn_n gcp_p gcp_n cm_ctrl nbias pbias preset",
+    "input_stage": "vdd vss vip vin o1p o1n xp xn yp yn gcn_p gcn_n gcp_p gcp_n cm_ctrl nbias pbias preset m_p m_n",
     "aux_n": "vdd vss xp xn vref_hi gcn_p gcn_n ncas pcas naux paux",
     "aux_p": "vdd vss yp yn vref_lo gcp_p gcp_n ncas pcas naux paux",
 }

@@ -47,7 +47,7 @@ NODES = [
     ("vref_hi", "vref_hi"),
     ("vref_lo", "vref_lo"),
     ("vpre", "vpre"),
-    ("xinput.m_p", "m_p"),
+    ("m_p", "m_p"),
     ("xinput.tail", "tail"),
     ("xauxn.p", "auxn_p"),
     ("xauxn.gs", "auxn_shunt_gate"),

@@ -24,6 +24,7 @@ A fully differential, duty-cycled driver for the successive-approximation conver
 | aux_n, aux_p | circuits/aux_n.spice, circuits/aux_p.spice | pseudo-differential folded double-cascode halves sharing a cascoded flipped voltage follower |
 | output_stage | circuits/output_stage.spice | free class-AB output with Cbat, Rlarge and Rc-Cc Miller compensation, preset and power-down switches |
 | cmfb | circuits/cmfb.spice | output common-mode sense and NMOS pair with its own resistive local CMFB |
+| trim_dac | circuits/trim_dac.spice (typed out by scripts/make_trim_dac.py) | offset-binary current DAC into the M nodes, its unit set by vref_lo over core-type res_high_po, steering switches, power-down clamps |
 | amplifier, driver, feedback | circuits/amplifier.spice, circuits/driver.spice | the six leaves with three pairs of break-point ports (cm_out and cm_ctrl, gcn_n and gcn_n_gate, gcp_n and gcp_n_gate) that the driver joins; the feedback network of Rin, Rf and the lead capacitors Cf |
 | wake_sequencer | logic/wake_sequencer.sv | 2-flop synchroniser, preset count (56 cycles), ready 12 cycles after release |
 | driver_model | model/driver_model.sv | real-number model of the driver for long converter records, with gain, GBW, second pole, slew, offset, pole-zero pair, input pole and wake-up |
