@@ -25,7 +25,8 @@ xoutput vdd vss o1p o1n vop von vbn vpre vocm preset power_on output_stage
 
 xcmfb vdd vss vop von vocm cm_out nbias pbias cmfb
 
-* raising the code sinks more from m_n, which lowers V(vip) - V(vin) and so the driver's offset
+* a high bit sinks from m_n, so raising the code lowers V(vip) - V(vin) and the driver's offset:
+* the trim_dac testbench reads +11 mV at code 0 and -11 mV at code 511 at tt
 xtrim vdd vss m_p m_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 power_on pbias vref_lo trim_dac
 
 * wire estimates between blocks
