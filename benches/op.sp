@@ -206,6 +206,10 @@ let xinput_xmshn_off_na = abs(@m.xdut.xamp.xinput.xmshn.msky130_fd_pr__nfet_01v8
 echo "op_xinput_xmshn_off_na = $&xinput_xmshn_off_na"
 let xinput_xmshp_off_na = abs(@m.xdut.xamp.xinput.xmshp.msky130_fd_pr__pfet_01v8[id]) * 1e9
 echo "op_xinput_xmshp_off_na = $&xinput_xmshp_off_na"
+let xsense_xmin_pa_off_na = abs(@m.xdut.xamp.xsense.xmin_pa.msky130_fd_pr__nfet_01v8[id]) * 1e9
+echo "op_xsense_xmin_pa_off_na = $&xsense_xmin_pa_off_na"
+let xtrim_xmsn1_off_na = abs(@m.xdut.xamp.xtrim.xmsn1.msky130_fd_pr__nfet_01v8[id]) * 1e9
+echo "op_xtrim_xmsn1_off_na = $&xtrim_xmsn1_off_na"
 let node_o1p = v(xdut.xamp.o1p) * 1000
 echo "op_o1p_mv = $&node_o1p"
 let node_xp = v(xdut.xamp.xp) * 1000
@@ -222,7 +226,7 @@ let node_vref_lo = v(xdut.xamp.vref_lo) * 1000
 echo "op_vref_lo_mv = $&node_vref_lo"
 let node_vpre = v(xdut.xamp.vpre) * 1000
 echo "op_vpre_mv = $&node_vpre"
-let node_m_p = v(xdut.xamp.xinput.m_p) * 1000
+let node_m_p = v(xdut.xamp.m_p) * 1000
 echo "op_m_p_mv = $&node_m_p"
 let node_tail = v(xdut.xamp.xinput.tail) * 1000
 echo "op_tail_mv = $&node_tail"

@@ -5,6 +5,7 @@
 .include output_stage.spice
 .include cmfb.spice
 .include trim_sense.spice
+.include trim_dac.spice
 
 * every pair of ports after preset is one net in the driver. The loop and aux testbenches
 * open a pair to inject, so they share this wiring with the product. The aux outputs are opened
@@ -16,7 +17,7 @@
 xbias vdd vss power_on nbias pbias ncas pcas vref_hi vref_lo vbn vpre naux paux bias
 
 xinput vdd vss vip vin o1p o1n xp xn yp yn gcn_p gcn_n_gate gcp_p gcp_n_gate cm_ctrl nbias pbias
-+ preset input_stage
++ preset m_p m_n input_stage
 
 xauxn vdd vss xp xn vref_hi gcn_p gcn_n ncas pcas naux paux aux_n
 xauxp vdd vss yp yn vref_lo gcp_p gcp_n ncas pcas naux paux aux_p
@@ -26,6 +27,10 @@ xoutput vdd vss o1p o1n vop von vbn vpre vocm preset power_on output_stage
 xcmfb vdd vss vop von vocm cm_out nbias pbias cmfb
 
 xsense vdd vss vip vin chop integrate latch trim_on decision nbias pbias trim_sense
+
+* a high bit sinks from m_n, so raising the code lowers V(vip) - V(vin) and the driver's offset:
+* the trim_dac testbench reads +11 mV at code 0 and -11 mV at code 511 at tt
+xtrim vdd vss m_p m_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 power_on pbias vref_lo trim_dac
 
 * wire estimates between blocks
 cw1 nbias vss 20f
@@ -52,5 +57,7 @@ cw_sense_integrate integrate vss 5f
 cw_sense_latch latch vss 5f
 cw_sense_trim_on trim_on vss 5f
 cw_sense_decision decision vss 5f
+cw16 m_p vss 3f
+cw17 m_n vss 3f
 
 .ends amplifier

@@ -47,6 +47,8 @@ OFF_DEVICES = [
     ("xinput.xmshm", NFET, "M-node preset short"),
     ("xinput.xmshn", NFET, "input preset short, nfet"),
     ("xinput.xmshp", PFET, "input preset short, pfet"),
+    ("xsense.xmin_pa", NFET, "sense input chopper switch"),
+    ("xtrim.xmsn1", NFET, "trim steering switch, off side"),
 ]
 
 # nodes of the headroom table
@@ -59,7 +61,7 @@ NODES = [
     ("vref_hi", "vref_hi"),
     ("vref_lo", "vref_lo"),
     ("vpre", "vpre"),
-    ("xinput.m_p", "m_p"),
+    ("m_p", "m_p"),
     ("xinput.tail", "tail"),
     ("xauxn.p", "auxn_p"),
     ("xauxn.gs", "auxn_shunt_gate"),
