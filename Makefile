@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 include logic/logic.mk
 
-.PHONY: all layout settle test unit signoff op-table offset-split crossings results-table corners clean model-record
+.PHONY: all layout settle test unit signoff op-table offset-split crossings results-table corners clean model-record trim-record trim-sweep
 
 all: logic
 
@@ -71,3 +71,16 @@ flow:
 
 model-record:
 	python3 scripts/model_record.py
+
+# the trim record on 30 mismatch samples at every corner, and the transistor search on the same
+# 30 samples at tt (about four CPU hours), outside CI
+trim-record: logic layout
+	@mkdir -p build
+	rm -f build/trim_record.log
+	status=0; for corner in $(CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) trim_record --corner $$corner --samples 30 >> build/trim_record.log || status=1; \
+	done; cat build/trim_record.log; exit $$status
+
+trim-sweep: logic layout
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 30 > build/trim_sweep.log; status=$$?; cat build/trim_sweep.log; exit $$status

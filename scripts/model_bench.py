@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import measure  # noqa: E402
 
-LEAVES = ["bias", "input_stage", "aux_n", "aux_p", "output_stage", "cmfb"]
+LEAVES = ["bias", "input_stage", "aux_n", "aux_p", "output_stage", "cmfb", "trim_dac", "trim_sense"]
 DECKS = ["loop", "bias", "slew", "step"]
 BAND_V = 0.8e-3
 BETA = 0.5

@@ -1,0 +1,76 @@
+offset trim of the driver under its control top: wake-up, the search and a settled read of the output
+.include $ROOT/circuits/amplifier.spice
+.include $ROOT/circuits/driver.spice
+.include $ROOT/benches/control.inc
+.option reltol=1e-4 method=gear
+
+vdd vdd 0 {vdd}
+
+* 50 MHz clock with 0.5 ns edges, reset released at 20 ns, enable at 103 ns off the clock grid,
+* trim requested during the preset, so that the search starts when ready rises
+vclk clk_src 0 pulse(0 {vdd} 5n 0.5n 0.5n 9.5n 20n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 20n 0 21n {vdd})
+rrst rst_src rst_n 50
+ven en_src 0 pwl(0 0 103n 0 104n {vdd})
+ren en_src enable 50
+vtrim trim_src 0 pwl(0 0 503n 0 504n {vdd})
+rtrim trim_src trim 50
+
+xcontrol vdd clk rst_n enable trim decision power_on preset ready
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 trim_on chop integrate latch trim_done driver_control_cosim
+
+* control pins load
+cpon power_on 0 5f
+cpre preset 0 5f
+crdy ready 0 5f
+cdone trim_done 0 5f
+
+* the bridge holds both inputs at vdd/2, so the output carries the offset alone
+vcm src_cm 0 {vdd/2}
+rsp src_cm inp 100
+rsn src_cm inn 100
+
+vocm ocm_src 0 {vdd/2}
+rocm ocm_src vocm 1k
+
+xdut vdd 0 inp inn outp outn vocm power_on preset
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 trim_on chop integrate latch decision driver
+
+rswp outp samp 100
+csp samp 0 10p
+rswn outn samn 100
+csn samn 0 10p
+
+* the search ends near 23.4 us; the output is read over the last 0.5 us
+.tran 0.2n 25000n 0 0.5n
+
+.control
+save v(vdd) v(trim) v(ready) v(trim_done) v(samp) v(samn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
++ v(t6) v(t7) v(t8) v(t9) v(trim_on)
+run
+
+let half = v(vdd)[0] / 2
+meas tran t_request when v(trim)=half rise=1
+meas tran t_done when v(trim_done)=half rise=1
+let trim_ns = (t_done - t_request) * 1e9
+echo "trim_ns = $&trim_ns"
+
+* the driver's gain is -1, so its input-referred offset is minus the output
+let vod = v(samp) - v(samn)
+meas tran trimmed avg vod from=24500n to=25000n
+let trimmed_signed_uv = -trimmed * 1e6
+let trimmed_uv = abs(trimmed) * 1e6
+echo "trimmed_signed_uv = $&trimmed_signed_uv"
+echo "trimmed_uv = $&trimmed_uv"
+
+* the code at the end, t0 the half-LSB unit
+let code = (v(t0) + 2 * v(t1) + 4 * v(t2) + 8 * v(t3) + 16 * v(t4) + 32 * v(t5) + 64 * v(t6)
++ + 128 * v(t7) + 256 * v(t8) + 512 * v(t9)) / v(vdd)
+meas tran trim_code find code at=24900n
+echo "trim_code = $&trim_code"
+meas tran ready_end find v(ready) at=24900n
+let ready_high = ready_end / v(vdd)[0]
+echo "ready_high = $&ready_high"
+.endc
+.end
