@@ -17,7 +17,8 @@ Block diagram
              [aux_n]      [aux_p]      [cmfb] <--+-- vocm
    inn --Rin-- (mirror image)
    [bias: beta multiplier, start-up, power-down] --> every block
-   [wake_sequencer] --> power_on, preset, ready
+   [trim_dac] --> M nodes of the input stage     [trim_sense] <-- summing nodes sp, sn
+   [driver_control: wake_sequencer, offset_trim] --> power_on, preset, ready, t0..t9, sense controls
 
 Pins
 ----
@@ -60,6 +61,18 @@ Logic pins are 1.8 V CMOS levels referred to vdd and vss.
      - input
      - CMOS
      - high shorts the battery resistor, holds o1p and o1n at the replica voltage vpre, holds the outputs at vocm and removes the first stage's differential drive
+   * - t0 to t9
+     - input
+     - CMOS
+     - offset-binary trim code into the trim DAC, t0 worth half an LSB, mid-scale (t9 alone high) injects no differential current
+   * - trim_on, chop, integrate, latch
+     - input
+     - CMOS
+     - controls of the sense cell, all low outside a search
+   * - decision
+     - output
+     - CMOS
+     - the sense latch, high when V(sp) - V(sn) exceeds its threshold, low outside a search
 
 .. list-table:: Wake sequencer (``wake_sequencer`` in logic/wake_sequencer.sv)
    :header-rows: 1
@@ -117,7 +130,7 @@ Operating conditions
    * - sequencer clock
      - 50 MHz, 0.5 ns edges in the testbenches
 
-The sign-off corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, high) and ff_cold (1.98 V, -40 C, low). Power-down current is taken at 125 C at every corner. The crossings of these ranges that the four corners leave out are in Crossing corners.
+The sign-off corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, high), ff_cold (1.98 V, -40 C, low) and ff_hot (1.62 V, 125 C, low). Power-down current is taken at 125 C at every corner. The crossings of these ranges that the five corners leave out are in Crossing corners.
 
 Wake-up
 -------
@@ -125,6 +138,45 @@ Wake-up
 While rst_n or enable is low, the sequencer holds power_on, preset and ready low and the driver draws only its power-down current. When enable rises, it passes the two-flop synchroniser, and on the next clock edge power_on and preset rise together, two to three clock cycles after enable. The bias generator starts, and the preset switches charge the battery capacitors and hold o1, the MON gates and the outputs at their quiescent levels. After 56 cycles (1.12 us) preset falls, and the loop closes from near its operating point and settles. ready rises 12 cycles (240 ns) later. Wake-up time is counted from the rise of enable to the output's entry into its 0.05% band, and the ``ready_accuracy`` row bounds the output error from the rise of ready on. When enable falls, the sequencer drops power_on, preset and ready within three clock cycles and the driver powers down.
 
 Note that during power-up the MON gates dip up to 77 mV below vss for about 1 ns when preset closes, and o1 rises up to 243 mV above vdd for about 5 ns when the bias core starts (both at ff_cold, ``signoff sim design/design.toml kick --corner ff_cold``). Neither reaches a junction's forward voltage. The excursions are listed as ``preset_kick`` in ``signoff/pending``.
+
+Offset trim
+-----------
+
+The untrimmed offset (2 mV sigma at the driver's input) can be trimmed in the field while the driver runs and holds any static input. The summing nodes carry the amplifier's offset, because in the closed loop V(sp) - V(sn) is half the driver-input offset plus an error below 1 uV. A chopped sense cell on the summing nodes reads its sign, and the control top (``driver_control``, logic/driver_control.sv) searches the code of a current DAC into the first-stage M nodes from the MSB down, with a half-LSB shift that centres the residual. The code stays in the always-on logic, so one trim serves every later wake-up until a reset, which returns the code to mid-scale. Offset trim logic, Offset-trim sense cell and the design notes (section "Trim DAC") describe the three parts.
+
+A rising edge of ``trim`` while ready is high starts a search, and an edge while the driver wakes is held until ready rises. ready falls at the start of the search and rises again 12 cycles after the last decision, when trim_done is high. A request during a search is ignored. If enable falls during a search, the search stops, the last completed code returns and the driver powers down. Each of the nine decisions settles its trial code for 32 cycles, resets and auto-zeroes the sense cell for 8 cycles and integrates four chop periods (fchop = 3.125 MHz), eight for the last two decisions, before the latch takes the sign.
+
+The figures of the trim DAC come from ``signoff sim signoff/driver.toml trim_dac`` at each corner on the schematic. The LSB tracks the input pair's transconductance, because the unit current is vref_lo over a resistor of the bias core's kind.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Figure
+     - Condition
+   * - range at the driver's input
+     - +/- 10.96 to 11.31 mV nominal, 10.27 mV at worst over 8 samples at tt
+     - bound +/- 8 mV
+   * - LSB at the driver's input
+     - 42.97 to 44.32 uV nominal, largest step 49.6 uV
+     - bound 62.5 uV
+   * - smallest step at a major carry
+     - 0.47 LSB over 8 samples at tt
+     - monotonic
+   * - drift of a nominal part trimmed at 27 C
+     - -0.68 uV at -40 C, +3.96 uV at 125 C (tt)
+     - printed
+   * - drift of a mismatch sample trimmed at 27 C, to 125 C
+     - -87 to -19 uV over 8 samples at tt
+     - printed
+
+The trimmed offset of 30 mismatch samples is a record of the model (T5 of the design review), because a transistor search takes several minutes a run. For each sample the trim record (``scripts/trim_record.py``, bench ``trim_record``) reads the untrimmed offset and the DAC weight from two DC runs of the transistor driver and the sense threshold from a transient of the sense cell, all with that sample's mismatch, and runs the search of the control top around the model. The figures are noiseless, because ngspice's devices are silent in transient. The noise of one decision is an estimate from ``.noise``, printed apart: the summing nodes contribute 12.1 uV rms over an eight-period window at tt and the sense cell's preamplifier 20.9 uV (29.5 uV over four periods, Offset-trim sense cell), about 24 uV in all, which adds to the noiseless spread in quadrature. The transistor search itself is run at every corner on the nominal part and on three samples at tt (bench ``trim``).
+
+.. figure:: plot_trim_record.png
+
+   Trimmed offset of the 30 mismatch samples of the offset row at tt, from the trim record (``signoff sim signoff/driver.toml trim_record --corner tt``), noiseless.
+
+A part trimmed once keeps its residual within the drift above from -40 C to 125 C, which is well inside the 0.2 mV bound of the trimmed offset. The system should trim after every reset, because reset returns the code to mid-scale, and may trim again at any ready to follow slower changes.
 
 Figures
 -------
