@@ -217,7 +217,7 @@ Slow tail after a step
 
 The settle bench reads its final value from the DC solution, and 150 ns after a 1.6 V step the output still sat 0.20 to 0.32 mV away from it. The design bench ``tail`` (``signoff sim design/design.toml tail --corner tt``) holds one step for 10 us. With Rlarge of about 400 kOhm the output error decayed with a time constant of 2.14 us, and the MON gates' difference, 10.3 mV away from its DC value 1 us after the step, recovered with 2.33 us. The tail is therefore the MON gates returning to vbn through Rlarge after the step has moved o1 and, through Cbat, the gates with it. The loop gain at the frequency of that pole divides the tail, so the tail shrinks as the pole moves down.
 
-Over the 30 mismatch samples of the offset row the tail reached 0.391 mV at ff_hot (sample 17), half of the 0.8 mV band. Rlarge was doubled to about 800 kOhm (l = 732). The tail bench then read a time constant of 4.24 us (gate 4.60 us) and 0.119 mV at 300 ns at tt, and the settle bench read 0.157 mV nominal and 0.210 mV at worst over the samples at ff_hot. Wake-up at ss_cold stayed at 1231 ns with a ready error of 0.046 mV, because the preset shorts Rlarge while Cbat charges. The rows ``settling_tail`` and ``settling_tail_mismatch`` hold the tail to 0.4 mV, half of the band, at every corner and on every sample.
+Over the 30 mismatch samples of the offset row the tail reached 0.391 mV at ff_hot (sample 17), half of the 0.8 mV band. Rlarge was doubled to about 800 kOhm (l = 732). The tail bench then read a time constant of 4.24 us (gate 4.60 us) and 0.119 mV at 300 ns at tt, and the settle bench read 0.157 mV nominal and 0.210 mV at worst over the samples at ff_hot. Wake-up at ss_cold stayed at 1231 ns with a ready error of 0.046 mV, because the preset shorts Rlarge while Cbat charges. The rows ``settling_tail`` and ``settling_tail_mismatch`` hold the tail to 0.4 mV, half of the band, from 200 ns after the step on, at every corner and on every sample, and ``settling_mismatch`` holds each sample's settling to 200 ns. The tail was read from 150 ns at first. With the sense cell attached, one sample at ss_cold still slewed 40 ns longer than the nominal part and settled in 139.7 ns, so 150 ns fell inside its linear settling (0.64 mV). The tail is now read from the settling limit, and the slower samples are held by their own row.
 
 Model agreement after slewing
 -----------------------------
@@ -255,3 +255,8 @@ Three faults are open.
 1. The M nodes carry 102 fF (mid-scale) to 131 fF (every bit on one side) of DAC capacitance at tt, against 30 fF, from the drains of the long unit sinks and the fingers that the steering switches connect (an ac run of the DAC and the bias alone, 1 MHz into m_p). With the DAC wired, settling at ss_cold rose from 95.1 to 116.8 ns and the differential margin at ff_hot fell from 65.8 to 63.6 degrees. The capacitance is the likely cause, which no run has yet separated from the 2 uA that the sinks add to each load's current. The fix is a cascode per bit between the sinks and the switches, so that an M node sees only small drains. At ss_cold the M nodes sit at 0.38 V, which leaves about 0.1 V for the cascode above the sinks' 0.27 V.
 2. The gate line carries about 25 pF of unit gate area. The diode units charge it from zero with 0.5 uA, so the DAC current reaches 99% of its final value 35 us after power_on rises (a transient of the DAC and the bias alone at tt and ss_cold). At mid-scale the two sides rise together and the wake bench does not see it, but a trimmed part would wake with its trim still rising. The fix needs less gate area (thermometer-coded upper bits, which relax the unit's matching about four times for three bits) together with a driver of the gate line that can slew it within the preset count.
 3. Without nodesets ngspice finds no operating point for the DAC's reference loop, and its transient fallback leaves the gate line short of its value. The DAC's reference nodes were added to ``benches/nodesets.inc`` and ``benches/nodesets_amplifier.inc`` from settled operating points at ss_cold, tt and ff_cold, because the rest bench that types those files out starts from no nodesets and runs 10 us, less than the DAC needs. The trim bench follows every change of temperature with a second op. Even so, in 3 of the 8 samples at tt the op at -40 C ends with the gate line at 0.70 V while its mirror supplies 0.5 uA that the diode units do not carry, so those samples read a cold drift of -1.1, -0.17 and +4.6 mV, which is the untrimmed offset. At -35 C the same samples converge and drift by a few uV.
+
+Lead capacitors with the sense cell on the summing nodes
+--------------------------------------------------------
+
+The sense cell adds about 18 fF to each summing node outside trim. With Cf still at 14.5 um square, the settle bench read 117.1 ns at ss_cold against 95.1 ns before, and plain capacitors of 6 and 16 fF in place of the cell gave 111.6 and 114.5 ns, because Rf Cf no longer matched Rin Cin. Cf was re-centred: at 15 um square ``signoff sim signoff/driver.toml settle --samples 0`` read 98.9 ns at ss_cold and 94.1 ns at tt, and at 15.5 um 107.6 and 89.9 ns. The differential margin at ff_cold is 66.0 degrees with 15 um. Cf stays at 15 um.

@@ -312,3 +312,49 @@ The built driver was read from its netlists, a clean-clone run of the tests and 
      - the target checks for matplotlib, installs it with pip when it is missing and says so, and fails if it is still missing
      - fixed
      - ``make plots`` on a clean clone with an empty HOME and no matplotlib installed: it printed the install step and wrote the three plots
+
+Review of the trim-mode plan
+----------------------------
+
+The plan of the chopped offset-trim mode was read against the specification and the built netlists before the cells were designed. Each finding below has its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 24 6 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Run and figure
+   * - T1
+     - the latch's and the integrator's offsets lie outside the choppers, so they are not modulated
+     - serious
+     - the preamplifier's output current is stored on auto-zero sinks during reset and the integrator is reset to a copy level, so the latch sees the integrated difference behind a gain of 220 to 460; the latch's inputs are 16 um2 each
+     - open at ss_cold
+     - ``signoff sim signoff/driver.toml trim_sense``: threshold sigma at the driver's input over 5 samples 9.4 uV at tt, 23.1 uV at ss_cold against the 20 uV of the budget; no wrong decision at +/- 2 LSB at any corner or sample. The trim record carries each sample's threshold, and its sigma stays within 80 uV at every corner run (TRIM-RECORD)
+   * - T2
+     - the decision noise is budgeted at the pins, and no transient sees it
+     - serious
+     - every figure at the driver's input; the last two decisions integrate eight chop periods; the noise printed apart as a ``.noise`` estimate in two shares, the summing nodes (``trim_summing_noise``) and the sense preamplifier (``trim_sense_decision_noise``)
+     - fixed
+     - trim_record at tt: 12.1 uV rms from the summing nodes over eight periods; trim_sense at tt: 29.5 uV over four periods (20.9 uV over eight), 48.7 uV at ss_cold
+   * - T3
+     - a DAC current from the bias core is worth n kT/q at the pins and grows 1.7 times from -40 C to 125 C
+     - serious
+     - the unit current is vref_lo over a resistor of the bias core's kind, so it follows the pair's transconductance; the drift of a part trimmed at 27 C printed at both ends of the range
+     - fixed
+     - ``signoff sim signoff/driver.toml trim_dac``: LSB 42.97 to 44.32 uV over the five corners (ratio 1.03), range +/- 10.96 mV or more; drift of a nominal part -0.68 uV at -40 C and +3.96 uV at 125 C, of 8 samples -87 to -19 uV at 125 C
+   * - T4
+     - chopper switches on sp and sn that hold about 0.9 V when off leak through Rf at ff_hot
+     - serious
+     - outside trim every input chopper switch is open and keepers hold the chopper's inner nodes at sp and sn, so each switch holds 0 V or the offset; every switch on sp and sn at l = 0.5
+     - fixed
+     - trim_sense at ff_hot over 5 samples: attach offset 0.026 uV at worst against 20 uV; offset bench at ff_hot over 30 samples: 2.097 mV sigma without the cell, 2.091 mV with it
+   * - T5
+     - a transistor search over 30 samples does not fit in CI
+     - serious
+     - the transistor search at five corners and three samples at tt (bench ``trim``); the 30-sample statistic from the trim record, the model fed with each sample's offset, DAC weight and sense threshold from its own transistor runs; ``make trim-record`` at every corner and ``make trim-sweep`` for the 30-sample transistor search
+     - fixed, sweep not run
+     - trim_record at tt: sigma 18.7 uV and worst 35.8 uV over 30 samples, noiseless (TRIM-BENCH)
