@@ -260,3 +260,8 @@ Lead capacitors with the sense cell on the summing nodes
 --------------------------------------------------------
 
 The sense cell adds about 18 fF to each summing node outside trim. With Cf still at 14.5 um square, the settle bench read 117.1 ns at ss_cold against 95.1 ns before, and plain capacitors of 6 and 16 fF in place of the cell gave 111.6 and 114.5 ns, because Rf Cf no longer matched Rin Cin. Cf was re-centred: at 15 um square ``signoff sim signoff/driver.toml settle --samples 0`` read 98.9 ns at ss_cold and 94.1 ns at tt, and at 15.5 um 107.6 and 89.9 ns. The differential margin at ff_cold is 66.0 degrees with 15 um. Cf stays at 15 um.
+
+Offset samples of the extracted input stage
+-------------------------------------------
+
+With the input-short and M-node-short switches of the input stage drawn at l = 0.5, ``signoff sim signoff/driver.toml offset --corner tt`` read a sigma of 2.69 mV over the 30 samples, against 2.08 mV with the same switches at l = 0.15. On the schematic (``--schematic``) both lengths read 2.104 mV, sample for sample the same, because an off switch takes no part in the offset. The extracted netlist orders its devices by their place in the layout, and the longer switches moved that order, so each sample number drew a new set of threshold shifts. The two figures are two 30-sample estimates of one sigma, each with about 13% of sampling error, and the split by device (``make offset-split``) gives 2.14 mV to first order. The offset row holds with the new set, 10% under its limit.
