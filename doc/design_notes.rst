@@ -189,8 +189,129 @@ The trim DAC sinks a current from each M node. Its unit is vref_lo over a resist
 
 Over 8 mismatch samples at tt the smallest binary carry is 0.57 LSB and the t0 step at least 0.47 LSB. The largest single step at a carry reaches 67.3 uV in one sample, above the 62.5 uV that the nominal row holds (47.2 uV at worst over the corners), because a carry step of 1.5 LSB is within the units' matching.
 
-Three faults are open.
+The first cut has three open faults: start-up, the M-node load and the largest carry step over mismatch. The start-up and load testbenches run the DAC and the bias core alone, with the M nodes held by sources at their operating level (0.655 V at tt, 0.388 V at ss_cold, 0.751 V at ff_cold and 0.591 V at 1.62 V and 125 C, which is the ff_hot level and serves ss_hot too).
 
-1. The M nodes carry 102 fF (mid-scale) to 131 fF (every bit on one side) of DAC capacitance at tt, against 30 fF, from the drains of the long unit sinks and the fingers that the steering switches connect (an ac run of the DAC and the bias alone, 1 MHz into m_p). With the DAC wired, settling at ss_cold rose from 95.1 to 116.8 ns and the differential margin at ff_hot fell from 65.8 to 63.6 degrees. The capacitance is the likely cause, which no run has yet separated from the 2 uA that the sinks add to each load's current. The fix is a cascode per bit between the sinks and the switches, so that an M node sees only small drains. At ss_cold the M nodes sit at 0.38 V, which leaves about 0.1 V for the cascode above the sinks' 0.27 V.
-2. The gate line carries about 25 pF of unit gate area. The diode units charge it from zero with 0.5 uA, so the DAC current reaches 99% of its final value 35 us after power_on rises (a transient of the DAC and the bias alone at tt and ss_cold). At mid-scale the two sides rise together and the wake bench does not see it, but a trimmed part would wake with its trim still rising. The fix needs less gate area (thermometer-coded upper bits, which relax the unit's matching about four times for three bits) together with a driver of the gate line that can slew it within the preset count.
-3. Without nodesets ngspice finds no operating point for the DAC's reference loop, and its transient fallback leaves the gate line short of its value. The DAC's reference nodes were added to ``benches/nodesets.inc`` and ``benches/nodesets_amplifier.inc`` from settled operating points at ss_cold, tt and ff_cold, because the rest bench that types those files out starts from no nodesets and runs 10 us, less than the DAC needs. The trim bench follows every change of temperature with a second op. Even so, in 3 of the 8 samples at tt the op at -40 C ends with the gate line at 0.70 V while its mirror supplies 0.5 uA that the diode units do not carry, so those samples read a cold drift of -1.1, -0.17 and +4.6 mV, which is the untrimmed offset. At -35 C the same samples converge and drift by a few uV.
+Start-up
+^^^^^^^^
+
+The gate line ng carries about 25 pF of unit gate area, and the diode units charge it from zero with the mirror's 0.5 uA. ``benches/trim_dac_start.sp`` powers the DAC up from power-down at full-scale code and prints the error of the differential sink current against its operating point 1.2, 2 and 3 us after power_on rises, and the last times outside the 1% and 0.1% bands. The rows ``trim_dac_start`` (1% at 1.2 us) and ``trim_dac_start_late`` (0.1% at 3 us) are missed at every corner.
+
+.. list-table:: Start-up of the first cut (``signoff sim signoff/driver.toml trim_dac_start --corner CORNER``)
+   :header-rows: 1
+
+   * - Corner
+     - Error at 1.2 us
+     - Error at 3 us
+     - Last outside 1%
+     - Last outside 0.1%
+   * - tt
+     - 100.07%
+     - 100.06%
+     - 36.7 us
+     - beyond 44.9 us
+   * - ss_cold
+     - 100.05%
+     - 100.06%
+     - 37.3 us
+     - beyond 44.9 us
+   * - ss_hot
+     - 100.04%
+     - 100.04%
+     - beyond 44.9 us
+     - beyond 44.9 us
+   * - ff_cold
+     - 100.05%
+     - 100.06%
+     - 28.6 us
+     - 36.6 us
+   * - ff_hot
+     - 100.09%
+     - 100.03%
+     - 37.8 us
+     - beyond 44.9 us
+
+Two drives of the gate line while preset is high were tried at tt, with preset from 100 to 1220 ns. Neither was kept.
+
+1. The diodes' drain nd was opened from ng, and a five-transistor amplifier with an 80 uA tail off pbias, nd at its input and ng as its output and second input, drove ng. With 0.2 pF on nd the loop rang (ng up to 1.36 V at 1.0 us) and preset ended mid-swing, which gave 65.4, 83.2 and 76.0% at 1.2, 2 and 3 us. With 0.58 pF, nd rose at 0.86 V/us on the mirror's 0.5 uA, and ng had not reached its level at release (100%).
+2. In preset the mirror fed one nfet of w=1, l=19, the w/l of the four diode units in parallel, and the same amplifier copied its gate onto ng. The replica sat 13 mV under the diode units' gate voltage at tt and 87 mV under at ss_cold, and the amplifier added 6 mV at tt. The errors were 29.0, 16.5 and 13.5% at tt and 8.1, 5.6 and 4.2% at ff_cold.
+
+Two limits of the unit explain the results. A single unit sink with its gate stepped by an ideal source to its level at tt (drain at 0.655 V) is still 8.5% low 0.69 us after the step, 1.3% low after 0.89 us and 0.2% low after 1.09 us, because its 76 um channel fills slowly. The reference current is ready about 0.3 us after power_on, so even an ideal gate line leaves about 1% at 1.2 us, and a loop that senses the diode units sees the same lag, which is why the first drive rang. After release the diodes pull ng back with a time constant of about 3.3 us (25 pF over their gm at 0.5 uA), so an error at release only halves by 3 us, and 0.1% at 3 us needs ng within about 0.2 mV at release. A replica with a shorter channel is tens of mV away. A fix needs a faster unit (a shorter channel, which costs matching), a loop on the gate line that stays closed after preset, or both.
+
+Note that ngspice integrates the long stacks poorly at large time steps. With a 5 ns maximum step the single unit read up to 20% high, while 2 ns and 0.5 ns agree within 0.4%, so the start-up testbench holds the step at 2 ns. At ss_cold the single unit did not settle to a step-independent value even at 2 ns, so no figure is given there.
+
+M-node load
+^^^^^^^^^^^
+
+``benches/trim_dac_load.sp`` reads the DAC's capacitance on each M node from a 1 V probe at 1 MHz, at mid-scale and at code 0 (every bit on m_p). The rows ``trim_dac_m_load`` and ``trim_dac_m_load_mid`` hold both to 30 fF. With the DAC wired, settling at ss_cold rose from 95.1 to 116.8 ns and the differential margin at ff_hot fell from 65.8 to 63.6 degrees.
+
+.. list-table:: M-node load of the first cut (``signoff sim signoff/driver.toml trim_dac_load --corner CORNER``)
+   :header-rows: 1
+
+   * - Corner
+     - Mid-scale
+     - Every bit on the side
+     - No bit on the side
+   * - tt
+     - 101.2 fF
+     - 130.0 fF
+     - 3.6 fF
+   * - ss_cold
+     - 191.6 fF
+     - 271.6 fF
+     - 4.2 fF
+   * - ss_hot
+     - 125.3 fF
+     - 168.4 fF
+     - 4.1 fF
+   * - ff_cold
+     - 91.9 fF
+     - 116.2 fF
+     - 3.2 fF
+   * - ff_hot
+     - 131.0 fF
+     - 178.7 fF
+     - 3.4 fF
+
+At tt and code 0, moving one bit at a time to m_n takes 5.3, 6.1, 7.8, 10.9 and 16.7 fF off m_p for t0 to t4 (the fingers) and 5.5, 7.5, 10.7, 17.6 and 33.1 fF for t5 to t9, and 8.8 fF stay (the fixed half LSB and the off switches). A unit alone adds 1.5 fF at a drain of 0.655 V, but 8 fF at 0.4 V and 35 fF at 0.3 V. Each path through an on switch adds about 3 fF besides its sinks, from the switch and the wire estimate, so the eleven paths on one side exceed 30 fF even without sinks. Only a cascode between the switches and the M node hides them.
+
+One cascode per side, with the switches into its source and its gate on ng, was tried.
+
+.. list-table:: One cascode per side, every bit on m_p (the first cut sinks 3.916 uA there at tt and 3.479 uA at ss_cold)
+   :header-rows: 1
+
+   * - Cascode
+     - Load at tt
+     - Load at ss_cold
+     - Load at ff_hot
+     - Source at tt, ss_cold
+     - Sink current at tt, ss_cold
+   * - nfet w=2, l=0.5
+     - 15.5 fF
+     - 20.5 fF
+     - 20.0 fF
+     - 0.14 V, 0.11 V
+     - -25.8%, -29.2%
+   * - nfet_lvt w=4, l=0.5
+     - 27.1 fF
+     - 46.5 fF
+     - 36.0 fF
+     - 0.27 V, 0.22 V
+     - -2.6%, -2.3%
+   * - nfet_lvt w=16, l=0.5
+     - 30.8 fF
+     - 60.1 fF
+     - 45.6 fF
+     - 0.33 V, 0.27 V
+     - -0.8%, -0.6%
+
+A cascode small enough for the load leaves its source too low for the sinks, and one wide enough for the sinks loads the M node itself at ss_cold, where its VDS is only about 0.12 V. The fingers under the last unit hold their common source near 0.33 V (tt) and 0.27 V (ss_cold), so their drains need about 0.37 V at ss_cold, where the M nodes sit at 0.388 V. A cascode above the finger bits has no room there. The load target needs a split of the last unit that works with drains near 0.3 V, or a higher M-node level at ss_cold.
+
+Carries over mismatch
+^^^^^^^^^^^^^^^^^^^^^
+
+No change was tried. The first cut's figures at tt are a range of 10.96 mV, a largest mean step of 47.2 uV, a smallest carry of 0.50 LSB, 0.47 LSB over the 8 samples, 0.0018 uA in power-down and a drift of -0.68 uV (cold) and +3.96 uV (hot).
+
+Operating point
+^^^^^^^^^^^^^^^
+
+Without nodesets ngspice finds no operating point for the DAC's reference loop, and its transient fallback leaves the gate line short of its value. The DAC's reference nodes were added to ``benches/nodesets.inc`` and ``benches/nodesets_amplifier.inc`` from settled operating points at ss_cold, tt and ff_cold, because the rest bench that types those files out starts from no nodesets and runs 10 us, less than the DAC needs. The trim bench follows every change of temperature with a second op. Even so, in 3 of the 8 samples at tt the op at -40 C ends with the gate line at 0.70 V while its mirror supplies 0.5 uA that the diode units do not carry, so those samples read a cold drift of -1.1, -0.17 and +4.6 mV, which is the untrimmed offset. At -35 C the same samples converge and drift by a few uV.
