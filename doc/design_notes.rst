@@ -242,7 +242,28 @@ Note that ngspice integrates the long stacks poorly at large time steps. With a 
 M-node load
 ^^^^^^^^^^^
 
-``benches/trim_dac_load.sp`` reads the DAC's capacitance on each M node from a 1 V probe at 1 MHz, at mid-scale and at code 0 (every bit on m_p). The rows ``trim_dac_m_load`` and ``trim_dac_m_load_mid`` hold both to 30 fF. With the DAC wired, settling at ss_cold rose from 95.1 to 116.8 ns and the differential margin at ff_hot fell from 65.8 to 63.6 degrees.
+``benches/trim_dac_load.sp`` reads the DAC's capacitance on each M node from a 1 V probe at 1 MHz, at mid-scale and at code 0 (every bit on m_p). The rows ``trim_dac_m_load`` and ``trim_dac_m_load_mid`` hold both to 30 fF. With the DAC wired, settling at ss_cold rose from 95.1 to 116.8 ns and the differential margin at ff_hot fell from 65.8 to 63.6 degrees. The capacitance is the cause and not the current. To separate them, the DAC's M pins were moved to a fixed 0.388 V source inside the amplifier and ideal elements were put on the M nodes instead, for these runs alone (``signoff sim signoff/driver.toml settle --corner ss_cold --samples 0`` and ``... loop --corner ff_hot``).
+
+.. list-table:: Settling and margin with the DAC replaced by ideal elements on each M node
+   :header-rows: 1
+
+   * - On each M node
+     - Settling at ss_cold
+     - Differential margin at ff_hot
+   * - the DAC as drawn
+     - 116.8 ns
+     - 63.6 deg
+   * - 1.74 uA sink alone (the DAC's mid-scale current at ss_cold)
+     - 91.9 ns
+     - 65.5 deg
+   * - 190 fF alone
+     - 113.4 ns
+     - 61.3 deg
+   * - 1.74 uA sink and 30 fF
+     - 105.6 ns
+     - 64.8 deg
+
+Note that even 30 fF costs 13.7 ns at ss_cold, because the output enters its 0.8 mV band one ringing half-period later.
 
 .. list-table:: M-node load of the first cut (``signoff sim signoff/driver.toml trim_dac_load --corner CORNER``)
    :header-rows: 1
