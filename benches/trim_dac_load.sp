@@ -15,7 +15,6 @@ vmp m_level m_p dc 0 ac -1
 vmn m_level m_n dc 0 ac 0
 
 vlow low 0 0
-vhigh high 0 {vdd}
 vt9 t9 0 {vdd}
 xdac vdd 0 m_p m_n low low low low low low low low low t9 pon pbias vref_lo trim_dac
 

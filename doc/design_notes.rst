@@ -263,7 +263,7 @@ M-node load
      - 105.6 ns
      - 64.8 deg
 
-Note that even 30 fF costs 13.7 ns at ss_cold, because the output enters its 0.8 mV band one ringing half-period later.
+Note that 30 fF beside the sink already costs 13.7 ns at ss_cold.
 
 .. list-table:: M-node load of the first cut (``signoff sim signoff/driver.toml trim_dac_load --corner CORNER``)
    :header-rows: 1
