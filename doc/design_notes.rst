@@ -330,7 +330,37 @@ A cascode small enough for the load leaves its source too low for the sinks, and
 Carries over mismatch
 ^^^^^^^^^^^^^^^^^^^^^
 
-No change was tried. The first cut's figures at tt are a range of 10.96 mV, a largest mean step of 47.2 uV, a smallest carry of 0.50 LSB, 0.47 LSB over the 8 samples, 0.0018 uA in power-down and a drift of -0.68 uV (cold) and +3.96 uV (hot).
+No change was tried. The first cut's figures are below, the last two columns over the 8 mismatch samples.
+
+.. list-table:: Trim rows of the first cut (``signoff sim signoff/driver.toml trim_dac --corner CORNER``)
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Largest mean step
+     - Smallest carry
+     - Largest step, samples
+     - Smallest carry, samples
+   * - tt
+     - 10.96 mV
+     - 47.2 uV
+     - 0.50 LSB
+     - 67.3 uV
+     - 0.47 LSB
+   * - ss_cold
+     - 11.17 mV
+     - 47.2 uV
+     - 0.50 LSB
+     - 68.9 uV
+     - 0.44 LSB
+   * - ff_hot
+     - 11.31 mV
+     - 44.7 uV
+     - 0.50 LSB
+     - 58.2 uV
+     - 0.47 LSB
+
+The powered-down DAC draws 0.0018 to 0.0019 uA at 125 C at these corners.
 
 Operating point
 ^^^^^^^^^^^^^^^
