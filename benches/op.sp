@@ -208,8 +208,6 @@ let xinput_xmshp_off_na = abs(@m.xdut.xamp.xinput.xmshp.msky130_fd_pr__pfet_01v8
 echo "op_xinput_xmshp_off_na = $&xinput_xmshp_off_na"
 let xsense_xmin_pa_off_na = abs(@m.xdut.xamp.xsense.xmin_pa.msky130_fd_pr__nfet_01v8[id]) * 1e9
 echo "op_xsense_xmin_pa_off_na = $&xsense_xmin_pa_off_na"
-let xtrim_xmsn1_off_na = abs(@m.xdut.xamp.xtrim.xmsn1.msky130_fd_pr__nfet_01v8[id]) * 1e9
-echo "op_xtrim_xmsn1_off_na = $&xtrim_xmsn1_off_na"
 let node_o1p = v(xdut.xamp.o1p) * 1000
 echo "op_o1p_mv = $&node_o1p"
 let node_xp = v(xdut.xamp.xp) * 1000

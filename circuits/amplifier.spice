@@ -5,7 +5,6 @@
 .include output_stage.spice
 .include cmfb.spice
 .include trim_sense.spice
-.include trim_dac.spice
 
 * every pair of ports after preset is one net in the driver. The loop and aux testbenches
 * open a pair to inject, so they share this wiring with the product. The aux outputs are opened
@@ -27,10 +26,6 @@ xoutput vdd vss o1p o1n vop von vbn vpre vocm preset power_on output_stage
 xcmfb vdd vss vop von vocm cm_out nbias pbias cmfb
 
 xsense vdd vss vip vin chop integrate latch trim_on decision nbias pbias trim_sense
-
-* a high bit sinks from m_n, so raising the code lowers V(vip) - V(vin) and the driver's offset:
-* the trim_dac testbench reads +11 mV at code 0 and -11 mV at code 511 at tt
-xtrim vdd vss m_p m_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 power_on pbias vref_lo trim_dac
 
 * wire estimates between blocks
 cw1 nbias vss 20f

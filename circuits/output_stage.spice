@@ -42,11 +42,13 @@ xmrsp gnp preset_on vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd
 xmrsn gnn preset_on vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * preset: o1 held at the MOP gate replica
-* transmission gates, because at 1.62 V neither device alone conducts at mid-rail with its body effect
-xmo1pn o1p preset_on vpre vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68 ps=68
-xmo1pp o1p preset_b vpre vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=18.56 as=18.56 pd=132 ps=132
-xmo1nn o1n preset_on vpre vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68 ps=68
-xmo1np o1n preset_b vpre vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=18.56 as=18.56 pd=132 ps=132
+* transmission gates, because at 1.62 V neither device alone conducts at mid-rail with its body effect.
+* three times the width of the l = 0.15 gates, because at l = 0.5 their higher thresholds left o1
+* 6.8 mV off vpre at release at ff_hot
+xmo1pn o1p preset_on vpre vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=27.84 as=27.84 pd=204 ps=204
+xmo1pp o1p preset_b vpre vdd sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=48 ad=55.68 as=55.68 pd=396 ps=396
+xmo1nn o1n preset_on vpre vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=27.84 as=27.84 pd=204 ps=204
+xmo1np o1n preset_b vpre vdd sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=48 ad=55.68 as=55.68 pd=396 ps=396
 
 * preset: vpre booster, eight copies of the replica leg at its density
 * the drains are switched, so the booster draws no current outside preset and its gates stay put

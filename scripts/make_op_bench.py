@@ -48,7 +48,6 @@ OFF_DEVICES = [
     ("xinput.xmshn", NFET, "input preset short, nfet"),
     ("xinput.xmshp", PFET, "input preset short, pfet"),
     ("xsense.xmin_pa", NFET, "sense input chopper switch"),
-    ("xtrim.xmsn1", NFET, "trim steering switch, off side"),
 ]
 
 # nodes of the headroom table
