@@ -142,11 +142,13 @@ Note that during power-up the MON gates dip up to 77 mV below vss for about 1 ns
 Offset trim
 -----------
 
-The untrimmed offset (2 mV sigma at the driver's input) can be trimmed in the field while the driver runs and holds any static input. The summing nodes carry the amplifier's offset, because in the closed loop V(sp) - V(sn) is half the driver-input offset plus an error below 1 uV. A chopped sense cell on the summing nodes reads its sign, and the control top (``driver_control``, logic/driver_control.sv) searches the code of a current DAC into the first-stage M nodes from the MSB down, with a half-LSB shift that centres the residual. The code stays in the always-on logic, so one trim serves every later wake-up until a reset, which returns the code to mid-scale. Offset trim logic, Offset-trim sense cell and the design notes (section "Trim DAC") describe the three parts.
+The untrimmed offset (2 mV sigma at the driver's input) is to be trimmed in the field while the driver runs and holds any static input. The summing nodes carry the amplifier's offset, because in the closed loop V(sp) - V(sn) is half the driver-input offset plus an error below 1 uV. A chopped sense cell on the summing nodes reads its sign, and the control top (``driver_control``, logic/driver_control.sv) searches the code of a current DAC into the first-stage M nodes from the MSB down, with a half-LSB shift that centres the residual. The code stays in the always-on logic, so one trim serves every later wake-up until a reset, which returns the code to mid-scale. Offset trim logic, Offset-trim sense cell and the design notes (section "Trim DAC") describe the three parts.
 
-A rising edge of ``trim`` while ready is high starts a search, and an edge while the driver wakes is held until ready rises. ready falls at the start of the search and rises again 12 cycles after the last decision, when trim_done is high. A request during a search is ignored. If enable falls during a search, the search stops, the last completed code returns and the driver powers down. Each of the nine decisions settles its trial code for 32 cycles, resets and auto-zeroes the sense cell for 8 cycles and integrates four chop periods (fchop = 3.125 MHz), eight for the last two decisions, before the latch takes the sign.
+Note that in this release the trim DAC is not connected to the M nodes. Its unit sinks take about 35 us to reach their current after power_on rises, so a trimmed part would wake with its trim still ramping, and they load each M node with 92 to 272 fF against 30 fF, which slowed settling at ss_cold by 21.7 ns. The DAC cell, its benches and its rows stay in the project, and the trim rows that need it stand in ``signoff/pending``. The sense cell and the control top are connected and run in every trim testbench.
 
-The figures of the trim DAC come from ``signoff sim signoff/driver.toml trim_dac`` at each corner on the schematic. The LSB tracks the input pair's transconductance, because the unit current is vref_lo over a resistor of the bias core's kind.
+A rising edge of ``trim`` while ready is high starts a search, and an edge while the driver wakes is held until ready rises. ready falls at the start of the search and rises again 12 cycles after the last decision, when trim_done is high. A request during a search is ignored. If enable falls during a search, the search stops, the last completed code returns and the driver powers down. Each of the nine decisions settles its trial code for 32 cycles, resets and auto-zeroes the sense cell for 8 cycles and integrates four chop periods (fchop = 3.125 MHz), eight for the last two decisions, before the latch takes the sign. The search takes 21.9 us from trim to trim_done (``trim_time``).
+
+The figures below were taken with the DAC connected, from ``signoff sim signoff/driver.toml trim_dac`` at each corner and from ``make trim-record`` (commit 18c9ebf). The LSB tracks the input pair's transconductance, because the unit current is vref_lo over a resistor of the bias core's kind.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +160,7 @@ The figures of the trim DAC come from ``signoff sim signoff/driver.toml trim_dac
      - +/- 10.96 to 11.31 mV nominal, 10.27 mV at worst over 8 samples at tt
      - bound +/- 8 mV
    * - LSB at the driver's input
-     - 42.97 to 44.32 uV nominal, largest step 49.6 uV
+     - 42.97 to 44.32 uV nominal, largest step 49.6 uV, 67.3 uV in one of 8 samples at tt
      - bound 62.5 uV
    * - smallest step at a major carry
      - 0.47 LSB over 8 samples at tt
@@ -169,14 +171,13 @@ The figures of the trim DAC come from ``signoff sim signoff/driver.toml trim_dac
    * - drift of a mismatch sample trimmed at 27 C, to 125 C
      - -87 to -19 uV over 8 samples at tt
      - printed
+   * - trimmed offset over 30 samples, noiseless (trim record)
+     - sigma 17.4 (ff_cold) to 37.0 uV (ss_cold), worst 35.8 (tt) to 82.6 uV (ss_cold)
+     - bounds 80 uV sigma, 200 uV worst
 
-The trimmed offset of 30 mismatch samples is a record of the model (T5 of the design review), because a transistor search takes several minutes a run. For each sample the trim record (``scripts/trim_record.py``, bench ``trim_record``) reads the untrimmed offset and the DAC weight from two DC runs of the transistor driver and the sense threshold from a transient of the sense cell, all with that sample's mismatch, and runs the search of the control top around the model. The figures are noiseless, because ngspice's devices are silent in transient. The noise of one decision is an estimate from ``.noise``, printed apart: the summing nodes contribute 12.1 uV rms over an eight-period window at tt and the sense cell's preamplifier 20.9 uV (29.5 uV over four periods, Offset-trim sense cell), about 24 uV in all, which adds to the noiseless spread in quadrature. The transistor search itself is run at every corner on the nominal part and on three samples at tt (bench ``trim``).
+The trimmed offset of 30 mismatch samples is a record of the model (T5 of the design review), because a transistor search takes several minutes a run. For each sample the trim record (``scripts/trim_record.py``, bench ``trim_record``) reads the untrimmed offset and the DAC weight from DC runs of the transistor driver and the sense threshold from a transient of the sense cell, all with that sample's mismatch, and runs the search of the control top around the model. The figures are noiseless, because ngspice's devices are silent in transient. The noise of one decision is an estimate from ``.noise``, printed apart: the summing nodes contribute 9.7 to 15.5 uV rms over an eight-period window and the sense cell's preamplifier 15.3 to 34.4 uV (21.7 to 48.7 uV over four periods, ``trim_sense_decision_noise``), which add to the noiseless spread in quadrature, about 24 uV at tt in all.
 
-.. figure:: plot_trim_record.png
-
-   Trimmed offset of the 30 mismatch samples of the offset row at tt, from the trim record (``signoff sim signoff/driver.toml trim_record --corner tt``), noiseless.
-
-A part trimmed once keeps its residual within the drift above from -40 C to 125 C, which is well inside the 0.2 mV bound of the trimmed offset. The system should trim after every reset, because reset returns the code to mid-scale, and may trim again at any ready to follow slower changes.
+With the DAC connected, a part trimmed once keeps its residual within the drift above from -40 C to 125 C, which is well inside the 0.2 mV bound of the trimmed offset. The system should trim after every reset, because reset returns the code to mid-scale, and may trim again at any ready to follow slower changes.
 
 Figures
 -------

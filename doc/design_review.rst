@@ -333,7 +333,7 @@ The plan of the chopped offset-trim mode was read against the specification and 
      - serious
      - the preamplifier's output current is stored on auto-zero sinks during reset and the integrator is reset to a copy level, so the latch sees the integrated difference behind a gain of 220 to 460; the latch's inputs are 16 um2 each
      - open at ss_cold
-     - ``signoff sim signoff/driver.toml trim_sense``: threshold sigma at the driver's input over 5 samples 9.4 uV at tt, 23.1 uV at ss_cold against the 20 uV of the budget; no wrong decision at +/- 2 LSB at any corner or sample. The trim record carries each sample's threshold, and its sigma stays within 80 uV at every corner run (TRIM-RECORD)
+     - ``signoff sim signoff/driver.toml trim_sense``: threshold sigma at the driver's input over 5 samples 9.4 uV at tt, 23.1 uV at ss_cold against the 20 uV of the budget; no wrong decision at +/- 2 LSB at any corner or sample. The trim record carries each sample's threshold, and with the DAC connected its sigma over 30 samples was 17.4 to 37.0 uV at the five corners (``make trim-record``)
    * - T2
      - the decision noise is budgeted at the pins, and no transient sees it
      - serious
@@ -344,7 +344,7 @@ The plan of the chopped offset-trim mode was read against the specification and 
      - a DAC current from the bias core is worth n kT/q at the pins and grows 1.7 times from -40 C to 125 C
      - serious
      - the unit current is vref_lo over a resistor of the bias core's kind, so it follows the pair's transconductance; the drift of a part trimmed at 27 C printed at both ends of the range
-     - fixed
+     - fixed in the cell, which is not connected
      - ``signoff sim signoff/driver.toml trim_dac``: LSB 42.97 to 44.32 uV over the five corners (ratio 1.03), range +/- 10.96 mV or more; drift of a nominal part -0.68 uV at -40 C and +3.96 uV at 125 C, of 8 samples -87 to -19 uV at 125 C
    * - T4
      - chopper switches on sp and sn that hold about 0.9 V when off leak through Rf at ff_hot
@@ -356,5 +356,39 @@ The plan of the chopped offset-trim mode was read against the specification and 
      - a transistor search over 30 samples does not fit in CI
      - serious
      - the transistor search at five corners and three samples at tt (bench ``trim``); the 30-sample statistic from the trim record, the model fed with each sample's offset, DAC weight and sense threshold from its own transistor runs; ``make trim-record`` at every corner and ``make trim-sweep`` for the 30-sample transistor search
-     - fixed, sweep not run
-     - trim_record at tt: sigma 18.7 uV and worst 35.8 uV over 30 samples, noiseless (TRIM-BENCH)
+     - open
+     - with the DAC connected: trim_record at tt, sigma 18.7 uV and worst 35.8 uV over 30 samples, noiseless; the transistor search (``signoff run signoff/driver.toml`` at commit 7b5fd73) ended 3.9 to 8.7 mV off at the five corners, because the DAC's current was still ramping. The DAC is now off the M nodes and the trim rows that need it stand in ``signoff/pending``
+
+Findings of the trim-mode build
+-------------------------------
+
+Three faults were found while the trim cells were built and joined to the driver. Each has its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 24 6 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Run and figure
+   * - B1
+     - the trim DAC's unit sinks (w = 1, l = 19, four in series) hold 25 pF on their gate line, charged by 0.5 uA, so the DAC reaches its current 35 us after power_on and a trimmed part wakes with its trim ramping
+     - serious
+     - two preset drives of the gate line tried and dropped (design notes, section "Trim DAC"); the DAC is taken off the M nodes until a faster unit is drawn
+     - open
+     - ``signoff sim signoff/driver.toml trim_dac_start``: 100% error at 1.2 and 3 us at every corner; the transistor search ended 3.9 to 8.7 mV off with the DAC connected
+   * - B2
+     - the trim DAC loads each M node with 92 to 272 fF against 30 fF, which moved settling at ss_cold from 95.1 to 116.8 ns and the model agreement at ss_hot to 15.3%
+     - serious
+     - one cascode per side at three sizes tried and dropped; the DAC is off the M nodes
+     - open
+     - ``signoff sim signoff/driver.toml trim_dac_load``; model bench at ss_hot: 15.26% with the DAC connected, 11.75% without
+   * - B3
+     - the o1 preset gates at l = 0.5 (the leakage rule) conduct less near mid-rail at 1.62 V and 125 C, and o1 sat 6.8 mV off vpre at release at ff_hot
+     - serious
+     - the gates three times wider (nfet 96 um, pfet 192 um)
+     - fixed
+     - ``signoff sim signoff/driver.toml wake --corner ff_hot``: preset_hold 2.28 mV (6.84 before, 0.71 with l = 0.15); loop at ff_cold: 65.0 degrees

@@ -159,39 +159,12 @@ def wake_plot(commit, corner="ss_cold"):
     save(figure, "plot_wake.png")
 
 
-def trim_histogram(commit, corner="tt", samples=30):
-    folder = run("trim_record", corner)
-    values = []
-    for sample in range(1, samples + 1):
-        log = os.path.join(os.path.dirname(folder), f"{corner}_sample_{sample}", "command.log")
-        if not os.path.isfile(log):
-            raise PlotError(f"no trim record of sample {sample} in {log}")
-        with open(log) as handle:
-            found = [line.split(" = ")[1] for line in handle.read().splitlines() if line.startswith("record_signed_uv = ")]
-        if len(found) != 1:
-            raise PlotError(f"{log}: {len(found)} trimmed offsets, expected one")
-        values.append(float(found[0]))
-    values = np.array(values)
-
-    figure, axes = plt.subplots(figsize=(SIZE[0], 3.2))
-    axes.hist(values, bins=np.arange(-80, 81, 10), color="C0", edgecolor="white")
-    axes.set_xlabel("trimmed offset at the driver's input (uV)")
-    axes.set_ylabel("samples")
-    axes.set_title(f"trim record, {samples} mismatch samples at {corner}: sigma {values.std(ddof=1):.1f} uV, "
-                   f"worst {np.abs(values).max():.1f} uV (noiseless)", fontsize=10)
-    axes.grid(True, linewidth=0.4)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    stamp(figure, "trim_record", corner, commit)
-    save(figure, "plot_trim_record.png")
-
-
 def main():
     try:
         commit = revision()
         settle_plot(commit)
         loop_plot(commit)
         wake_plot(commit)
-        trim_histogram(commit)
     except (PlotError, measure.MeasureError, subprocess.CalledProcessError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1
