@@ -42,7 +42,7 @@ Trim code
 Code 512 (``10'b1000000000``) is zero trim and is set by reset. Bits 9 to 1 carry the binary trim code and bit 0 adds
 half an LSB. The sign is fixed for the project: decision = 1 means that the summing nodes read V(sp) > V(sn), and a
 higher code lowers V(sp) - V(sn). At the driver's input a code moves the offset by -(trim_code - 512)/2 LSB. The codes
-that a search can end on (2 to 1023) span +255 to -255.5 LSB, about +/- 16 mV with the planned LSB of 62.5 uV.
+that a search can end on (2 to 1023) span +255 to -255.5 LSB, about +/- 11 mV with the trim DAC's LSB of about 43 uV.
 
 The search sets the bits from the MSB down, each as a trial with bit 0 at 1, so that every trial sits half an LSB above
 its binary code. A bit is kept on decision = 1 and cleared on decision = 0. After the last decision the code becomes
