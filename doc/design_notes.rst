@@ -228,7 +228,7 @@ The model matched the transistor step within 15% at every corner, but only just 
 2. The all-pass moved ahead of the slew limit, where the input and M-node poles act. tt read 12.1%.
 3. The input pole and an all-pass on the signal path fitted to the closed-loop response over the model's own loop gain (0.8% rms). tt read 17.6%.
 
-A harder slew limit than the tanh (a knee of order 4 and 8) moved tt by less than 2 ns. None of these reached the 5% aimed at, so the model keeps its two-pole loop. The cause was read from the runs: the transistors' step undershoots by 4.3 mV at 70 ns after slewing and recovers with a time constant near 12 ns, which sets their 0.05% time (93.9 ns at tt). A 20 mV step undershoots as well, by 0.06%, and the step computed from the closed-loop ac response alone shows the same undershoot, so the mechanism is linear and the slewing enlarges it. The loop gain's |T| f dips by 6% between 5 and 20 MHz, which is the likely source, and no fitted set of sections above reproduced it. The Miller resistor is not its cause: at 1.2, 1.5 and 1.8 kOhm the transistors settle in 91.4, 93.9 and 93.3 ns at tt, with undershoots of 9.0, 4.3 and 1.8 mV. Rc stays at 1.5 kOhm, now chosen on the transistors' own settling and margin.
+A harder slew limit than the tanh (a knee of order 4 and 8) moved tt by less than 2 ns. None of these reached the 5% aimed at, so the model keeps its two-pole loop. The cause was read from the runs: the transistors' step undershoots by 4.3 mV at 70 ns after slewing and recovers with a time constant near 12 ns, which sets their 0.05% time (93.9 ns at tt). A 20 mV step undershoots as well, by 0.06%, and the step computed from the closed-loop ac response alone shows the same undershoot, so the mechanism is linear and the slewing enlarges it. The loop gain's |T| f dips by 6% between 5 and 20 MHz, which is the likely source, and no fitted set of sections above reproduced it. The Miller resistor is not its cause: at 1.2, 1.5 and 1.8 kOhm the transistors settle in 91.4, 93.9 and 93.3 ns at tt, with undershoots of 9.0, 4.3 and 1.8 mV. Rc stays at 1.5 kOhm, now chosen on the transistors' own settling and margin. With the final driver (the trim DAC off, the o1 preset gates widened) the agreement reads 3.5 to 11.8% at the five corners and 4.2 to 8.4% at the five crossing corners of ``design/design.toml``.
 
 Sense cell threshold and noise at ss_cold
 -----------------------------------------
