@@ -18,10 +18,11 @@ FLOOR_RUN = "build/signoff/design.sim.thd_floor/spec/thd_floor/tt"
 FLOOR_INPUTS = ["benches/thd_floor.sp", "benches/measure.py", "design/design.toml"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 # by bench name prefix, first match wins
-COMMAND_SOURCES = [("sequencer_flow", "routed netlist"), ("sequencer", "RTL in Icarus"), ("model", "model")]
+COMMAND_SOURCES = [("sequencer_flow", "routed netlist"), ("sequencer", "RTL in Icarus"), ("model", "model"),
+                   ("trim_record", "model")]
 NOISE_FIGURES = ["vn_nv", "vn_feedback_nv", "vn_amplifier_nv", "vn_bench_nv",
                  "vout_uv", "vout_feedback_uv", "vout_amplifier_uv", "vout_bench_uv"]
-STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed|measured) ")
+STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed|measured|not measured)\b")
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -94,7 +95,7 @@ def verdicts(report):
         raise DatasheetError("report.json has no spec check with items and notes") from None
     found = {}
     for item in items:
-        status = {"pass": "met", "fail": "missed"}.get(item.get("status"))
+        status = {"pass": "met", "fail": "missed", "error": "not measured"}.get(item.get("status"))
         if status is None or "name" not in item:
             raise DatasheetError(f"report.json: unread spec item {item}")
         found[item["name"]] = (status, item.get("pending"), item.get("text", ""))
@@ -246,6 +247,8 @@ def figure_table(rows, values, judged, source_of):
             shown = f"{value:.5g} {unit}".strip()
         elif pending:
             where, shown = "", "not in this run"
+        elif status == "not measured":
+            where, shown = "", "not measured"
         else:
             raise DatasheetError(f"row {name} has no figure in values.csv and is not pending")
         verdict = f"pending: {pending}" if pending else status

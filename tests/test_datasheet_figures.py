@@ -184,3 +184,14 @@ def test_missing_run_fails_and_writes_nothing(tmp_path, monkeypatch):
 def test_command_line_needs_an_output():
     result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_rows_that_gave_no_value():
+    found = sheet.verdicts(report(
+        [{"name": "trim_range", "status": "error", "text": "5 of 5 runs gave no value"}],
+        ["stretch row trim_drift_hot, not measured: 5 of 5 runs gave no value: at tt"]))
+    assert found["trim_range"][0] == "not measured"
+    assert found["trim_drift_hot"][0] == "not measured"
+    judged = {"settling": ("met", None, ""), "agreement": ("not measured", None, "")}
+    text = "\n".join(sheet.figure_table(ROWS, {"settling": [("tt", 99.3, "ns")]}, judged, SOURCES))
+    assert "     - not measured\n     - \n     - not measured" in text
