@@ -287,7 +287,7 @@ The built driver was read from its netlists, a clean-clone run of the tests and 
      - serious
      - three models with the Miller zero after the slew limit, an all-pass for the excess phase and a fitted input path, each fitted to the loop gain with the measured crossover and margin (design notes, section "Model agreement after slewing"); none reached the 5% aimed at, and the two-pole model stays. Rc is chosen on the transistors' settling (91.4, 93.9 and 93.3 ns at 1.2, 1.5 and 1.8 kOhm at tt)
      - open
-     - ``signoff run signoff/driver.toml`` on a clean clone of f917e4c: settle_error_pct 3.5 to 11.8 (ss_hot) at the five corners; ``signoff sim design/design.toml model`` at the five crossing corners: 4.2 (ss 1.98 V -40 C) to 8.4 (tt 1.70 V 70 C). The undershoot of 4.3 mV at 70 ns in the transistor step is linear in origin (0.06% in a 20 mV step) and the model does not carry it
+     - ``signoff run signoff/driver.toml`` on a clean clone of f6c1f09: settle_error_pct 3.5 to 11.8 (ss_hot) at the five corners; ``signoff sim design/design.toml model`` at the five crossing corners: 4.2 (ss 1.98 V -40 C) to 8.4 (tt 1.70 V 70 C). The undershoot of 4.3 mV at 70 ns in the transistor step is linear in origin (0.06% in a 20 mV step) and the model does not carry it
    * - D3
      - a tail of 0.2 to 0.3 mV 150 ns after the step, which under mismatch takes half the band
      - minor
