@@ -7,7 +7,7 @@ auxiliary amplifier loops
 vdd vdd 0 {vdd}
 
 * the driver's two instances with the side-n aux outputs opened for injection
-xamp vdd 0 sp sn outp outn vocm vdd 0 trim_t0 trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 trim_t8 trim_t9 trim_on chop integrate latch decision cm_ctrl cm_ctrl gcn_n gcn_n_gate gcp_n gcp_n_gate amplifier
+xamp vdd 0 sp sn outp outn vocm vdd 0 trim_t0 trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 trim_t8 trim_t9 trim_t_half trim_on chop integrate latch decision cm_ctrl cm_ctrl gcn_n gcn_n_gate gcp_n gcp_n_gate amplifier
 xfeedback 0 inp inn outp outn sp sn feedback
 
 vcm src_cm 0 {vdd/2}

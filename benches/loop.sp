@@ -11,7 +11,7 @@ vpon pon 0 {vdd}
 vpre pre 0 0
 
 * the driver's two instances, opened at the amplifier's pins and at the cmfb output
-xamp vdd 0 ap an outp outn vocm pon pre trim_t0 trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 trim_t8 trim_t9 trim_on chop integrate latch decision cm_out cm_in gcn_n gcn_n gcp_n gcp_n amplifier
+xamp vdd 0 ap an outp outn vocm pon pre trim_t0 trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 trim_t8 trim_t9 trim_t_half trim_on chop integrate latch decision cm_out cm_in gcn_n gcn_n gcp_n gcp_n amplifier
 xfeedback 0 inp inn outp outn sp sn feedback
 
 * differential injection between each summing node and its amplifier pin, a voltage and then a current

@@ -1,4 +1,4 @@
-"""Settling and distortion figures from waveforms that the benches write with wrdata."""
+"""Settling, distortion and trim DAC figures from the files that the benches write."""
 
 import math
 import os
@@ -142,9 +142,61 @@ def thd(time, signal, frequency, harmonics=9):
     return 20 * math.log10(max(distortion, 1e-30) / amplitudes[0]), amplitudes
 
 
+TRIM_BITS = [f"t{bit}" for bit in range(10)]
+
+
+def read_weights(path):
+    """Weight of each search bit at the driver's input, in volts, one "pin value" line each."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no bit weights in {path}")
+    weights = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise MeasureError(f"{path}:{number}: expected a pin and its weight, found {line.strip()!r}")
+            pin, text = fields
+            if pin not in TRIM_BITS:
+                raise MeasureError(f"{path}:{number}: unknown pin {pin!r}")
+            try:
+                value = float(text)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: weight {text!r} of {pin} is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: weight of {pin} is not finite")
+            if pin in weights:
+                raise MeasureError(f"{path}:{number}: {pin} given twice")
+            weights[pin] = value
+    missing = [pin for pin in TRIM_BITS if pin not in weights]
+    if missing:
+        raise MeasureError(f"{path}: no weight for {' '.join(missing)}")
+    return [weights[pin] for pin in TRIM_BITS]
+
+
+def trim_levels(weights):
+    """Offset moved by every code of the search bits, a high bit lowering it by its weight."""
+    levels = np.zeros(1)
+    for weight in weights:
+        levels = np.concatenate([levels, levels - weight])
+    return levels
+
+
+def trim_resolution(weights):
+    """Largest gap between neighbouring levels of the transfer over every code."""
+    return float(np.diff(np.sort(trim_levels(weights))).max())
+
+
+def trim_margin(weights):
+    """Smallest redundancy margin, one LSB plus the lower bits' weights minus the bit's own."""
+    lsb = weights[0]
+    return min(lsb + sum(weights[:bit]) - weights[bit] for bit in range(1, len(weights)))
+
+
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("settle", "wake", "thd"):
-        print("usage: measure.py settle|wake|thd FILE", file=sys.stderr)
+    if len(argv) != 3 or argv[1] not in ("settle", "wake", "thd", "trim_dac"):
+        print("usage: measure.py settle|wake|thd|trim_dac FILE", file=sys.stderr)
         return 2
     kind, path = argv[1], argv[2]
     if not os.path.isabs(path):
@@ -167,6 +219,10 @@ def main(argv):
             print(f"wake_ns = {wake_time * 1e9:.3f}")
             print(f"ready_ns = {ready_time * 1e9:.3f}")
             print(f"ready_error_mv = {error * 1e3:.4f}")
+        elif kind == "trim_dac":
+            weights = read_weights(path)
+            print(f"trim_resolution_uv = {trim_resolution(weights) * 1e6:.3f}")
+            print(f"trim_margin_uv = {trim_margin(weights) * 1e6:.3f}")
         else:
             time, signal = read_columns(path, ["time", "vod"])
             value, amplitudes = thd(time, signal, frequency=100e3)

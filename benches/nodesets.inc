@@ -1,24 +1,24 @@
 * typed out by scripts/make_nodesets.py from the rest bench after 10 us at ss_cold, tt and ff_cold
 * the supply picks the set, and at 1.62 V the cold set serves the hot corner too
-.nodeset v(xdut.cm_ctrl)={vdd < 1.71 ? 0.48768 : vdd < 1.89 ? 0.79451 : 0.86666}
-.nodeset v(xdut.gcn_n)={vdd < 1.71 ? 0.28349 : vdd < 1.89 ? 0.62983 : 0.70034}
-.nodeset v(xdut.gcp_n)={vdd < 1.71 ? 1.00818 : vdd < 1.89 ? 0.96141 : 0.99711}
-.nodeset v(xdut.sn)={vdd < 1.71 ? 0.80708 : vdd < 1.89 ? 0.89846 : 0.98858}
-.nodeset v(xdut.sp)={vdd < 1.71 ? 0.80708 : vdd < 1.89 ? 0.89846 : 0.98858}
-.nodeset v(xdut.xamp.gcn_p)={vdd < 1.71 ? 0.28349 : vdd < 1.89 ? 0.62983 : 0.70034}
-.nodeset v(xdut.xamp.gcp_p)={vdd < 1.71 ? 1.00818 : vdd < 1.89 ? 0.96141 : 0.99711}
-.nodeset v(xdut.xamp.m_n)={vdd < 1.71 ? 0.38839 : vdd < 1.89 ? 0.65459 : 0.75061}
-.nodeset v(xdut.xamp.m_p)={vdd < 1.71 ? 0.38839 : vdd < 1.89 ? 0.65459 : 0.75061}
+.nodeset v(xdut.cm_ctrl)={vdd < 1.71 ? 0.49124 : vdd < 1.89 ? 0.79822 : 0.87018}
+.nodeset v(xdut.gcn_n)={vdd < 1.71 ? 0.28719 : vdd < 1.89 ? 0.63358 : 0.70394}
+.nodeset v(xdut.gcp_n)={vdd < 1.71 ? 1.00528 : vdd < 1.89 ? 0.95841 : 0.99408}
+.nodeset v(xdut.sn)={vdd < 1.71 ? 0.80852 : vdd < 1.89 ? 0.89987 : 0.98992}
+.nodeset v(xdut.sp)={vdd < 1.71 ? 0.80851 : vdd < 1.89 ? 0.89988 : 0.98990}
+.nodeset v(xdut.xamp.gcn_p)={vdd < 1.71 ? 0.28719 : vdd < 1.89 ? 0.63358 : 0.70394}
+.nodeset v(xdut.xamp.gcp_p)={vdd < 1.71 ? 1.00528 : vdd < 1.89 ? 0.95841 : 0.99408}
+.nodeset v(xdut.xamp.m_n)={vdd < 1.71 ? 0.39303 : vdd < 1.89 ? 0.65969 : 0.75562}
+.nodeset v(xdut.xamp.m_p)={vdd < 1.71 ? 0.39303 : vdd < 1.89 ? 0.65969 : 0.75562}
 .nodeset v(xdut.xamp.naux)={vdd < 1.71 ? 0.67544 : vdd < 1.89 ? 0.62567 : 0.65720}
 .nodeset v(xdut.xamp.nbias)={vdd < 1.71 ? 0.69922 : vdd < 1.89 ? 0.65176 : 0.67800}
 .nodeset v(xdut.xamp.ncas)={vdd < 1.71 ? 0.88815 : vdd < 1.89 ? 0.87186 : 0.88600}
-.nodeset v(xdut.xamp.o1n)={vdd < 1.71 ? 0.54758 : vdd < 1.89 ? 0.87174 : 0.95152}
-.nodeset v(xdut.xamp.o1p)={vdd < 1.71 ? 0.54758 : vdd < 1.89 ? 0.87174 : 0.95152}
+.nodeset v(xdut.xamp.o1n)={vdd < 1.71 ? 0.53991 : vdd < 1.89 ? 0.87161 : 0.95139}
+.nodeset v(xdut.xamp.o1p)={vdd < 1.71 ? 0.53991 : vdd < 1.89 ? 0.87161 : 0.95139}
 .nodeset v(xdut.xamp.paux)={vdd < 1.71 ? 0.44327 : vdd < 1.89 ? 0.72977 : 0.80750}
 .nodeset v(xdut.xamp.pbias)={vdd < 1.71 ? 0.46611 : vdd < 1.89 ? 0.76695 : 0.84346}
 .nodeset v(xdut.xamp.pcas)={vdd < 1.71 ? 0.28050 : vdd < 1.89 ? 0.53981 : 0.61159}
-.nodeset v(xdut.xamp.vbn)={vdd < 1.71 ? 0.69940 : vdd < 1.89 ? 0.65390 : 0.68070}
-.nodeset v(xdut.xamp.vpre)={vdd < 1.71 ? 0.55167 : vdd < 1.89 ? 0.87294 : 0.95282}
+.nodeset v(xdut.xamp.vbn)={vdd < 1.71 ? 0.69943 : vdd < 1.89 ? 0.65390 : 0.68070}
+.nodeset v(xdut.xamp.vpre)={vdd < 1.71 ? 0.55164 : vdd < 1.89 ? 0.87294 : 0.95282}
 .nodeset v(xdut.xamp.vref_hi)={vdd < 1.71 ? 1.36266 : vdd < 1.89 ? 1.55819 : 1.73218}
 .nodeset v(xdut.xamp.vref_lo)={vdd < 1.71 ? 0.24607 : vdd < 1.89 ? 0.25104 : 0.25731}
 .nodeset v(xdut.xamp.xauxn.d1)={vdd < 1.71 ? 1.40456 : vdd < 1.89 ? 1.52837 : 1.71714}
@@ -26,23 +26,23 @@
 .nodeset v(xdut.xamp.xauxn.fnp)={vdd < 1.71 ? 1.40576 : vdd < 1.89 ? 1.52892 : 1.71850}
 .nodeset v(xdut.xamp.xauxn.gs)={vdd < 1.71 ? 0.68428 : vdd < 1.89 ? 0.63802 : 0.66854}
 .nodeset v(xdut.xamp.xauxn.p)={vdd < 1.71 ? 0.60615 : vdd < 1.89 ? 0.81242 : 0.93404}
-.nodeset v(xdut.xamp.xauxn.qn)={vdd < 1.71 ? 1.13113 : vdd < 1.89 ? 1.01236 : 1.11517}
-.nodeset v(xdut.xamp.xauxn.qp)={vdd < 1.71 ? 1.13113 : vdd < 1.89 ? 1.01236 : 1.11517}
-.nodeset v(xdut.xamp.xauxn.rcn)={vdd < 1.71 ? 0.28349 : vdd < 1.89 ? 0.62983 : 0.70034}
-.nodeset v(xdut.xamp.xauxn.rcp)={vdd < 1.71 ? 0.28349 : vdd < 1.89 ? 0.62983 : 0.70034}
-.nodeset v(xdut.xamp.xauxn.tn)={vdd < 1.71 ? 0.11593 : vdd < 1.89 ? 0.14125 : 0.13499}
-.nodeset v(xdut.xamp.xauxn.tp)={vdd < 1.71 ? 0.11593 : vdd < 1.89 ? 0.14125 : 0.13499}
+.nodeset v(xdut.xamp.xauxn.qn)={vdd < 1.71 ? 1.13117 : vdd < 1.89 ? 1.01243 : 1.11523}
+.nodeset v(xdut.xamp.xauxn.qp)={vdd < 1.71 ? 1.13117 : vdd < 1.89 ? 1.01243 : 1.11523}
+.nodeset v(xdut.xamp.xauxn.rcn)={vdd < 1.71 ? 0.28719 : vdd < 1.89 ? 0.63358 : 0.70394}
+.nodeset v(xdut.xamp.xauxn.rcp)={vdd < 1.71 ? 0.28719 : vdd < 1.89 ? 0.63358 : 0.70394}
+.nodeset v(xdut.xamp.xauxn.tn)={vdd < 1.71 ? 0.11603 : vdd < 1.89 ? 0.14128 : 0.13501}
+.nodeset v(xdut.xamp.xauxn.tp)={vdd < 1.71 ? 0.11603 : vdd < 1.89 ? 0.14128 : 0.13501}
 .nodeset v(xdut.xamp.xauxp.d1)={vdd < 1.71 ? 0.16239 : vdd < 1.89 ? 0.19588 : 0.17950}
 .nodeset v(xdut.xamp.xauxp.fnn)={vdd < 1.71 ? 0.16533 : vdd < 1.89 ? 0.19581 : 0.17913}
 .nodeset v(xdut.xamp.xauxp.fnp)={vdd < 1.71 ? 0.16533 : vdd < 1.89 ? 0.19581 : 0.17913}
 .nodeset v(xdut.xamp.xauxp.gs)={vdd < 1.71 ? 0.49254 : vdd < 1.89 ? 0.81250 : 0.87726}
 .nodeset v(xdut.xamp.xauxp.p)={vdd < 1.71 ? 1.40493 : vdd < 1.89 ? 1.28951 : 1.40158}
-.nodeset v(xdut.xamp.xauxp.qn)={vdd < 1.71 ? 0.58713 : vdd < 1.89 ? 0.52781 : 0.57238}
-.nodeset v(xdut.xamp.xauxp.qp)={vdd < 1.71 ? 0.58713 : vdd < 1.89 ? 0.52781 : 0.57238}
-.nodeset v(xdut.xamp.xauxp.rcn)={vdd < 1.71 ? 1.00818 : vdd < 1.89 ? 0.96141 : 0.99711}
-.nodeset v(xdut.xamp.xauxp.rcp)={vdd < 1.71 ? 1.00818 : vdd < 1.89 ? 0.96141 : 0.99711}
-.nodeset v(xdut.xamp.xauxp.tn)={vdd < 1.71 ? 1.47772 : vdd < 1.89 ? 1.63321 : 1.80960}
-.nodeset v(xdut.xamp.xauxp.tp)={vdd < 1.71 ? 1.47772 : vdd < 1.89 ? 1.63321 : 1.80960}
+.nodeset v(xdut.xamp.xauxp.qn)={vdd < 1.71 ? 0.58710 : vdd < 1.89 ? 0.52778 : 0.57235}
+.nodeset v(xdut.xamp.xauxp.qp)={vdd < 1.71 ? 0.58710 : vdd < 1.89 ? 0.52778 : 0.57235}
+.nodeset v(xdut.xamp.xauxp.rcn)={vdd < 1.71 ? 1.00528 : vdd < 1.89 ? 0.95841 : 0.99408}
+.nodeset v(xdut.xamp.xauxp.rcp)={vdd < 1.71 ? 1.00528 : vdd < 1.89 ? 0.95841 : 0.99408}
+.nodeset v(xdut.xamp.xauxp.tn)={vdd < 1.71 ? 1.47772 : vdd < 1.89 ? 1.63320 : 1.80959}
+.nodeset v(xdut.xamp.xauxp.tp)={vdd < 1.71 ? 1.47772 : vdd < 1.89 ? 1.63320 : 1.80959}
 .nodeset v(xdut.xamp.xauxp.vc2)={vdd < 1.71 ? 1.43618 : vdd < 1.89 ? 1.31873 : 1.39889}
 .nodeset v(xdut.xamp.xauxp.vm)={vdd < 1.71 ? 0.60375 : vdd < 1.89 ? 0.54614 : 0.58864}
 .nodeset v(xdut.xamp.xbias.core_n1)={vdd < 1.71 ? 0.16017 : vdd < 1.89 ? 0.18592 : 0.17605}
@@ -63,30 +63,83 @@
 .nodeset v(xdut.xamp.xbias.pcas_diode)={vdd < 1.71 ? 0.48866 : vdd < 1.89 ? 0.79215 : 0.86089}
 .nodeset v(xdut.xamp.xbias.start)={vdd < 1.71 ? 0.00073 : vdd < 1.89 ? 0.00126 : 0.00182}
 .nodeset v(xdut.xamp.xbias.start_pull)={vdd < 1.71 ? 1.45842 : vdd < 1.89 ? 1.58009 : 1.73787}
-.nodeset v(xdut.xamp.xcmfb.cmm)={vdd < 1.71 ? 0.49501 : vdd < 1.89 ? 0.79857 : 0.87044}
-.nodeset v(xdut.xamp.xcmfb.dsense)={vdd < 1.71 ? 0.50235 : vdd < 1.89 ? 0.80264 : 0.87421}
-.nodeset v(xdut.xamp.xcmfb.tail)={vdd < 1.71 ? 0.12543 : vdd < 1.89 ? 0.24753 : 0.29524}
-.nodeset v(xdut.xamp.xcmfb.vcms)={vdd < 1.71 ? 0.80418 : vdd < 1.89 ? 0.89693 : 0.98717}
-.nodeset v(xdut.xamp.xinput.cm1)={vdd < 1.71 ? 0.38839 : vdd < 1.89 ? 0.65459 : 0.75061}
-.nodeset v(xdut.xamp.xinput.dn)={vdd < 1.71 ? 0.66278 : vdd < 1.89 ? 0.61742 : 0.64558}
-.nodeset v(xdut.xamp.xinput.dp)={vdd < 1.71 ? 0.66278 : vdd < 1.89 ? 0.61742 : 0.64558}
+.nodeset v(xdut.xamp.xcmfb.cmm)={vdd < 1.71 ? 0.49497 : vdd < 1.89 ? 0.79855 : 0.87042}
+.nodeset v(xdut.xamp.xcmfb.dsense)={vdd < 1.71 ? 0.49870 : vdd < 1.89 ? 0.79888 : 0.87066}
+.nodeset v(xdut.xamp.xcmfb.tail)={vdd < 1.71 ? 0.12652 : vdd < 1.89 ? 0.24866 : 0.29631}
+.nodeset v(xdut.xamp.xcmfb.vcms)={vdd < 1.71 ? 0.80704 : vdd < 1.89 ? 0.89975 : 0.98982}
+.nodeset v(xdut.xamp.xdac.bleed_n)={vdd < 1.71 ? 1.59662 : vdd < 1.89 ? 1.77151 : 1.95545}
+.nodeset v(xdut.xamp.xdac.bleed_p)={vdd < 1.71 ? 1.59662 : vdd < 1.89 ? 1.77151 : 1.95545}
+.nodeset v(xdut.xamp.xdac.casg)={vdd < 1.71 ? 0.14495 : vdd < 1.89 ? 0.31338 : 0.45389}
+.nodeset v(xdut.xamp.xdac.d0)={vdd < 1.71 ? 1.34169 : vdd < 1.89 ? 1.41011 : 1.64614}
+.nodeset v(xdut.xamp.xdac.d1)={vdd < 1.71 ? 1.34177 : vdd < 1.89 ? 1.41017 : 1.64619}
+.nodeset v(xdut.xamp.xdac.d2)={vdd < 1.71 ? 1.34215 : vdd < 1.89 ? 1.40999 : 1.64674}
+.nodeset v(xdut.xamp.xdac.d3)={vdd < 1.71 ? 1.34223 : vdd < 1.89 ? 1.41052 : 1.64646}
+.nodeset v(xdut.xamp.xdac.d4)={vdd < 1.71 ? 1.34277 : vdd < 1.89 ? 1.41094 : 1.64677}
+.nodeset v(xdut.xamp.xdac.d5)={vdd < 1.71 ? 1.34414 : vdd < 1.89 ? 1.41156 : 1.64791}
+.nodeset v(xdut.xamp.xdac.d6)={vdd < 1.71 ? 1.34599 : vdd < 1.89 ? 1.41344 : 1.64867}
+.nodeset v(xdut.xamp.xdac.d7)={vdd < 1.71 ? 1.34977 : vdd < 1.89 ? 1.41634 : 1.65092}
+.nodeset v(xdut.xamp.xdac.d8)={vdd < 1.71 ? 1.35649 : vdd < 1.89 ? 1.42137 : 1.65515}
+.nodeset v(xdut.xamp.xdac.d9)={vdd < 1.71 ? 1.36840 : vdd < 1.89 ? 1.43012 : 1.66291}
+.nodeset v(xdut.xamp.xdac.dh)={vdd < 1.71 ? 1.34184 : vdd < 1.89 ? 1.40975 : 1.64657}
+.nodeset v(xdut.xamp.xdac.div)={vdd < 1.71 ? 1.48125 : vdd < 1.89 ? 1.63229 : 1.84140}
+.nodeset v(xdut.xamp.xdac.gate)={vdd < 1.71 ? 0.52373 : vdd < 1.89 ? 0.83080 : 0.89485}
+.nodeset v(xdut.xamp.xdac.join_n)={vdd < 1.71 ? 1.34154 : vdd < 1.89 ? 1.40999 : 1.64605}
+.nodeset v(xdut.xamp.xdac.join_p)={vdd < 1.71 ? 1.34177 : vdd < 1.89 ? 1.40969 : 1.64652}
+.nodeset v(xdut.xamp.xdac.ota_mirror)={vdd < 1.71 ? 0.72701 : vdd < 1.89 ? 0.67662 : 0.70430}
+.nodeset v(xdut.xamp.xdac.ota_out)={vdd < 1.71 ? 1.03713 : vdd < 1.89 ? 0.99124 : 1.02606}
+.nodeset v(xdut.xamp.xdac.ota_tail)={vdd < 1.71 ? 1.43785 : vdd < 1.89 ? 1.38526 : 1.50404}
+.nodeset v(xdut.xamp.xdac.pon_b)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
+.nodeset v(xdut.xamp.xdac.r1)={vdd < 1.71 ? 0.22628 : vdd < 1.89 ? 0.23050 : 0.23653}
+.nodeset v(xdut.xamp.xdac.r10)={vdd < 1.71 ? 0.06962 : vdd < 1.89 ? 0.07092 : 0.07278}
+.nodeset v(xdut.xamp.xdac.r11)={vdd < 1.71 ? 0.05222 : vdd < 1.89 ? 0.05319 : 0.05458}
+.nodeset v(xdut.xamp.xdac.r12)={vdd < 1.71 ? 0.03481 : vdd < 1.89 ? 0.03546 : 0.03639}
+.nodeset v(xdut.xamp.xdac.r13)={vdd < 1.71 ? 0.01741 : vdd < 1.89 ? 0.01773 : 0.01819}
+.nodeset v(xdut.xamp.xdac.r2)={vdd < 1.71 ? 0.20887 : vdd < 1.89 ? 0.21277 : 0.21833}
+.nodeset v(xdut.xamp.xdac.r3)={vdd < 1.71 ? 0.19147 : vdd < 1.89 ? 0.19504 : 0.20014}
+.nodeset v(xdut.xamp.xdac.r4)={vdd < 1.71 ? 0.17406 : vdd < 1.89 ? 0.17731 : 0.18194}
+.nodeset v(xdut.xamp.xdac.r5)={vdd < 1.71 ? 0.15666 : vdd < 1.89 ? 0.15958 : 0.16375}
+.nodeset v(xdut.xamp.xdac.r6)={vdd < 1.71 ? 0.13925 : vdd < 1.89 ? 0.14185 : 0.14556}
+.nodeset v(xdut.xamp.xdac.r7)={vdd < 1.71 ? 0.12184 : vdd < 1.89 ? 0.12412 : 0.12736}
+.nodeset v(xdut.xamp.xdac.r8)={vdd < 1.71 ? 0.10444 : vdd < 1.89 ? 0.10639 : 0.10917}
+.nodeset v(xdut.xamp.xdac.r9)={vdd < 1.71 ? 0.08703 : vdd < 1.89 ? 0.08865 : 0.09097}
+.nodeset v(xdut.xamp.xdac.rtop)={vdd < 1.71 ? 0.24369 : vdd < 1.89 ? 0.24823 : 0.25472}
+.nodeset v(xdut.xamp.xdac.t0_b)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
+.nodeset v(xdut.xamp.xdac.t1_b)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
+.nodeset v(xdut.xamp.xdac.t2_b)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
+.nodeset v(xdut.xamp.xdac.t3_b)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
+.nodeset v(xdut.xamp.xdac.t4_b)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
+.nodeset v(xdut.xamp.xdac.t5_b)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
+.nodeset v(xdut.xamp.xdac.t6_b)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
+.nodeset v(xdut.xamp.xdac.t7_b)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
+.nodeset v(xdut.xamp.xdac.t8_b)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
+.nodeset v(xdut.xamp.xdac.t9_b)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
+.nodeset v(xdut.xamp.xdac.t_half_b)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
+.nodeset v(xdut.xamp.xdac.u5a)={vdd < 1.71 ? 1.58289 : vdd < 1.89 ? 1.75465 : 1.94151}
+.nodeset v(xdut.xamp.xdac.u5b)={vdd < 1.71 ? 1.60524 : vdd < 1.89 ? 1.78189 : 1.96464}
+.nodeset v(xdut.xamp.xdac.u6)={vdd < 1.71 ? 1.59758 : vdd < 1.89 ? 1.77268 : 1.95658}
+.nodeset v(xdut.xamp.xdac.u7)={vdd < 1.71 ? 1.59733 : vdd < 1.89 ? 1.77247 : 1.95633}
+.nodeset v(xdut.xamp.xdac.udiva)={vdd < 1.71 ? 1.58468 : vdd < 1.89 ? 1.75692 : 1.94351}
+.nodeset v(xdut.xamp.xdac.udivb)={vdd < 1.71 ? 1.60591 : vdd < 1.89 ? 1.78274 : 1.96539}
+.nodeset v(xdut.xamp.xinput.cm1)={vdd < 1.71 ? 0.39303 : vdd < 1.89 ? 0.65969 : 0.75562}
+.nodeset v(xdut.xamp.xinput.dn)={vdd < 1.71 ? 0.65981 : vdd < 1.89 ? 0.61443 : 0.64257}
+.nodeset v(xdut.xamp.xinput.dp)={vdd < 1.71 ? 0.65981 : vdd < 1.89 ? 0.61443 : 0.64257}
 .nodeset v(xdut.xamp.xinput.preset_b)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
 .nodeset v(xdut.xamp.xinput.preset_on)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
-.nodeset v(xdut.xamp.xinput.tail)={vdd < 1.71 ? 0.14507 : vdd < 1.89 ? 0.27165 : 0.31623}
+.nodeset v(xdut.xamp.xinput.tail)={vdd < 1.71 ? 0.14628 : vdd < 1.89 ? 0.27286 : 0.31737}
 .nodeset v(xdut.xamp.xn)={vdd < 1.71 ? 1.36903 : vdd < 1.89 ? 1.56301 : 1.73710}
 .nodeset v(xdut.xamp.xoutput.bst_n)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
 .nodeset v(xdut.xamp.xoutput.bst_p)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
-.nodeset v(xdut.xamp.xoutput.ccn)={vdd < 1.71 ? 0.80417 : vdd < 1.89 ? 0.89693 : 0.98717}
-.nodeset v(xdut.xamp.xoutput.ccp)={vdd < 1.71 ? 0.80417 : vdd < 1.89 ? 0.89693 : 0.98717}
-.nodeset v(xdut.xamp.xoutput.gnn)={vdd < 1.71 ? 0.69613 : vdd < 1.89 ? 0.65390 : 0.68070}
-.nodeset v(xdut.xamp.xoutput.gnp)={vdd < 1.71 ? 0.69613 : vdd < 1.89 ? 0.65390 : 0.68070}
+.nodeset v(xdut.xamp.xoutput.ccn)={vdd < 1.71 ? 0.80703 : vdd < 1.89 ? 0.89977 : 0.98980}
+.nodeset v(xdut.xamp.xoutput.ccp)={vdd < 1.71 ? 0.80706 : vdd < 1.89 ? 0.89974 : 0.98985}
+.nodeset v(xdut.xamp.xoutput.gnn)={vdd < 1.71 ? 0.70222 : vdd < 1.89 ? 0.65390 : 0.68070}
+.nodeset v(xdut.xamp.xoutput.gnp)={vdd < 1.71 ? 0.70222 : vdd < 1.89 ? 0.65390 : 0.68070}
 .nodeset v(xdut.xamp.xoutput.power_b)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
 .nodeset v(xdut.xamp.xoutput.power_ok)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
 .nodeset v(xdut.xamp.xoutput.preset_b)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
-.nodeset v(xdut.xamp.xoutput.preset_on)={vdd < 1.71 ? -0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
+.nodeset v(xdut.xamp.xoutput.preset_on)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
 .nodeset v(xdut.xamp.xp)={vdd < 1.71 ? 1.36903 : vdd < 1.89 ? 1.56301 : 1.73710}
-.nodeset v(xdut.xamp.xsense.a)={vdd < 1.71 ? 0.80708 : vdd < 1.89 ? 0.89846 : 0.98858}
-.nodeset v(xdut.xamp.xsense.b)={vdd < 1.71 ? 0.80708 : vdd < 1.89 ? 0.89846 : 0.98858}
+.nodeset v(xdut.xamp.xsense.a)={vdd < 1.71 ? 0.80851 : vdd < 1.89 ? 0.89988 : 0.98990}
+.nodeset v(xdut.xamp.xsense.b)={vdd < 1.71 ? 0.80852 : vdd < 1.89 ? 0.89987 : 0.98992}
 .nodeset v(xdut.xamp.xsense.c)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
 .nodeset v(xdut.xamp.xsense.chop_b)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
 .nodeset v(xdut.xamp.xsense.chop_buf)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
@@ -114,8 +167,8 @@
 .nodeset v(xdut.xamp.xsense.direct_ns)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
 .nodeset v(xdut.xamp.xsense.direct_raw)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
 .nodeset v(xdut.xamp.xsense.direct_s)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
-.nodeset v(xdut.xamp.xsense.gate_a)={vdd < 1.71 ? 0.00044 : vdd < 1.89 ? 0.05384 : 0.00165}
-.nodeset v(xdut.xamp.xsense.gate_b)={vdd < 1.71 ? 0.00044 : vdd < 1.89 ? 0.05384 : 0.00165}
+.nodeset v(xdut.xamp.xsense.gate_a)={vdd < 1.71 ? 0.00046 : vdd < 1.89 ? 0.05385 : 0.00165}
+.nodeset v(xdut.xamp.xsense.gate_b)={vdd < 1.71 ? 0.00046 : vdd < 1.89 ? 0.05385 : 0.00165}
 .nodeset v(xdut.xamp.xsense.held)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
 .nodeset v(xdut.xamp.xsense.held_b)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
 .nodeset v(xdut.xamp.xsense.held_s1)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}

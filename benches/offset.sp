@@ -15,7 +15,7 @@ rsn src_cm inn 100
 vocm ocm_src 0 {vdd/2}
 rocm ocm_src vocm 1k
 
-xdut vdd 0 inp inn outp outn vocm pon pre trim_t0 trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 trim_t8 trim_t9 trim_on chop integrate latch decision driver
+xdut vdd 0 inp inn outp outn vocm pon pre trim_t0 trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 trim_t8 trim_t9 trim_t_half trim_on chop integrate latch decision driver
 
 rswp outp samp 100
 csp samp 0 10p

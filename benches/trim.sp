@@ -18,7 +18,7 @@ vtrim trim_src 0 pwl(0 0 503n 0 504n {vdd})
 rtrim trim_src trim 50
 
 xcontrol vdd clk rst_n enable trim decision power_on preset ready
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 trim_on chop integrate latch trim_done driver_control_cosim
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t_half trim_on chop integrate latch trim_done driver_control_cosim
 
 * control pins load
 cpon power_on 0 5f
@@ -35,19 +35,19 @@ vocm ocm_src 0 {vdd/2}
 rocm ocm_src vocm 1k
 
 xdut vdd 0 inp inn outp outn vocm power_on preset
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 trim_on chop integrate latch decision driver
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t_half trim_on chop integrate latch decision driver
 
 rswp outp samp 100
 csp samp 0 10p
 rswn outn samn 100
 csn samn 0 10p
 
-* the search ends near 23.4 us; the output is read over the last 0.5 us
-.tran 0.2n 25000n 0 0.5n
+* the search ends near 22.3 us; the output is read over the last 0.5 us
+.tran 0.2n 23900n 0 0.5n
 
 .control
 save v(vdd) v(trim) v(ready) v(trim_done) v(samp) v(samn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
-+ v(t6) v(t7) v(t8) v(t9) v(trim_on)
++ v(t6) v(t7) v(t8) v(t9) v(t_half) v(trim_on)
 run
 
 let half = v(vdd)[0] / 2
@@ -58,18 +58,31 @@ echo "trim_ns = $&trim_ns"
 
 * the driver's gain is -1, so its input-referred offset is minus the output
 let vod = v(samp) - v(samn)
-meas tran trimmed avg vod from=24500n to=25000n
+meas tran trimmed avg vod from=23400n to=23900n
 let trimmed_signed_uv = -trimmed * 1e6
 let trimmed_uv = abs(trimmed) * 1e6
 echo "trimmed_signed_uv = $&trimmed_signed_uv"
 echo "trimmed_uv = $&trimmed_uv"
 
-* the code at the end, t0 the half-LSB unit
-let code = (v(t0) + 2 * v(t1) + 4 * v(t2) + 8 * v(t3) + 16 * v(t4) + 32 * v(t5) + 64 * v(t6)
-+ + 128 * v(t7) + 256 * v(t8) + 512 * v(t9)) / v(vdd)
-meas tran trim_code find code at=24900n
-echo "trim_code = $&trim_code"
-meas tran ready_end find v(ready) at=24900n
+* the final code as its level in units of t0 at the nominal weights, zero at the reset code
+let level = (v(t0) + 1.5 * v(t1) + 2.5 * v(t2) + 4.5 * v(t3) + 8 * v(t4) + 15 * v(t5) + 27 * v(t6) + 49 * v(t7)
++ + 89 * v(t8) + 162 * v(t9) + 0.5 * v(t_half)) / v(vdd) - 180
+let last = length(time) - 1
+let trim_level_lsb = level[last]
+let b0 = v(t0)[last] gt half
+let b1 = v(t1)[last] gt half
+let b2 = v(t2)[last] gt half
+let b3 = v(t3)[last] gt half
+let b4 = v(t4)[last] gt half
+let b5 = v(t5)[last] gt half
+let b6 = v(t6)[last] gt half
+let b7 = v(t7)[last] gt half
+let b8 = v(t8)[last] gt half
+let b9 = v(t9)[last] gt half
+let bh = v(t_half)[last] gt half
+echo "trim_level_lsb = $&trim_level_lsb"
+echo "final code, t9 to t0 and t_half: $&b9$&b8$&b7$&b6$&b5$&b4$&b3$&b2$&b1$&b0 $&bh"
+meas tran ready_end find v(ready) at=23800n
 let ready_high = ready_end / v(vdd)[0]
 echo "ready_high = $&ready_high"
 .endc

@@ -1,4 +1,4 @@
-trim DAC current at full-scale code after power_on rises from power-down
+trim DAC current with every pin high after power_on rises from power-down
 .include $ROOT/circuits/bias.spice
 .include $ROOT/circuits/trim_dac.spice
 
@@ -26,19 +26,11 @@ bm m_level 0 v = {vdd} > 1.89 ? 0.751 : {vdd} > 1.71 ? 0.655 : temper > 50 ? 0.5
 vimp m_level m_p 0
 vimn m_level m_n 0
 
-* full-scale code at logic levels
+* every pin high, at logic levels
 vcode code_src 0 {vdd}
 rcode code_src code 1k
 
-xdac vdd 0 m_p m_n code code code code code code code code code code power_on pbias vref_lo trim_dac
-
-* the final current is an operating point, which finds the DAC's reference loop only from these
-.nodeset v(xdac.ng)={vdd < 1.71 ? 0.86561 : vdd < 1.89 ? 0.85166 : 0.85566}
-.nodeset v(xdac.ota_mirror)={vdd < 1.71 ? 0.72708 : vdd < 1.89 ? 0.67670 : 0.70438}
-.nodeset v(xdac.ota_out)={vdd < 1.71 ? 1.01220 : vdd < 1.89 ? 0.96088 : 0.99881}
-.nodeset v(xdac.ota_tail)={vdd < 1.71 ? 1.43790 : vdd < 1.89 ? 1.38530 : 1.50410}
-.nodeset v(xdac.rtop)={vdd < 1.71 ? 0.24389 : vdd < 1.89 ? 0.24853 : 0.25495}
-.nodeset v(xdac.vp)={vdd < 1.71 ? 0.42244 : vdd < 1.89 ? 0.70854 : 0.78762}
+xdac vdd 0 m_p m_n code code code code code code code code code code code power_on pbias vref_lo trim_dac
 
 .control
 op
@@ -46,19 +38,22 @@ let high = v(vdd)
 set high = $&high
 alter @vpon_src[pwl] = [ 0 $high 1 $high ]
 op
-op
 let final = i(vimn) - i(vimp)
-let gate = v(xdac.ng)
+let gate = v(xdac.gate)
 echo "start_final_gate_v = $&gate"
 set final = $&final
 alter @vpon_src[pwl] = [ 0 0 100n 0 101n $high 1 $high ]
 
-save i(vimp) i(vimn) v(power_on) v(xdac.ng) v(xdac.vp)
-tran 1n 45u 0 2n
-let sink = i(vimn) - i(vimp)
+* gear, because trapezoidal integration left every other point of the probe currents 0.4 uA off
+* at tt; a step of at most 0.5 ns, because at 2 ns the stacked sources kept a numerical tail of
+* a few percent for microseconds
+save i(vimp) i(vimn) v(power_on) v(xdac.gate) v(xdac.casg)
+option method = gear
+tran 0.5n 6u 0 0.5n
+let current = i(vimn) - i(vimp)
 let final = $final
-let tran_end = sink[length(sink) - 1]
-let error = 100 * abs(sink - final) / abs(final)
+let tran_end = current[length(current) - 1]
+let error = 100 * abs(current - final) / abs(final)
 let after = time - 100n
 * errors 1.2, 2 and 3 us after the power_on edge
 meas tran at_1u2 find error at=1.3u

@@ -1,8 +1,8 @@
 .subckt driver vdd vss inp inn outp outn vocm power_on preset
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 trim_on chop integrate latch decision
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t_half trim_on chop integrate latch decision
 
 xamp vdd vss sp sn outp outn vocm power_on preset
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 trim_on chop integrate latch decision cm_ctrl cm_ctrl gcn_n gcn_n gcp_n gcp_n amplifier
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t_half trim_on chop integrate latch decision cm_ctrl cm_ctrl gcn_n gcn_n gcp_n gcp_n amplifier
 
 xfeedback vss inp inn outp outn sp sn feedback
 

@@ -32,7 +32,11 @@ Ports
    * - trim_code
      - input
      - logic [9:0]
-     - offset-binary trim code (Offset trim logic), 512 when left out or unknown
+     - search bits of the trim code, bit k for pin tk (Offset trim logic), TRIM_RESET_CODE when left out
+   * - trim_half
+     - input
+     - logic
+     - half element of the trim code, pin t_half, TRIM_RESET_HALF when left out
    * - latch
      - input
      - logic
@@ -53,7 +57,11 @@ The amplifier input u is the difference of the two summing nodes. With Rin = Rf 
 
     u = -(v_in + OFFSET_V + v_od) / 2
 
-where v_od = outp - outn and v_in is the input difference inp - inn after a single pole at INPUT_POLE_HZ. The lead capacitors Cf across Rf keep the feedback factor flat at one half, but they also put a pole, at 1/(2 pi Rf Cf), on the path from the input to the summing node alone, so the model applies that pole to the input and not inside the loop. A trim code adds -(trim_code - 512) DAC_WEIGHT_V / 2 to OFFSET_V, and the sense latch compares -(inp - inn + outp - outn)/2, the difference of the summing nodes that the equal resistors give, with SENSE_THRESHOLD_V.
+where v_od = outp - outn and v_in is the input difference inp - inn after a single pole at INPUT_POLE_HZ. The lead capacitors Cf across Rf keep the feedback factor flat at one half, but they also put a pole, at 1/(2 pi Rf Cf), on the path from the input to the summing node alone, so the model applies that pole to the input and not inside the loop. A trim code adds
+
+    -sum_k (b_k - r_k) w_k - (h - r_h) w_half
+
+to OFFSET_V, where b_k are the bits of trim_code, h is trim_half, r_k and r_h are the same bits of the reset code, and w_k and w_half are the weights TRIM_WEIGHT_T0_V to TRIM_WEIGHT_T9_V and TRIM_WEIGHT_HALF_V. OFFSET_V is therefore the offset at the reset code, and a code with an unknown bit adds nothing. The sense latch compares -(inp - inn + outp - outn)/2, the difference of the summing nodes that the equal resistors give, with SENSE_THRESHOLD_V.
 
 The amplifier's gain from u to v_od is
 
@@ -121,10 +129,18 @@ Every parameter is a module parameter with its unit in its name. The defaults ar
      - ns
      - fixed time step; 0.05 in the model bench, 1 in the long record
      - 0.05
-   * - DAC_WEIGHT_V
+   * - TRIM_WEIGHT_T0_V to TRIM_WEIGHT_T9_V
      - V
-     - offset change at the driver's input per LSB of the binary trim code, the plan's LSB until a DAC bench gives it
-     - 62.5e-6
+     - offset at the driver's input with the pin low less the offset with it high, the other pins at the reset code, DC runs of the trim record (``benches/trim_record/dac.sp``); the defaults are the nominal weights at an LSB of 50 uV
+     - 50e-6, 75e-6, 125e-6, 225e-6, 400e-6, 750e-6, 1.35e-3, 2.45e-3, 4.45e-3, 8.1e-3
+   * - TRIM_WEIGHT_HALF_V
+     - V
+     - the same for t_half
+     - 25e-6
+   * - TRIM_RESET_CODE, TRIM_RESET_HALF
+     -
+     - the reset code of the trim logic, against which the weights act
+     - 10'b1000100100, 1
    * - SENSE_THRESHOLD_V
      - V
      - input-referred threshold of the sense latch at the summing nodes, 0 until a sense bench gives it
@@ -132,7 +148,7 @@ Every parameter is a module parameter with its unit in its name. The defaults ar
 
 The loop gain is measured by Middlebrook's method, with a voltage injected in series between each summing node and its amplifier pin and then a current injected into the summing node. Near the crossover the amplifier's input capacitance is not small against the impedance of the summing node, so the voltage ratio alone reads too much gain and phase there (with the first Miller resistor, 85.9 degrees of margin at tt against 49.3 degrees from both injections, in the same run). With both injections the closed-loop response divided by T/(1+T) is a single pole at 16.5 MHz at tt (a fit of a pole and a zero from 0.3 MHz to the crossover puts the zero beyond any frequency of interest), which is the lead network's pole that INPUT_POLE_HZ carries.
 
-No parameter is taken from the transistor step that the agreement is judged on. The offset of the nominal circuit is below 1 uV at every corner, because the model bench runs without mismatch. A sample of the offset can be given to OFFSET_V by hand.
+No parameter is taken from the transistor step that the agreement is judged on. The model bench runs without mismatch, so the nominal circuit's offset is that of the trim DAC at its reset code (24.9 uV at tt). A sample of the offset can be given to OFFSET_V by hand.
 
 Power-down, preset and wake-up
 ------------------------------

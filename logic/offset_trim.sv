@@ -1,8 +1,10 @@
 `timescale 1ns/1ps
 
 module offset_trim #(
-    parameter int SEARCH_BITS = 9,
-    parameter int SETTLE_CYCLES = 32,
+    parameter int SEARCH_BITS = 10,
+    parameter logic [SEARCH_BITS-1:0] RESET_CODE = 10'b10_0010_0100,
+    parameter logic RESET_HALF = 1'b1,
+    parameter int SETTLE_CYCLES = 16,
     parameter int RESET_CYCLES = 8,
     parameter int CHOP_HALF_CYCLES = 8,
     parameter int INTEGRATE_PERIODS = 4,
@@ -17,7 +19,8 @@ module offset_trim #(
     input  logic decision,
     input  logic sequencer_ready,
     input  logic power_on,
-    output logic [SEARCH_BITS:0] trim_code,
+    output logic [SEARCH_BITS-1:0] trim_code,
+    output logic trim_half,
     output logic chop,
     output logic integrate,
     output logic latch,
@@ -34,8 +37,6 @@ module offset_trim #(
         $error("LONG_BITS must lie between 0 and SEARCH_BITS");
     end
 
-    localparam int CODE_BITS = SEARCH_BITS + 1;
-    localparam logic [SEARCH_BITS:0] MID_SCALE = CODE_BITS'(1) << SEARCH_BITS;
     localparam logic [SEARCH_BITS-1:0] FIRST_TRIAL = SEARCH_BITS'(1) << (SEARCH_BITS - 1);
     localparam logic [SEARCH_BITS-1:0] LONG_MASK = SEARCH_BITS'((64'(1) << LONG_BITS) - 1);
     localparam int SHORT_HALVES = 2 * INTEGRATE_PERIODS;
@@ -64,7 +65,8 @@ module offset_trim #(
     logic [COUNT_WIDTH-1:0] count;
     logic [HALVES_WIDTH-1:0] halves;
     logic [SEARCH_BITS-1:0] trial;
-    logic [SEARCH_BITS:0] kept_code;
+    logic [SEARCH_BITS-1:0] kept_code;
+    logic kept_half;
     logic pending;
     logic trim_meta;
     logic trim_sync;
@@ -75,7 +77,6 @@ module offset_trim #(
     logic powered;
     logic [HALVES_WIDTH-1:0] window_halves;
     logic [SEARCH_BITS-1:0] searched;
-    logic [SEARCH_BITS:0] final_code;
 
     // trim synchroniser and rising edge
     always_ff @(posedge clk or negedge rst_n) begin
@@ -96,9 +97,8 @@ module offset_trim #(
 
     assign window_halves = ((trial & LONG_MASK) != '0) ? HALVES_WIDTH'(LONG_HALVES) : HALVES_WIDTH'(SHORT_HALVES);
 
-    // bit under trial kept on decision = 1, then the half-LSB shift becomes one LSB up
-    assign searched = decision ? trim_code[SEARCH_BITS:1] : (trim_code[SEARCH_BITS:1] & ~trial);
-    assign final_code = (&searched) ? {searched, 1'b1} : {searched + 1'b1, 1'b0};
+    // bit under trial kept on decision = 1
+    assign searched = decision ? trim_code : (trim_code & ~trial);
 
     // search
     always_ff @(posedge clk or negedge rst_n) begin
@@ -107,8 +107,10 @@ module offset_trim #(
             count <= '0;
             halves <= '0;
             trial <= '0;
-            trim_code <= MID_SCALE;
-            kept_code <= MID_SCALE;
+            trim_code <= RESET_CODE;
+            trim_half <= RESET_HALF;
+            kept_code <= RESET_CODE;
+            kept_half <= RESET_HALF;
             pending <= 1'b0;
             chop <= 1'b0;
             integrate <= 1'b0;
@@ -123,6 +125,7 @@ module offset_trim #(
             halves <= '0;
             trial <= '0;
             trim_code <= kept_code;
+            trim_half <= kept_half;
             pending <= wanted;
             chop <= 1'b0;
             integrate <= 1'b0;
@@ -136,7 +139,8 @@ module offset_trim #(
                         state <= SETTLE;
                         count <= '0;
                         trial <= FIRST_TRIAL;
-                        trim_code <= {FIRST_TRIAL, 1'b1};
+                        trim_code <= FIRST_TRIAL;
+                        trim_half <= 1'b0;
                         pending <= 1'b0;
                         trim_on <= 1'b1;
                         busy <= 1'b1;
@@ -192,20 +196,22 @@ module offset_trim #(
                     end
                 end
 
-                // decision is sampled one clock after latch falls
+                // decision is sampled one clock after latch falls, and the half element joins the final code
                 DECIDE: begin
                     count <= '0;
                     if (trial[0]) begin
                         state <= HOLD;
                         trial <= '0;
-                        trim_code <= final_code;
-                        kept_code <= final_code;
+                        trim_code <= searched;
+                        trim_half <= 1'b1;
+                        kept_code <= searched;
+                        kept_half <= 1'b1;
                         trim_on <= 1'b0;
                         trim_done <= 1'b1;
                     end else begin
                         state <= SETTLE;
                         trial <= trial >> 1;
-                        trim_code <= {searched | (trial >> 1), 1'b1};
+                        trim_code <= searched | (trial >> 1);
                     end
                 end
 
@@ -225,6 +231,7 @@ module offset_trim #(
                 default: begin
                     state <= IDLE;
                     trim_code <= kept_code;
+                    trim_half <= kept_half;
                     chop <= 1'b0;
                     integrate <= 1'b0;
                     latch <= 1'b0;

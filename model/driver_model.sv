@@ -13,7 +13,19 @@ module driver_model #(
     parameter real POWERDOWN_GAIN_V_PER_V = 0.5820,
     parameter real BIAS_START_NS = 366.1,
     parameter real STEP_NS = 0.05,
-    parameter real DAC_WEIGHT_V = 62.5e-6,
+    parameter real TRIM_WEIGHT_T0_V = 50.0e-6,
+    parameter real TRIM_WEIGHT_T1_V = 75.0e-6,
+    parameter real TRIM_WEIGHT_T2_V = 125.0e-6,
+    parameter real TRIM_WEIGHT_T3_V = 225.0e-6,
+    parameter real TRIM_WEIGHT_T4_V = 400.0e-6,
+    parameter real TRIM_WEIGHT_T5_V = 750.0e-6,
+    parameter real TRIM_WEIGHT_T6_V = 1.35e-3,
+    parameter real TRIM_WEIGHT_T7_V = 2.45e-3,
+    parameter real TRIM_WEIGHT_T8_V = 4.45e-3,
+    parameter real TRIM_WEIGHT_T9_V = 8.1e-3,
+    parameter real TRIM_WEIGHT_HALF_V = 25.0e-6,
+    parameter logic [9:0] TRIM_RESET_CODE = 10'b10_0010_0100,
+    parameter logic TRIM_RESET_HALF = 1'b1,
     parameter real SENSE_THRESHOLD_V = 0.0
 ) (
     input  logic power_on,
@@ -21,7 +33,8 @@ module driver_model #(
     input  real  inp,
     input  real  inn,
     input  real  vocm,
-    input  logic [9:0] trim_code = 10'd512,
+    input  logic [9:0] trim_code = TRIM_RESET_CODE,
+    input  logic trim_half = TRIM_RESET_HALF,
     input  logic latch = 1'b0,
     output real  outp,
     output real  outn,
@@ -59,8 +72,32 @@ module driver_model #(
     logic powered;
     logic running;
 
-    // trim at the driver's input, half a binary LSB for each unit of the offset-binary code
-    wire real trim_offset = $isunknown(trim_code) ? 0.0 : -0.5 * (real'(trim_code) - 512.0) * DAC_WEIGHT_V;
+    function automatic real trim_weight(input int index);
+        case (index)
+            0: return TRIM_WEIGHT_T0_V;
+            1: return TRIM_WEIGHT_T1_V;
+            2: return TRIM_WEIGHT_T2_V;
+            3: return TRIM_WEIGHT_T3_V;
+            4: return TRIM_WEIGHT_T4_V;
+            5: return TRIM_WEIGHT_T5_V;
+            6: return TRIM_WEIGHT_T6_V;
+            7: return TRIM_WEIGHT_T7_V;
+            8: return TRIM_WEIGHT_T8_V;
+            default: return TRIM_WEIGHT_T9_V;
+        endcase
+    endfunction
+
+    // each pin against its level in the reset code, a high pin lowering the offset
+    function automatic real trim_shift(input logic [9:0] code, input logic half);
+        real shift;
+        if ($isunknown(code) || $isunknown(half)) return 0.0;
+        shift = -(real'(half) - real'(TRIM_RESET_HALF)) * TRIM_WEIGHT_HALF_V;
+        for (int index = 0; index < 10; index++)
+            shift -= (real'(code[index]) - real'(TRIM_RESET_CODE[index])) * trim_weight(index);
+        return shift;
+    endfunction
+
+    wire real trim_offset = trim_shift(trim_code, trim_half);
 
     function automatic real finite(input real value);
         if (value != value || value > 1.0e6 || value < -1.0e6) return 0.0;
@@ -89,6 +126,11 @@ module driver_model #(
         if (GAIN_DB <= 0.0 || GBW_HZ <= 0.0 || POLE2_HZ <= 0.0 || DOUBLET_ZERO_HZ <= 0.0
                 || DOUBLET_POLE_HZ <= 0.0 || INPUT_POLE_HZ <= 0.0 || SLEW_V_PER_US <= 0.0 || STEP_NS <= 0.0)
             $fatal(1, "driver_model: every gain, frequency, slew and step parameter must be positive");
+        for (int index = 0; index < 10; index++)
+            if (!(trim_weight(index) > 0.0))
+                $fatal(1, "driver_model: the weight of t%0d must be positive", index);
+        if (!(TRIM_WEIGHT_HALF_V > 0.0))
+            $fatal(1, "driver_model: the weight of t_half must be positive");
     end
 
     always #(STEP_NS) begin : step

@@ -1,6 +1,6 @@
 """Input-referred offset of the driver, split by device.
 
-Types out benches/offset_split.sp, which shifts the threshold of every MOS of the core by 1 mV in turn
+Types out build/offset_split.sp, which shifts the threshold of every MOS of the core by 1 mV in turn
 and prints the change of the input-referred offset. With --report it runs that bench through
 signoff sim and weights each sensitivity with the device's threshold mismatch from the kit's
 continuous models (delvto of sky130_fd_pr__nfet_01v8 and pfet_01v8), so the split is printed as
@@ -71,7 +71,7 @@ def deck():
         "vocm ocm_src 0 {vdd/2}",
         "rocm ocm_src vocm 1k",
         "",
-        "xdut vdd 0 inp inn outp outn vocm pon pre trim_t0 trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 trim_t8 trim_t9 trim_on chop integrate latch decision driver",
+        "xdut vdd 0 inp inn outp outn vocm pon pre trim_t0 trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 trim_t8 trim_t9 trim_t_half trim_on chop integrate latch decision driver",
         "",
         "rswp outp samp 100",
         "csp samp 0 10p",
@@ -147,5 +147,6 @@ if __name__ == "__main__":
     if len(sys.argv) > 1 and sys.argv[1] == "--report":
         report(sys.argv[2] if len(sys.argv) > 2 else "tt")
     else:
-        with open(os.path.join(ROOT, "benches", "offset_split.sp"), "w") as handle:
+        os.makedirs(os.path.join(ROOT, "build"), exist_ok=True)
+        with open(os.path.join(ROOT, "build", "offset_split.sp"), "w") as handle:
             handle.write(deck())

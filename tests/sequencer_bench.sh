@@ -16,10 +16,12 @@ runs=(
     "wake wake_sequencer_tb"
     "trim_full driver_control_tb -Pdriver_control_tb.OFFSET_MV=5.3 -Pdriver_control_tb.THRESHOLD_UV=12"
     "trim_negative driver_control_tb -Pdriver_control_tb.OFFSET_MV=-2.7 -Pdriver_control_tb.THRESHOLD_UV=-8 -Pdriver_control_tb.FULL=0"
-    "trim_small driver_control_tb -Pdriver_control_tb.OFFSET_MV=0.1 -Pdriver_control_tb.THRESHOLD_UV=0 -Pdriver_control_tb.FULL=0"
-    "trim_range_end driver_control_tb -Pdriver_control_tb.OFFSET_MV=15.9 -Pdriver_control_tb.THRESHOLD_UV=5 -Pdriver_control_tb.FULL=0"
-    "trim_above_range driver_control_tb -Pdriver_control_tb.OFFSET_MV=17 -Pdriver_control_tb.THRESHOLD_UV=5 -Pdriver_control_tb.FULL=0"
-    "trim_below_range driver_control_tb -Pdriver_control_tb.OFFSET_MV=-17 -Pdriver_control_tb.THRESHOLD_UV=5 -Pdriver_control_tb.FULL=0"
+    "trim_small driver_control_tb -Pdriver_control_tb.OFFSET_MV=0.123 -Pdriver_control_tb.THRESHOLD_UV=0 -Pdriver_control_tb.FULL=0"
+    "trim_spread driver_control_tb -Pdriver_control_tb.OFFSET_MV=-6.1 -Pdriver_control_tb.THRESHOLD_UV=3 -Pdriver_control_tb.SPREAD=0.08 -Pdriver_control_tb.FULL=0"
+    "trim_range_top driver_control_tb -Pdriver_control_tb.OFFSET_MV=8.95 -Pdriver_control_tb.THRESHOLD_UV=5 -Pdriver_control_tb.FULL=0"
+    "trim_range_bottom driver_control_tb -Pdriver_control_tb.OFFSET_MV=-8.9 -Pdriver_control_tb.THRESHOLD_UV=5 -Pdriver_control_tb.FULL=0"
+    "trim_above_range driver_control_tb -Pdriver_control_tb.OFFSET_MV=9.5 -Pdriver_control_tb.THRESHOLD_UV=5 -Pdriver_control_tb.FULL=0"
+    "trim_below_range driver_control_tb -Pdriver_control_tb.OFFSET_MV=-9.5 -Pdriver_control_tb.THRESHOLD_UV=5 -Pdriver_control_tb.FULL=0"
 )
 
 # value of "name = number" in a log, empty when missing

@@ -197,3 +197,80 @@ def test_tail_needs_samples_after_its_start():
     time, stimulus, response = two_steps(10e-9, 10e-9)
     with pytest.raises(measure.MeasureError):
         measure.settling(time, stimulus, response, band=0.8e-3, tail_start=600e-9)
+
+
+NOMINAL_LSB = [1, 1.5, 2.5, 4.5, 8, 15, 27, 49, 89, 162]
+
+
+def write_weights(path, weights_lsb, lsb=50e-6):
+    with open(path, "w") as handle:
+        for bit, weight in enumerate(weights_lsb):
+            handle.write(f"t{bit} {weight * lsb:.6e}\n")
+
+
+def run_trim_dac(path):
+    return subprocess.run([sys.executable, SCRIPT, "trim_dac", str(path)], capture_output=True, text=True)
+
+
+def test_trim_figures_of_the_nominal_weights(tmp_path):
+    path = tmp_path / "weights.txt"
+    write_weights(path, NOMINAL_LSB)
+    result = run_trim_dac(path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    # t0 and t1 leave the widest gaps, one LSB; t1 has the least margin, half an LSB
+    assert float(figures["trim_resolution_uv"]) == pytest.approx(50.0, abs=0.01)
+    assert float(figures["trim_margin_uv"]) == pytest.approx(25.0, abs=0.01)
+
+
+def test_binary_weights_have_no_margin():
+    weights = [2 ** bit * 50e-6 for bit in range(10)]
+    assert measure.trim_resolution(weights) == pytest.approx(50e-6)
+    assert measure.trim_margin(weights) == pytest.approx(0, abs=1e-12)
+
+
+def test_heavy_bit_opens_a_gap():
+    weights = [value * 50e-6 for value in NOMINAL_LSB]
+    weights[5] = 20 * 50e-6
+    # the lower bits reach 17.5 LSB, t5 alone 20 LSB
+    assert measure.trim_resolution(weights) == pytest.approx(2.5 * 50e-6)
+    assert measure.trim_margin(weights) == pytest.approx(-1.5 * 50e-6)
+
+
+@pytest.mark.parametrize("t3, t6", [(7, 38), (8, 38)])
+def test_worst_gap_and_margin_in_both_orders(tmp_path, t3, t6):
+    # t3 = 7 leaves a 2 LSB gap and -1 LSB at t3, and t6 a 3 LSB gap and -2 LSB; t3 = 8 swaps them
+    weights = list(NOMINAL_LSB)
+    weights[3] = t3
+    weights[6] = t6
+    path = tmp_path / "weights.txt"
+    write_weights(path, weights)
+    result = run_trim_dac(path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["trim_resolution_uv"]) == pytest.approx(150.0, abs=0.01)
+    assert float(figures["trim_margin_uv"]) == pytest.approx(-100.0, abs=0.01)
+
+
+def test_missing_weights_fail(tmp_path):
+    result = run_trim_dac(tmp_path / "absent.txt")
+    assert result.returncode == 1
+    assert "trim_resolution_uv" not in result.stdout
+    assert "no bit weights" in result.stderr
+
+
+@pytest.mark.parametrize("text", [
+    "t0 5e-05\nt1 oops\n",
+    "t0 5e-05\nt1 7.5e-05\n",
+    "".join(f"t{bit} 5e-05\n" for bit in range(10)) + "t3 6e-05\n",
+    "".join(f"t{bit} 5e-05\n" for bit in range(9)) + "t9 nan\n",
+    "".join(f"t{bit} 5e-05\n" for bit in range(10)) + "t10 5e-05\n",
+    "".join(f"t{bit} 5e-05 1\n" for bit in range(10)),
+])
+def test_garbled_weights_fail(tmp_path, text):
+    path = tmp_path / "weights.txt"
+    path.write_text(text)
+    result = run_trim_dac(path)
+    assert result.returncode == 1
+    assert "trim_resolution_uv" not in result.stdout
+    assert "trim_margin_uv" not in result.stdout

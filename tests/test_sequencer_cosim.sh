@@ -102,19 +102,23 @@ check rearm_ready_delay_ns 239.5 240.5 "$log"
 
 # the control top, with the decisions of tests/cases/control_cosim.sp
 cosim driver_control control.inc control_cosim
-check code_before 512 512 "$log"
-check code_first_trial 513 513 "$log"
-check code_final 664 664 "$log"
+# codes as the bits t9 to t0 read in binary: 1000100100, 1000000000 and 1010010110
+check code_before 548 548 "$log"
+check half_before 1 1 "$log"
+check code_first_trial 512 512 "$log"
+check half_first_trial 0 0 "$log"
+check code_final 662 662 "$log"
+check half_final 1 1 "$log"
 check trim_done_drop_mv -5 5 "$log"
 check start_delay_ns 40 60 "$log"
-check settle_reset_ns 799.5 800.5 "$log"
+check settle_reset_ns 479.5 480.5 "$log"
 check chop_period_ns 319.5 320.5 "$log"
 check chop_start_ns 159.5 160.5 "$log"
 check integrate_width_ns 1319.5 1320.5 "$log"
 check latch_start_ns 1279.5 1280.5 "$log"
 check latch_width_ns 39.5 40.5 "$log"
 check decide_delay_ns 19.5 20.5 "$log"
-check trim_time_ns 21840 21880 "$log"
+check trim_time_ns 20780 20820 "$log"
 check trim_on_skew_ns -0.05 0.05 "$log"
 check ready_delay_ns 239.5 240.5 "$log"
 

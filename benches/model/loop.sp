@@ -12,7 +12,7 @@ vpon pon 0 {vdd}
 vpre pre 0 0
 
 * the driver opened at the amplifier's pins for differential injection
-xamp vdd 0 ap an outp outn vocm pon pre trim_t0 trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 trim_t8 trim_t9 trim_on chop integrate latch decision cm_ctrl cm_ctrl gcn_n gcn_n gcp_n gcp_n amplifier
+xamp vdd 0 ap an outp outn vocm pon pre trim_t0 trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 trim_t6 trim_t7 trim_t8 trim_t9 trim_t_half trim_on chop integrate latch decision cm_ctrl cm_ctrl gcn_n gcn_n gcp_n gcp_n amplifier
 xfeedback 0 inp inn outp outn sp sn feedback
 vinjp ap sp dc 0 ac 0.5
 vinjn an sn dc 0 ac -0.5

@@ -15,10 +15,10 @@ renable enable_source enable 1k
 vtrim trim_source 0 pwl(0 0 1700n 0 1700.5n {vdd})
 rtrim trim_source trim 1k
 
-* the logic samples the decisions near 3.9, 6.0, 8.2, 10.3, 12.4, 14.6, 16.7, 20.1
-* and 23.6 us, which gives the binary code 101001011 and the final code 664
-vdecision decision_source 0 pwl(0 {vdd} 5000n {vdd} 5001n 0 7000n 0 7001n {vdd} 9200n {vdd} 9201n 0
-+ 13500n 0 13501n {vdd} 15600n {vdd} 15601n 0 18400n 0 18401n {vdd})
+* the logic samples the decisions near 3.57, 5.39, 7.21, 9.03, 10.85, 12.67, 14.49, 16.31,
+* 19.41 and 22.51 us, which gives the bits 1010010110 from t9 down to t0
+vdecision decision_source 0 pwl(0 {vdd} 4500n {vdd} 4501n 0 6300n 0 6301n {vdd} 8100n {vdd} 8101n 0
++ 11700n 0 11701n {vdd} 13600n {vdd} 13601n 0 15400n 0 15401n {vdd} 20900n {vdd} 20901n 0)
 rdecision decision_source decision 1k
 
 * pin and wire load estimates
@@ -40,6 +40,7 @@ ct6 t6 0 50f
 ct7 t7 0 50f
 ct8 t8 0 50f
 ct9 t9 0 50f
+ct_half t_half 0 50f
 ctrim_on trim_on 0 50f
 cchop chop 0 50f
 cintegrate integrate 0 50f
@@ -47,21 +48,27 @@ clatch latch 0 50f
 ctrim_done trim_done 0 50f
 
 xcontrol vdd clk rst_n enable trim decision power_on preset ready
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 trim_on chop integrate latch trim_done driver_control_cosim
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t_half trim_on chop integrate latch trim_done driver_control_cosim
 
 .control
 set num_threads=1
 save v(vdd) v(clk) v(trim) v(power_on) v(ready) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9)
-+ v(trim_on) v(chop) v(integrate) v(latch) v(trim_done)
++ v(t_half) v(trim_on) v(chop) v(integrate) v(latch) v(trim_done)
 tran 0.1n 24200n
 
 let half = v(vdd)[0]/2
+
+* the bits t9 to t0 read as a binary number, which names a code and is not its level
 let code = (v(t0)+2*v(t1)+4*v(t2)+8*v(t3)+16*v(t4)+32*v(t5)+64*v(t6)+128*v(t7)+256*v(t8)+512*v(t9))/v(vdd)
+let code_half = v(t_half)/v(vdd)
 
 * codes before the request, at the first trial and at the end
 meas tran code_before find code at=1650n
+meas tran half_before find code_half at=1650n
 meas tran code_first_trial find code at=2000n
+meas tran half_first_trial find code_half at=2000n
 meas tran code_final find code at=24100n
+meas tran half_final find code_half at=24100n
 meas tran trim_done_level find v(trim_done) at=24100n
 meas tran vdd_level find v(vdd) at=24100n
 
@@ -94,8 +101,11 @@ let ready_delay_ns = ready_delay*1e9
 let trim_done_drop_mv = (vdd_level-trim_done_level)*1e3
 
 echo "code_before = $&code_before"
+echo "half_before = $&half_before"
 echo "code_first_trial = $&code_first_trial"
+echo "half_first_trial = $&half_first_trial"
 echo "code_final = $&code_final"
+echo "half_final = $&half_final"
 echo "trim_done_drop_mv = $&trim_done_drop_mv"
 echo "start_delay_ns = $&start_delay_ns"
 echo "settle_reset_ns = $&settle_reset_ns"

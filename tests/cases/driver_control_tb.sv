@@ -5,13 +5,18 @@ module driver_control_tb;
     parameter real OFFSET_MV = 5.3;
     parameter real THRESHOLD_UV = 12.0;
 
+    // relative error of every weight, with the sign alternating from t0 up
+    parameter real SPREAD = 0.0;
+
     // every request case when set, else one search from ready
     parameter bit FULL = 1'b1;
 
     localparam int COUNT = 56;
     localparam int READY_DELAY = 12;
-    localparam int SEARCH_BITS = 9;
-    localparam int SETTLE_CYCLES = 32;
+    localparam int SEARCH_BITS = 10;
+    localparam logic [9:0] RESET_CODE = 10'b10_0010_0100;
+    localparam logic RESET_HALF = 1'b1;
+    localparam int SETTLE_CYCLES = 16;
     localparam int RESET_CYCLES = 8;
     localparam int CHOP_HALF_CYCLES = 8;
     localparam int INTEGRATE_PERIODS = 4;
@@ -22,12 +27,33 @@ module driver_control_tb;
     localparam realtime PERIOD = 20.0;
     localparam real VDD = 1.8;
     localparam real INPUT_DIFFERENTIAL = 0.8;
-    localparam real LSB_V = 62.5e-6;
+    localparam real LSB_V = 50.0e-6;
     localparam real TRIM_BOUND_NS = 25000.0;
-    localparam logic [9:0] MID_SCALE = 10'd512;
 
     // the loop's finite gain leaves well under a microvolt at the pins
     localparam real RESIDUAL_TOLERANCE_V = 1.0e-6;
+
+    // nominal weights in units of t0
+    function automatic real nominal_weight(input int index);
+        case (index)
+            0: return 1.0;
+            1: return 1.5;
+            2: return 2.5;
+            3: return 4.5;
+            4: return 8.0;
+            5: return 15.0;
+            6: return 27.0;
+            7: return 49.0;
+            8: return 89.0;
+            default: return 162.0;
+        endcase
+    endfunction
+
+    function automatic real weight(input int index);
+        return LSB_V * nominal_weight(index) * (1.0 + ((index % 2 == 0) ? SPREAD : -SPREAD));
+    endfunction
+
+    localparam real HALF_WEIGHT_V = 0.5 * LSB_V * (1.0 - SPREAD);
 
     logic clk = 1'b0;
     logic rst_n;
@@ -37,13 +63,14 @@ module driver_control_tb;
     logic preset;
     logic ready;
     logic [9:0] trim_code;
+    logic trim_half;
     logic chop;
     logic integrate;
     logic latch;
     logic trim_on;
     logic trim_done;
     logic decision;
-    logic [17:0] outputs;
+    logic [18:0] outputs;
 
     real inp = VDD / 2 + INPUT_DIFFERENTIAL / 2;
     real inn = VDD / 2 - INPUT_DIFFERENTIAL / 2;
@@ -70,6 +97,8 @@ module driver_control_tb;
         .COUNT(COUNT),
         .READY_DELAY(READY_DELAY),
         .SEARCH_BITS(SEARCH_BITS),
+        .RESET_CODE(RESET_CODE),
+        .RESET_HALF(RESET_HALF),
         .SETTLE_CYCLES(SETTLE_CYCLES),
         .RESET_CYCLES(RESET_CYCLES),
         .CHOP_HALF_CYCLES(CHOP_HALF_CYCLES),
@@ -87,6 +116,7 @@ module driver_control_tb;
         .preset(preset),
         .ready(ready),
         .trim_code(trim_code),
+        .trim_half(trim_half),
         .chop(chop),
         .integrate(integrate),
         .latch(latch),
@@ -97,7 +127,19 @@ module driver_control_tb;
     driver_model #(
         .VDD_V(VDD),
         .OFFSET_V(OFFSET_MV * 1.0e-3),
-        .DAC_WEIGHT_V(LSB_V),
+        .TRIM_WEIGHT_T0_V(weight(0)),
+        .TRIM_WEIGHT_T1_V(weight(1)),
+        .TRIM_WEIGHT_T2_V(weight(2)),
+        .TRIM_WEIGHT_T3_V(weight(3)),
+        .TRIM_WEIGHT_T4_V(weight(4)),
+        .TRIM_WEIGHT_T5_V(weight(5)),
+        .TRIM_WEIGHT_T6_V(weight(6)),
+        .TRIM_WEIGHT_T7_V(weight(7)),
+        .TRIM_WEIGHT_T8_V(weight(8)),
+        .TRIM_WEIGHT_T9_V(weight(9)),
+        .TRIM_WEIGHT_HALF_V(HALF_WEIGHT_V),
+        .TRIM_RESET_CODE(RESET_CODE),
+        .TRIM_RESET_HALF(RESET_HALF),
         .SENSE_THRESHOLD_V(THRESHOLD_UV * 1.0e-6)
     ) driver (
         .power_on(power_on),
@@ -106,6 +148,7 @@ module driver_control_tb;
         .inn(inn),
         .vocm(vocm),
         .trim_code(trim_code),
+        .trim_half(trim_half),
         .latch(latch),
         .outp(outp),
         .outn(outn),
@@ -114,7 +157,7 @@ module driver_control_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    assign outputs = {power_on, preset, ready, trim_code, chop, integrate, latch, trim_on, trim_done};
+    assign outputs = {power_on, preset, ready, trim_code, trim_half, chop, integrate, latch, trim_on, trim_done};
 
     // edge times
     always @(posedge clk) last_clock = $realtime;
@@ -161,26 +204,36 @@ module driver_control_tb;
         return -0.5 * (inp - inn + outp - outn);
     endfunction
 
-    // code at which V(sp) - V(sn) equals the sense threshold, from the model's offset and weight
-    function automatic real crossing_code();
-        return 512.0 + 2.0 * (OFFSET_MV * 1.0e-3 - 2.0 * THRESHOLD_UV * 1.0e-6) / LSB_V;
+    // offset at the driver's input that the model sees with a code, less twice the sense threshold
+    function automatic real remaining(input logic [9:0] code, input logic half);
+        real offset;
+        offset = OFFSET_MV * 1.0e-3 - (real'(half) - real'(RESET_HALF)) * HALF_WEIGHT_V;
+        for (int bit_index = 0; bit_index < SEARCH_BITS; bit_index++)
+            offset -= (real'(code[bit_index]) - real'(RESET_CODE[bit_index])) * weight(bit_index);
+        return offset - 2.0 * THRESHOLD_UV * 1.0e-6;
     endfunction
 
-    // the code that the search must end on
-    function automatic int expected_code();
-        int binary;
-        binary = 0;
+    // the search on signs, each trial with the lower bits and the half element low
+    function automatic logic [9:0] expected_code();
+        logic [9:0] code;
+        code = '0;
         for (int bit_index = SEARCH_BITS - 1; bit_index >= 0; bit_index--) begin
-            if (2.0 * (binary + (1 << bit_index)) + 1.0 < crossing_code())
-                binary += 1 << bit_index;
+            code[bit_index] = 1'b1;
+            if (!(remaining(code, 1'b0) > 0.0))
+                code[bit_index] = 1'b0;
         end
-        return (binary == (1 << SEARCH_BITS) - 1) ? 2 * binary + 1 : 2 * binary + 2;
+        return code;
     endfunction
 
-    task automatic expect_idle(input logic [9:0] code, input logic done, input string where);
-        if ({trim_code, chop, integrate, latch, trim_on, trim_done} !== {code, 4'b0, done})
-            fail($sformatf("%s: code %0d, chop integrate latch trim_on trim_done %b%b%b%b%b, expected code %0d and trim_done %b",
-                           where, trim_code, chop, integrate, latch, trim_on, trim_done, code, done));
+    // the search reaches its target when the lowest level lies at or below it and the highest less than t0 above
+    function automatic bit in_range();
+        return remaining('0, 1'b0) >= 0.0 && remaining('1, 1'b0) < weight(0);
+    endfunction
+
+    task automatic expect_idle(input logic [9:0] code, input logic half, input logic done, input string where);
+        if ({trim_code, trim_half, chop, integrate, latch, trim_on, trim_done} !== {code, half, 4'b0, done})
+            fail($sformatf("%s: code %b %b, chop integrate latch trim_on trim_done %b%b%b%b%b, expected code %b %b and trim_done %b",
+                           where, trim_code, trim_half, chop, integrate, latch, trim_on, trim_done, code, half, done));
     endtask
 
     task automatic expect_wake(input logic power_on_value, input logic preset_value, input logic ready_value,
@@ -237,7 +290,7 @@ module driver_control_tb;
     // cycle by cycle against the schedule of every decision; stops after limit cycles when limit > 0
     task automatic follow_search(input int limit, input bit request_in_hold, input string where,
                                  output bit completed, output logic [9:0] final_code);
-        logic [SEARCH_BITS-1:0] binary;
+        logic [SEARCH_BITS-1:0] code;
         logic done_before;
         int cycle;
         int window;
@@ -245,12 +298,12 @@ module driver_control_tb;
 
         completed = 1'b0;
         final_code = 'x;
-        binary = '0;
+        code = '0;
         done_before = trim_done;
         cycle = 0;
 
         for (int bit_index = SEARCH_BITS - 1; bit_index >= 0; bit_index--) begin
-            binary[bit_index] = 1'b1;
+            code[bit_index] = 1'b1;
             window = 2 * CHOP_HALF_CYCLES * ((bit_index < LONG_BITS) ? LONG_PERIODS : INTEGRATE_PERIODS);
             for (int step = 0; step < SETTLE_CYCLES + RESET_CYCLES + window + LATCH_CYCLES + 1; step++) begin
                 @(negedge clk);
@@ -264,11 +317,11 @@ module driver_control_tb;
                 end else begin
                     {chop_expected, integrate_expected, latch_expected} = 3'b000;
                 end
-                if ({trim_code, trim_on, chop, integrate, latch, trim_done, power_on, ready}
-                        !== {binary, 1'b1, 1'b1, chop_expected, integrate_expected, latch_expected, done_before, 2'b10})
-                    fail($sformatf("%s, bit %0d, cycle %0d: code %0d trim_on %b chop %b integrate %b latch %b trim_done %b power_on %b ready %b, expected code %0d and %b%b%b%b",
-                                   where, bit_index, step, trim_code, trim_on, chop, integrate, latch, trim_done,
-                                   power_on, ready, {binary, 1'b1}, 1'b1, chop_expected, integrate_expected,
+                if ({trim_code, trim_half, trim_on, chop, integrate, latch, trim_done, power_on, ready}
+                        !== {code, 1'b0, 1'b1, chop_expected, integrate_expected, latch_expected, done_before, 2'b10})
+                    fail($sformatf("%s, bit %0d, cycle %0d: code %b %b trim_on %b chop %b integrate %b latch %b trim_done %b power_on %b ready %b, expected code %b 0 and %b%b%b%b",
+                                   where, bit_index, step, trim_code, trim_half, trim_on, chop, integrate, latch,
+                                   trim_done, power_on, ready, code, 1'b1, chop_expected, integrate_expected,
                                    latch_expected));
                 cycle++;
                 if (limit > 0 && cycle >= limit)
@@ -277,47 +330,53 @@ module driver_control_tb;
 
             // the decision that the logic samples at the next edge
             if (decision !== 1'b1)
-                binary[bit_index] = 1'b0;
+                code[bit_index] = 1'b0;
         end
 
-        final_code = (&binary) ? {binary, 1'b1} : {binary + 1'b1, 1'b0};
+        final_code = code;
         for (int step = 0; step <= READY_DELAY; step++) begin
             @(negedge clk);
             if (request_in_hold && step == 1)
                 fork
                     pulse_trim(2);
                 join_none
-            if ({trim_code, chop, integrate, latch, trim_on, trim_done, power_on, ready}
-                    !== {final_code, 4'b0, 1'b1, 1'b1, step == READY_DELAY && !request_in_hold})
-                fail($sformatf("%s, %0d cycles after the last decision: code %0d trim_on %b trim_done %b ready %b, expected code %0d",
-                               where, step, trim_code, trim_on, trim_done, ready, final_code));
+            if ({trim_code, trim_half, chop, integrate, latch, trim_on, trim_done, power_on, ready}
+                    !== {final_code, 1'b1, 4'b0, 1'b1, 1'b1, step == READY_DELAY && !request_in_hold})
+                fail($sformatf("%s, %0d cycles after the last decision: code %b %b trim_on %b trim_done %b ready %b, expected code %b 1",
+                               where, step, trim_code, trim_half, trim_on, trim_done, ready, final_code));
         end
         completed = 1'b1;
     endtask
 
     // the model's V(sp) - V(sn) against the sense threshold, within half an LSB at the driver's input
     task automatic check_residual(input logic [9:0] code, input string where);
-        int expected;
+        logic [9:0] expected;
         real residual;
+        real bound;
 
         repeat (50) @(negedge clk);
         expected = expected_code();
         residual = 2.0 * (summing_difference() - THRESHOLD_UV * 1.0e-6);
-        $display("%s: code %0d, offset at the driver's input %.2f uV from twice the sense threshold", where, code,
-                 residual * 1e6);
-        if (code !== 10'(expected))
-            fail($sformatf("%s: search ended on code %0d, expected %0d", where, code, expected));
-        if (crossing_code() > 1.0 && crossing_code() < 1023.0) begin
-            if (residual < -LSB_V / 2 - RESIDUAL_TOLERANCE_V || residual > LSB_V / 2 + RESIDUAL_TOLERANCE_V)
+        $display("%s: code %b %b, offset at the driver's input %.2f uV from twice the sense threshold", where, code,
+                 trim_half, residual * 1e6);
+        if (code !== expected || trim_half !== 1'b1)
+            fail($sformatf("%s: search ended on code %b %b, expected %b 1", where, code, trim_half, expected));
+        if (in_range()) begin
+            bound = (HALF_WEIGHT_V > weight(0) - HALF_WEIGHT_V) ? HALF_WEIGHT_V : weight(0) - HALF_WEIGHT_V;
+            if (residual < -bound - RESIDUAL_TOLERANCE_V || residual > bound + RESIDUAL_TOLERANCE_V)
                 fail($sformatf("%s: residual %.2f uV at the driver's input, beyond half an LSB", where,
                                residual * 1e6));
             if ((residual < 0 ? -residual : residual) * 1e6 > worst_residual_uv)
                 worst_residual_uv = (residual < 0 ? -residual : residual) * 1e6;
+        end else begin
+            $display("%s: offset out of the trim range", where);
+            if (code !== '0 && code !== '1)
+                fail($sformatf("%s: an offset out of range ended on code %b, not at an end", where, code));
         end
     endtask
 
     // enable falls mid-search: power-down at once, and the held code back one clock later
-    task automatic check_abort(input logic [9:0] code, input logic done, input string where);
+    task automatic check_abort(input logic [9:0] code, input logic half, input logic done, input string where);
         set_enable(1'b0);
         repeat (3) @(posedge clk);
         #1;
@@ -325,11 +384,11 @@ module driver_control_tb;
         @(posedge clk);
         #1;
         expect_wake(1'b0, 1'b0, 1'b0, {where, ", one clock later"});
-        expect_idle(code, done, {where, ", one clock later"});
+        expect_idle(code, half, done, {where, ", one clock later"});
         repeat (20) begin
             @(negedge clk);
             expect_wake(1'b0, 1'b0, 1'b0, {where, ", staying off"});
-            expect_idle(code, done, {where, ", staying off"});
+            expect_idle(code, half, done, {where, ", staying off"});
         end
     endtask
 
@@ -343,11 +402,12 @@ module driver_control_tb;
     endtask
 
     // no search for a while, with ready high
-    task automatic check_quiet(input int cycles, input logic [9:0] code, input logic done, input string where);
+    task automatic check_quiet(input int cycles, input logic [9:0] code, input logic half, input logic done,
+                               input string where);
         repeat (cycles) begin
             @(negedge clk);
             expect_wake(1'b1, 1'b0, 1'b1, where);
-            expect_idle(code, done, where);
+            expect_idle(code, half, done, where);
         end
     endtask
 
@@ -357,6 +417,16 @@ module driver_control_tb;
     bit completed;
 
     initial begin
+        real lower;
+
+        // the bound on the residual needs every weight within t0 of the sum of the lower ones
+        lower = 0.0;
+        for (int bit_index = 1; bit_index < SEARCH_BITS; bit_index++) begin
+            lower += weight(bit_index - 1);
+            if (weight(bit_index) > weight(0) + lower)
+                $fatal(1, "driver_control_tb: the weight of t%0d leaves a gap at SPREAD = %g", bit_index, SPREAD);
+        end
+
         // reset with every input unknown
         enable = 1'bx;
         trim = 1'bx;
@@ -367,10 +437,10 @@ module driver_control_tb;
         if ($isunknown(outputs))
             unknowns++;
         expect_wake(1'b0, 1'b0, 1'b0, "reset before the first clock");
-        expect_idle(MID_SCALE, 1'b0, "reset before the first clock");
+        expect_idle(RESET_CODE, RESET_HALF, 1'b0, "reset before the first clock");
         repeat (3) @(posedge clk);
         #1;
-        expect_idle(MID_SCALE, 1'b0, "reset with the inputs unknown");
+        expect_idle(RESET_CODE, RESET_HALF, 1'b0, "reset with the inputs unknown");
 
         enable = 1'b0;
         trim = 1'b0;
@@ -378,7 +448,7 @@ module driver_control_tb;
         rst_n = 1'b1;
         repeat (5) @(negedge clk);
         expect_wake(1'b0, 1'b0, 1'b0, "idle after reset");
-        expect_idle(MID_SCALE, 1'b0, "idle after reset");
+        expect_idle(RESET_CODE, RESET_HALF, 1'b0, "idle after reset");
 
         // trim held high from ready: one search, and ready back after the ready delay
         wake("first wake");
@@ -396,7 +466,7 @@ module driver_control_tb;
         if (ready_rise - trim_on_fall != READY_DELAY * PERIOD)
             fail($sformatf("ready rose %.3f ns after the last decision", ready_rise - trim_done_rise));
         check_residual(trim_code, "trim from ready");
-        check_quiet(FULL ? 300 : 20, searched_code, 1'b1, "trim held high");
+        check_quiet(FULL ? 300 : 20, searched_code, 1'b1, 1'b1, "trim held high");
 
         if (FULL) begin
             set_trim(1'b0);
@@ -411,7 +481,7 @@ module driver_control_tb;
             pulse_trim(3);
             check_pending_start("trim in preset");
             follow_search(300, 1'b0, "trim in preset", completed, held_code);
-            check_abort(searched_code, 1'b1, "enable low mid-search");
+            check_abort(searched_code, 1'b1, 1'b1, "enable low mid-search");
 
             // request while powered down, and a request in the ready delay
             pulse_trim(3);
@@ -427,7 +497,7 @@ module driver_control_tb;
                 fail($sformatf("the request in the ready delay started %.3f ns after the last decision",
                                trim_on_rise - trim_on_fall));
             follow_search(150, 1'b0, "trim in the ready delay", completed, held_code);
-            check_abort(searched_code, 1'b1, "enable low in the repeated search");
+            check_abort(searched_code, 1'b1, 1'b1, "enable low in the repeated search");
 
             // request after preset, before ready, then reset mid-search
             set_enable(1'b1);
@@ -441,19 +511,19 @@ module driver_control_tb;
             rst_n = 1'b0;
             #1;
             expect_wake(1'b0, 1'b0, 1'b0, "reset mid-search");
-            expect_idle(MID_SCALE, 1'b0, "reset mid-search");
+            expect_idle(RESET_CODE, RESET_HALF, 1'b0, "reset mid-search");
             repeat (3) @(negedge clk);
             rst_n = 1'b1;
             repeat (3 + COUNT + READY_DELAY + 2) @(posedge clk);
             #1;
             expect_wake(1'b1, 1'b0, 1'b1, "wake after reset mid-search");
-            check_quiet(100, MID_SCALE, 1'b0, "no search after reset mid-search");
+            check_quiet(100, RESET_CODE, RESET_HALF, 1'b0, "no search after reset mid-search");
 
             // enable falls mid-search before any search has completed
             set_trim(1'b1);
             wait_search(10, 1'b1, "first search after reset", started);
             follow_search(800, 1'b0, "first search after reset", completed, held_code);
-            check_abort(MID_SCALE, 1'b0, "enable low in the first search after reset");
+            check_abort(RESET_CODE, RESET_HALF, 1'b0, "enable low in the first search after reset");
             set_trim(1'b0);
 
             // reset drops a waiting request
@@ -464,7 +534,7 @@ module driver_control_tb;
             repeat (3) @(negedge clk);
             rst_n = 1'b1;
             wake("wake after a request and reset");
-            check_quiet(100, MID_SCALE, 1'b0, "no search after a request and reset");
+            check_quiet(100, RESET_CODE, RESET_HALF, 1'b0, "no search after a request and reset");
         end
 
         $display("bench_failures = %0d", failures);

@@ -14,6 +14,7 @@ module trim_record_tb;
     logic preset;
     logic ready;
     logic [9:0] trim_code;
+    logic trim_half;
     logic chop;
     logic integrate;
     logic latch;
@@ -36,6 +37,7 @@ module trim_record_tb;
         .preset(preset),
         .ready(ready),
         .trim_code(trim_code),
+        .trim_half(trim_half),
         .chop(chop),
         .integrate(integrate),
         .latch(latch),
@@ -53,6 +55,7 @@ module trim_record_tb;
         .inn(inn),
         .vocm(vocm),
         .trim_code(trim_code),
+        .trim_half(trim_half),
         .latch(latch),
         .outp(outp),
         .outn(outn),
@@ -83,7 +86,8 @@ module trim_record_tb;
 
         wait (ready === 1'b1);
         #(SETTLED);
-        $display("trim_code = %0d", trim_code);
+        $display("trim_code = %b", trim_code);
+        $display("trim_half = %b", trim_half);
         $display("trimmed_signed_uv = %0.3f", -(outp - outn) * 1.0e6);
         $display("trimmed_uv = %0.3f", ((outp - outn) < 0.0 ? -(outp - outn) : (outp - outn)) * 1.0e6);
         $finish;

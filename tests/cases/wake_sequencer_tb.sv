@@ -9,6 +9,8 @@ module wake_sequencer_tb;
     parameter bit CHECK_OUTPUT = 1'b1;
 
     localparam realtime PERIOD = 20.0;
+    localparam logic [9:0] RESET_CODE = 10'b10_0010_0100;
+    localparam logic RESET_HALF = 1'b1;
     localparam realtime TOLERANCE = 0.001;
 
     // full-scale differential input, and 0.05% of the 1.6 V step
@@ -25,13 +27,14 @@ module wake_sequencer_tb;
     logic preset;
     logic ready;
     logic [9:0] trim_code;
+    logic trim_half;
     logic chop;
     logic integrate;
     logic latch;
     logic trim_on;
     logic trim_done;
     logic decision;
-    logic [17:0] outputs;
+    logic [18:0] outputs;
 
     real inp = VDD / 2 + INPUT_DIFFERENTIAL / 2;
     real inn = VDD / 2 - INPUT_DIFFERENTIAL / 2;
@@ -68,6 +71,7 @@ module wake_sequencer_tb;
         .preset(preset),
         .ready(ready),
         .trim_code(trim_code),
+        .trim_half(trim_half),
         .chop(chop),
         .integrate(integrate),
         .latch(latch),
@@ -84,6 +88,7 @@ module wake_sequencer_tb;
         .inn(inn),
         .vocm(vocm),
         .trim_code(trim_code),
+        .trim_half(trim_half),
         .latch(latch),
         .outp(outp),
         .outn(outn),
@@ -93,7 +98,7 @@ module wake_sequencer_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     // $isunknown is given a vector because it always returns 1 on a concatenation in Icarus 13
-    assign outputs = {power_on, preset, ready, trim_code, chop, integrate, latch, trim_on, trim_done};
+    assign outputs = {power_on, preset, ready, trim_code, trim_half, chop, integrate, latch, trim_on, trim_done};
 
     // edge times
     always @(posedge clk) last_clock = $realtime;
@@ -112,9 +117,10 @@ module wake_sequencer_tb;
 
     // trim outputs idle at every clock once reset has been asserted
     always @(negedge clk) begin
-        if (reset_seen && {trim_code, chop, integrate, latch, trim_on, trim_done} !== {10'd512, 5'b0})
-            fail($sformatf("trim outputs moved without a request: code %0d, chop integrate latch trim_on trim_done %b%b%b%b%b",
-                           trim_code, chop, integrate, latch, trim_on, trim_done));
+        if (reset_seen && {trim_code, trim_half, chop, integrate, latch, trim_on, trim_done}
+                !== {RESET_CODE, RESET_HALF, 5'b0})
+            fail($sformatf("trim outputs moved without a request: code %b %b, chop integrate latch trim_on trim_done %b%b%b%b%b",
+                           trim_code, trim_half, chop, integrate, latch, trim_on, trim_done));
     end
 
     // unknown outputs once reset has been asserted

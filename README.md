@@ -25,7 +25,7 @@ A fully differential, duty-cycled driver for the successive-approximation conver
 | output_stage | circuits/output_stage.spice | free class-AB output with Cbat, Rlarge and Rc-Cc Miller compensation, preset and power-down switches |
 | cmfb | circuits/cmfb.spice | output common-mode sense and NMOS pair with its own resistive local CMFB |
 | trim_sense | circuits/trim_sense.spice | chopped sense amplifier of the offset-trim mode: input chopper, cascoded pair with auto-zero, output chopper, integrating capacitors, clocked latch (Offset-trim sense cell, in doc/) |
-| trim_dac | circuits/trim_dac.spice (typed out by scripts/make_trim_dac.py) | offset-binary current DAC into the M nodes, its unit set by vref_lo over core-type res_high_po, steering switches, power-down clamps |
+| trim_dac | circuits/trim_dac.spice | current DAC into the M nodes with redundant bit weights: PMOS bit sources on one gate line set by vref_lo over core-type res_high_po, a divider for t4 down to the half element, steering switches joined on one cascode per side, power-down clamps |
 | amplifier, driver, feedback | circuits/amplifier.spice, circuits/driver.spice | the eight leaves with three pairs of break-point ports (cm_out and cm_ctrl, gcn_n and gcn_n_gate, gcp_n and gcp_n_gate) that the driver joins, and the trim pins t0 to t9, trim_on, chop, integrate, latch and decision; the feedback network of Rin, Rf and the lead capacitors Cf |
 | wake_sequencer | logic/wake_sequencer.sv | 2-flop synchroniser, preset count (56 cycles), ready 12 cycles after release |
 | offset_trim | logic/offset_trim.sv | successive-approximation search of the trim code with a half-LSB shift, chop, integrate and latch timing, code held through power-down (Offset trim logic, in doc/) |
