@@ -190,6 +190,18 @@ let xauxp_xmpbp_margin_mv = (vds - vdsat) * 1000
 let xauxp_xmpbp_vth_mv = abs(@m.xdut.xamp.xauxp.xmpbp.msky130_fd_pr__pfet_01v8[vth]) * 1000
 echo "op_xauxp_xmpbp_margin_mv = $&xauxp_xmpbp_margin_mv"
 echo "op_xauxp_xmpbp_vth_mv = $&xauxp_xmpbp_vth_mv"
+let vds = abs(@m.xdut.xamp.xdac.xmcas_p.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xdac.xmcas_p.msky130_fd_pr__pfet_01v8[vdsat])
+let xdac_xmcas_p_margin_mv = (vds - vdsat) * 1000
+let xdac_xmcas_p_vth_mv = abs(@m.xdut.xamp.xdac.xmcas_p.msky130_fd_pr__pfet_01v8[vth]) * 1000
+echo "op_xdac_xmcas_p_margin_mv = $&xdac_xmcas_p_margin_mv"
+echo "op_xdac_xmcas_p_vth_mv = $&xdac_xmcas_p_vth_mv"
+let vds = abs(@m.xdut.xamp.xdac.xmu9.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xdut.xamp.xdac.xmu9.msky130_fd_pr__pfet_01v8[vdsat])
+let xdac_xmu9_margin_mv = (vds - vdsat) * 1000
+let xdac_xmu9_vth_mv = abs(@m.xdut.xamp.xdac.xmu9.msky130_fd_pr__pfet_01v8[vth]) * 1000
+echo "op_xdac_xmu9_margin_mv = $&xdac_xmu9_margin_mv"
+echo "op_xdac_xmu9_vth_mv = $&xdac_xmu9_vth_mv"
 let xoutput_xmpdop_off_na = abs(@m.xdut.xamp.xoutput.xmpdop.msky130_fd_pr__pfet_01v8[id]) * 1e9
 echo "op_xoutput_xmpdop_off_na = $&xoutput_xmpdop_off_na"
 let xoutput_xmpdgp_off_na = abs(@m.xdut.xamp.xoutput.xmpdgp.msky130_fd_pr__nfet_01v8[id]) * 1e9

@@ -1,4 +1,5 @@
-offset trim of the driver under its control top: wake-up, the search and a settled read of the output
+offset trim of the driver under its control top: wake-up, the search, a settled read of the output,
+* then power-down and a second wake with the kept code, read from ready on
 .include $ROOT/circuits/amplifier.spice
 .include $ROOT/circuits/driver.spice
 .include $ROOT/benches/control.inc
@@ -12,7 +13,9 @@ vclk clk_src 0 pulse(0 {vdd} 5n 0.5n 0.5n 9.5n 20n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 20n 0 21n {vdd})
 rrst rst_src rst_n 50
-ven en_src 0 pwl(0 0 103n 0 104n {vdd})
+* enable falls 0.1 us after the first read and rises 2 us later, long enough for the DAC's and the
+* bias core's lines to reach their off levels
+ven en_src 0 pwl(0 0 103n 0 104n {vdd} 24000n {vdd} 24001n 0 26003n 0 26004n {vdd})
 ren en_src enable 50
 vtrim trim_src 0 pwl(0 0 503n 0 504n {vdd})
 rtrim trim_src trim 50
@@ -42,8 +45,9 @@ csp samp 0 10p
 rswn outn samn 100
 csn samn 0 10p
 
-* the search ends near 22.3 us; the output is read over the last 0.5 us
-.tran 0.2n 23900n 0 0.5n
+* the search ends near 22.3 us; the output is read from 23.4 to 23.9 us, and again over the first
+* microsecond after ready rises on the second wake, near 27.3 us
+.tran 0.2n 28600n 0 0.5n
 
 .control
 save v(vdd) v(trim) v(ready) v(trim_done) v(samp) v(samn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
@@ -85,5 +89,20 @@ echo "final code, t9 to t0 and t_half: $&b9$&b8$&b7$&b6$&b5$&b4$&b3$&b2$&b1$&b0 
 meas tran ready_end find v(ready) at=23800n
 let ready_high = ready_end / v(vdd)[0]
 echo "ready_high = $&ready_high"
+
+* second wake: the kept code must hold the offset from the moment ready rises
+meas tran t_ready when v(ready)=half rise=2
+let wake_ready_ns = (t_ready - 26003n) * 1e9
+echo "wake_ready_ns = $&wake_ready_ns"
+let read_end = t_ready + 1u
+meas tran woken avg vod from=$&t_ready to=$&read_end
+let woken_signed_uv = -woken * 1e6
+let woken_uv = abs(woken) * 1e6
+echo "woken_signed_uv = $&woken_signed_uv"
+echo "woken_uv = $&woken_uv"
+let avod = abs(vod)
+meas tran woken_peak max avod from=$&t_ready to=$&read_end
+let woken_peak_uv = woken_peak * 1e6
+echo "woken_peak_uv = $&woken_peak_uv"
 .endc
 .end

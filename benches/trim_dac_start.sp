@@ -41,6 +41,8 @@ op
 let final = i(vimn) - i(vimp)
 let gate = v(xdac.gate)
 echo "start_final_gate_v = $&gate"
+let gate_swing = v(vdd) - gate
+set gate_swing = $&gate_swing
 set final = $&final
 alter @vpon_src[pwl] = [ 0 0 100n 0 101n $high 1 $high ]
 
@@ -66,6 +68,14 @@ let start_1pct_us = t_last * 1e6
 let outside = error gt 0.1
 let t_last = vecmax(after * outside)
 let start_0p1pct_us = t_last * 1e6
+* large-signal charge of the gate line, from 10% to 99% of its swing
+let gate_swing = $gate_swing
+let gate_10 = $high - 0.1 * gate_swing
+let gate_99 = $high - 0.99 * gate_swing
+meas tran gate_start when v(xdac.gate)=$&gate_10 fall=1 from=100n
+meas tran gate_end when v(xdac.gate)=$&gate_99 fall=1 from=100n
+let gate_charge_us = (gate_end - gate_start) * 1e6
+echo "gate_charge_us = $&gate_charge_us"
 let final_ua = final * 1e6
 echo "start_error_1u2_pct = $&at_1u2"
 echo "start_error_2u_pct = $&at_2u"

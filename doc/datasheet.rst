@@ -64,7 +64,11 @@ Logic pins are 1.8 V CMOS levels referred to vdd and vss.
    * - t0 to t9
      - input
      - CMOS
-     - offset-binary trim code into the trim DAC, t0 worth half an LSB, mid-scale (t9 alone high) injects no differential current
+     - trim code into the trim DAC, one pin a bit with redundant weights of radix near 1.8, a high pin steering its bit into m_p
+   * - t_half
+     - input
+     - CMOS
+     - the trim DAC's half element, worth half of t0. The reset code (t9, t5, t2 and t_half high) is the level nearest zero
    * - trim_on, chop, integrate, latch
      - input
      - CMOS
@@ -142,13 +146,11 @@ Note that during power-up the MON gates dip up to 77 mV below vss for about 1 ns
 Offset trim
 -----------
 
-The untrimmed offset (2 mV sigma at the driver's input) is to be trimmed in the field while the driver runs and holds any static input. The summing nodes carry the amplifier's offset, because in the closed loop V(sp) - V(sn) is half the driver-input offset plus an error below 1 uV. A chopped sense cell on the summing nodes reads its sign, and the control top (``driver_control``, logic/driver_control.sv) searches the code of a current DAC into the first-stage M nodes from the MSB down, with a half-LSB shift that centres the residual. The code stays in the always-on logic, so one trim serves every later wake-up until a reset, which returns the code to mid-scale. Offset trim logic, Offset-trim sense cell and the design notes (section "Trim DAC") describe the three parts.
+The untrimmed offset (2 mV sigma at the driver's input) is to be trimmed in the field while the driver runs and holds any static input. The summing nodes carry the amplifier's offset, because in the closed loop V(sp) - V(sn) is half the driver-input offset plus an error below 1 uV. A chopped sense cell on the summing nodes reads its sign, and the control top (``driver_control``, logic/driver_control.sv) searches the code of a current DAC into the first-stage M nodes from the top bit down. The DAC's ten bits have redundant weights, each below one LSB plus the sum of the lower weights, so a sign search cannot leave a gap, and a half element of half the smallest weight is switched on once the search ends to centre the residual. The code stays in the always-on logic, so one trim serves every later wake-up until a reset, which returns the code to the level nearest zero (t9, t5, t2 and t_half high). Offset trim logic, Offset-trim sense cell and the design notes (section "Trim DAC, second cut") describe the three parts.
 
-Note that in this release the trim DAC is not connected to the M nodes. Its unit sinks take about 35 us to reach their current after power_on rises, so a trimmed part would wake with its trim still ramping, and they load each M node with 92 to 272 fF against 30 fF, which slowed settling at ss_cold by 21.7 ns. The DAC cell, its benches and its rows stay in the project, and the trim rows that need it stand in ``signoff/pending``. The sense cell and the control top are connected and run in every trim testbench.
+A rising edge of ``trim`` while ready is high starts a search, and an edge while the driver wakes is held until ready rises. ready falls at the start of the search and rises again 12 cycles after the last decision, when trim_done is high. A request during a search is ignored. If enable falls during a search, the search stops, the last completed code returns and the driver powers down. Each of the ten decisions settles its trial code for 16 cycles, resets and auto-zeroes the sense cell for 8 cycles and integrates four chop periods (fchop = 3.125 MHz), eight for the last two decisions, before the latch takes the sign. The search takes 21.8 us from a trim request during the wake-up to trim_done (``trim_time``), of which 20.8 us is the search itself.
 
-A rising edge of ``trim`` while ready is high starts a search, and an edge while the driver wakes is held until ready rises. ready falls at the start of the search and rises again 12 cycles after the last decision, when trim_done is high. A request during a search is ignored. If enable falls during a search, the search stops, the last completed code returns and the driver powers down. Each of the nine decisions settles its trial code for 32 cycles, resets and auto-zeroes the sense cell for 8 cycles and integrates four chop periods (fchop = 3.125 MHz), eight for the last two decisions, before the latch takes the sign. The search takes 21.9 us from trim to trim_done (``trim_time``).
-
-The figures below were taken with the DAC connected, from ``signoff sim signoff/driver.toml trim_dac`` at each corner and from ``make trim-record`` (commit 18c9ebf). The LSB tracks the input pair's transconductance, because the unit current is vref_lo over a resistor of the bias core's kind.
+The DAC sources current from vdd into the M nodes. Its unit current is vref_lo over a resistor of the bias core's kind, so the LSB tracks the input pair's transconductance. The figures below are from ``signoff sim signoff/driver.toml trim_dac``, ``trim_dac_start``, ``trim``, ``trim_record`` and ``make trim-sweep`` at the commit that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -156,28 +158,49 @@ The figures below were taken with the DAC connected, from ``signoff sim signoff/
    * - Quantity
      - Figure
      - Condition
-   * - range at the driver's input
-     - +/- 10.96 to 11.31 mV nominal, 10.27 mV at worst over 8 samples at tt
+   * - range at the driver's input, from the reset code
+     - +/- 9.33 mV or more nominal, 8.40 mV at worst over 8 samples at tt
      - bound +/- 8 mV
-   * - LSB at the driver's input
-     - 42.97 to 44.32 uV nominal, largest step 49.6 uV, 67.3 uV in one of 8 samples at tt
+   * - weight of t0 (the LSB) at the driver's input
+     - 47.0 to 52.9 uV over the five corners
+     - printed
+   * - resolution, the largest gap between neighbouring levels
+     - 52.9 uV nominal at worst (ff_hot), 53.2 uV at worst over 8 samples at tt
      - bound 62.5 uV
-   * - smallest step at a major carry
-     - 0.47 LSB over 8 samples at tt
-     - monotonic
+   * - smallest redundancy margin
+     - 23.2 uV nominal, 16.7 uV over 8 samples at tt
+     - 0 or more
+   * - DAC current within 0.1% after power_on
+     - 0.43 to 0.99 us
+     - bound 3 us, and 1% at 1.2 us
+   * - load on each M node
+     - 1.75 to 2.96 fF
+     - bound 30 fF
    * - drift of a nominal part trimmed at 27 C
-     - -0.68 uV at -40 C, +3.96 uV at 125 C (tt)
+     - +69.7 uV at -40 C, -24.3 uV at 125 C (tt)
      - printed
-   * - drift of a mismatch sample trimmed at 27 C, to 125 C
-     - -87 to -19 uV over 8 samples at tt
+   * - drift of a mismatch sample trimmed at 27 C
+     - -127 to +77 uV at -40 C, -91 to +29 uV at 125 C, over 8 samples at tt
      - printed
-   * - trimmed offset over 30 samples, noiseless (trim record)
-     - sigma 17.4 (ff_cold) to 37.0 uV (ss_cold), worst 35.8 (tt) to 82.6 uV (ss_cold)
+   * - offset after a transistor search, nominal part
+     - 6.1 to 25.7 uV over the five corners
+     - bound 200 uV
+   * - offset after a transistor search, 3 samples at tt
+     - 2.3 to 19.0 uV, untrimmed up to 2.9 mV
+     - bound 200 uV
+   * - offset from ready on after power-down and a second wake
+     - 5.7 to 25.0 uV nominal, 3.2 to 20.5 uV on the 3 samples
+     - bound 200 uV
+   * - trimmed offset over 30 samples at tt, noiseless (trim record)
+     - sigma 21.3 uV, worst 54.7 uV
+     - bounds 80 uV sigma, 200 uV worst
+   * - trimmed offset over 30 samples at tt, transistor search (``make trim-sweep``)
+     - SWEEP
      - bounds 80 uV sigma, 200 uV worst
 
-The trimmed offset of 30 mismatch samples is a record of the model (T5 of the design review), because a transistor search takes several minutes a run. For each sample the trim record (``scripts/trim_record.py``, bench ``trim_record``) reads the untrimmed offset and the DAC weight from DC runs of the transistor driver and the sense threshold from a transient of the sense cell, all with that sample's mismatch, and runs the search of the control top around the model. The figures are noiseless, because ngspice's devices are silent in transient. The noise of one decision is an estimate from ``.noise``, printed apart: the summing nodes contribute 9.7 to 15.5 uV rms over an eight-period window and the sense cell's preamplifier 15.3 to 34.4 uV (21.7 to 48.7 uV over four periods, ``trim_sense_decision_noise``), which add to the noiseless spread in quadrature, about 24 uV at tt in all.
+The trimmed offset of 30 mismatch samples comes from two runs. The trim record (``scripts/trim_record.py``, bench ``trim_record``) reads each sample's untrimmed offset and the weight of each DAC bit from DC runs of the transistor driver and the sense threshold from a transient of the sense cell, all with that sample's mismatch, and runs the search of the control top around the model. ``make trim-sweep`` runs the transistor search itself on the same 30 samples, which takes about four CPU hours and stays outside CI. RECORD_AGREEMENT Both are noiseless, because ngspice's devices are silent in transient. The noise of one decision is an estimate from ``.noise``, printed apart: the summing nodes contribute 10.8 to 13.8 uV rms over an eight-period window at tt and the sense cell's preamplifier 29.5 uV at tt and 48.7 uV at ss_cold over four periods (``trim_sense_decision_noise``, 20.9 uV at tt over eight), which add to the noiseless spread in quadrature.
 
-With the DAC connected, a part trimmed once keeps its residual within the drift above from -40 C to 125 C, which is well inside the 0.2 mV bound of the trimmed offset. The system should trim after every reset, because reset returns the code to mid-scale, and may trim again at any ready to follow slower changes.
+A part trimmed once keeps its residual within the drift above from -40 C to 125 C, well inside the 0.2 mV bound of the trimmed offset. The system should trim after every reset, because reset returns the code to the reset level, and may trim again at any ready to follow slower changes.
 
 Figures
 -------

@@ -192,6 +192,8 @@ eight periods for the last two read 21873 ns. The last two decisions set the two
 of 29 to 43 uV rms in a 1.28 us window is as large as half an LSB (31 uV), so the longer window on both is kept. The search meets the 25 us bound and is 1.9 us over the budget. Shorter settle or reset phases would win the time
 back, but neither has been measured against the transistor sense cell yet.
 
+With the second cut of the trim DAC the settle phase was cut from 32 to 16 cycles, which pays for the tenth decision. The settling of a trial code was not measured on its own, but the transistor search meets its rows with the shorter phase (section "Trim DAC, second cut"). A search of ten decisions takes 20.8 us in the sequencer bench (``tests/sequencer_bench.sh``) and 21.8 us in the transistor trim bench, where trim rises during the wake-up and the search waits for ready. Both meet the 25 us bound, and the search stays 0.8 us over the 20 us budget.
+
 Constant functions in the flow's Yosys reader
 ---------------------------------------------
 
@@ -243,14 +245,16 @@ The fix that remains is a longer integrator time constant: a cascode on the PMOS
 
 Attaching the cell leaves every driver row within its limit, but the settle bench at ss_cold moves from 95.1 to 116.2 ns (tt 95.1 ns). The same bench with 6 fF or 16 fF of plain capacitance on each summing node in place of the cell read 111.6 and 114.5 ns, so any added capacitance moves the last entry into the 0.05% band to a later ringing lobe at that corner.
 
-Trim DAC
---------
+Trim DAC, first cut
+-------------------
 
-The trim DAC sinks a current from each M node. Its unit is vref_lo over a resistor of 23 segments of the bias core's own res_high_po (w=1, l=15.75), copied by a 4:1 PMOS mirror into four diode-connected unit sinks. The pair's gm follows 1/R of the core resistor, and so does the unit, which holds the mean weight between 42.97 uV (tt) and 44.32 uV (ff_hot) at the driver's input over the five corners (``signoff sim signoff/driver.toml trim_dac --corner CORNER``). A unit sink is four nfets of w=1, l=19 in series (76 um2, about 0.3% sigma) at 125 nA. t5 to t9 take 1 to 16 units, and the last unit is split by 32 equal fingers on the same gate line into t0 to t4 and a fixed half LSB on m_p, which balances mid-scale.
+The first cut of the trim DAC was replaced by the second cut (section "Trim DAC, second cut"). Its faults are kept here, because they set the second cut's architecture. The common cause was the binary code: exact binary carries need units that match to a fraction of a percent, that area put 25 pF on the gate line and large drains on the M nodes, and the gate line then charged too slowly.
+
+The first cut sank a current from each M node. Its unit was vref_lo over a resistor of 23 segments of the bias core's own res_high_po (w=1, l=15.75), copied by a 4:1 PMOS mirror into four diode-connected unit sinks. The pair's gm follows 1/R of the core resistor, and so did the unit, which held the mean weight between 42.97 uV (tt) and 44.32 uV (ff_hot) at the driver's input over the five corners (``signoff sim signoff/driver.toml trim_dac --corner CORNER``). A unit sink was four nfets of w=1, l=19 in series (76 um2, about 0.3% sigma) at 125 nA. t5 to t9 took 1 to 16 units, and the last unit was split by 32 equal fingers on the same gate line into t0 to t4 and a fixed half LSB on m_p, which balanced mid-scale.
 
 Over 8 mismatch samples at tt the smallest binary carry is 0.57 LSB and the t0 step at least 0.47 LSB. The largest single step at a carry reaches 67.3 uV in one sample, above the 62.5 uV that the nominal row holds (47.2 uV at worst over the corners), because a carry step of 1.5 LSB is within the units' matching.
 
-The first cut has three open faults: start-up, the M-node load and the largest carry step over mismatch. The start-up and load testbenches run the DAC and the bias core alone, with the M nodes held by sources at their operating level (0.655 V at tt, 0.388 V at ss_cold, 0.751 V at ff_cold and 0.591 V at 1.62 V and 125 C, which is the ff_hot level and serves ss_hot too).
+The first cut had three faults: start-up, the M-node load and the largest carry step over mismatch. The start-up and load testbenches run the DAC and the bias core alone, with the M nodes held by sources at their operating level (0.655 V at tt, 0.388 V at ss_cold, 0.751 V at ff_cold and 0.591 V at 1.62 V and 125 C, which is the ff_hot level and serves ss_hot too).
 
 Start-up
 ^^^^^^^^
@@ -446,4 +450,61 @@ The o1 preset gates went from l = 0.15 to l = 0.5 under the hot-corner leakage r
 Trim DAC off the M nodes
 ------------------------
 
-With the first trim DAC connected, the transistor search of ``signoff run signoff/driver.toml`` ended 3.9 to 8.7 mV off at the five corners, because the DAC's current was still ramping from power-up (section "Trim DAC", start-up), and the model agreement at ss_hot read 15.27% against 15%, from the DAC's load on the M nodes (11.75% with the DAC removed, in ``signoff sim signoff/driver.toml model --corner ss_hot``). The DAC was taken off the M nodes, so that every row of the lock holds, and its rows stand in ``signoff/pending`` with the figures that it gave when connected. A faster unit with less gate area (thermometer-coded top bits) and a cascode with room at ss_cold, or PMOS units sourcing into the M nodes, are the two changes left to try.
+With the first trim DAC connected, the transistor search of ``signoff run signoff/driver.toml`` ended 3.9 to 8.7 mV off at the five corners, because the DAC's current was still ramping from power-up (section "Trim DAC, first cut", start-up), and the model agreement at ss_hot read 15.27% against 15%, from the DAC's load on the M nodes (11.75% with the DAC removed, in ``signoff sim signoff/driver.toml model --corner ss_hot``). The DAC was taken off the M nodes, so that every row of the lock holds, and its rows stand in ``signoff/pending`` with the figures that it gave when connected. A faster unit with less gate area (thermometer-coded top bits) and a cascode with room at ss_cold, or PMOS units sourcing into the M nodes, are the two changes left to try.
+
+Trim DAC, second cut
+--------------------
+
+The second cut sources current from vdd into the M nodes through PMOS devices, with ten search bits of redundant weight and a half element. A high pin steers its bit into m_p, a low pin into m_n. The unit current is set by vref_lo over 14 segments of the bias core's res_high_po (w=1, l=15.75, about 77 kOhm), held by a small PMOS amplifier and an nfet pass device, so the current follows 1/R as the input pair's gm does. The reference current of about 3.2 uA flows through a PMOS diode of 40.4 um (l=1), the gate line's master. The bits t9 and t8 are single devices, t7 and t6 stacks of two and t5 a stack of three, so that each holds at least 8 um2 for about 5% current sigma at -40 C. t4 to t0 and the half element share one divider source of 18 LSB and split it by identical 1.5 um fingers in the counts 16, 9, 5, 3, 2 and 1. A bleed of 8 LSB into each side keeps either cascode on at the ends of the range. The steering switches of each side join on one node, and one PMOS cascode (w=4, l=0.5) per side carries that node to its M node. Its gate comes from a long PMOS diode on a copy of the amplifier's mirror current, so the joined nodes sit about 0.3 V below vdd.
+
+The nominal weights are 1, 1.5, 2.5, 4.5, 8, 15, 27, 49, 89 and 162 LSB for t0 to t9, and 0.5 LSB for the half element, 360.5 LSB in all. Every weight is below one LSB plus the sum of the lower weights, so a sign search ends next to its target from either side. The reset code (t9, t5, t2 and t_half high) is the level nearest zero.
+
+Two facts of the kit shaped the sizes. Narrow pfet fingers carry more current per um of width than wide ones, so width ratios only hold between devices drawn as counts of identical fingers, which is why every device on the gate line is l = 1 with fingers of 1.5 to 3 um. Note also that ngspice integrates the stacked sources poorly at large time steps. At a 2 ns maximum step they kept a numerical tail of a few percent for microseconds, so every transient that carries the DAC (the start-up testbench and the driver's benches) holds its maximum step at 0.5 ns.
+
+.. list-table:: Weights at the driver's input (``signoff sim signoff/driver.toml trim_dac --corner CORNER``)
+   :header-rows: 1
+
+   * - Corner
+     - t0
+     - t9
+     - Range
+     - Resolution
+     - Smallest margin
+   * - tt
+     - 49.2 uV
+     - 8.60 mV
+     - 9.53 mV
+     - 49.2 uV
+     - 24.7 uV
+   * - ss_cold
+     - 47.3 uV
+     - 8.67 mV
+     - 9.52 mV
+     - 47.3 uV
+     - 23.2 uV
+   * - ss_hot
+     - 50.8 uV
+     - 8.77 mV
+     - 9.73 mV
+     - 50.8 uV
+     - 25.1 uV
+   * - ff_cold
+     - 47.0 uV
+     - 8.57 mV
+     - 9.33 mV
+     - 47.0 uV
+     - 23.9 uV
+   * - ff_hot
+     - 52.9 uV
+     - 9.01 mV
+     - 9.99 mV
+     - 52.9 uV
+     - 26.9 uV
+
+Over 8 mismatch samples at tt the range is 8.40 mV or more, the resolution 53.2 uV at worst and the smallest margin 16.7 uV. Every bit's weight spreads by 6 to 8% sigma (t0 by 3.66 uV, 7.4%), more than the 5% that the bit devices were sized for and about alike for every bit. That points to a share common to all bits, from the reference amplifier's offset and the resistor, which scales the LSB and not the margins. The drift of a nominal part trimmed at 27 C is +69.7 uV at -40 C and -24.3 uV at 125 C (tt), and over the samples -127 to +77 uV and -91 to +29 uV.
+
+The reference diode carries about the current of the whole array, so the gate line charges from vdd in about 0.2 us, 10% to 99% of its swing (0.195 us at ss_cold, ``signoff sim signoff/driver.toml trim_dac_start --corner ss_cold``). With every pin high, the current is within 1% of its final value 0.37 us (ff_cold) to 0.92 us (ss_cold) after power_on rises and within 0.1% by 0.99 us, and the error 1.2 us after power_on is 0.003% at worst. Each M node sees 1.75 to 2.96 fF over the codes and corners (``trim_dac_load``) against 30 fF for the first cut's 92 to 272 fF, and the powered-down DAC draws 0.0011 uA or less.
+
+With the DAC connected, every driver row that the first cut moved holds: ``signoff sim signoff/driver.toml settle`` reads 96.5 ns at tt, 101.6 ns at ss_cold, 100.4 ns at ss_hot and 78.6 ns at ff_hot, the differential margin is 65.3 degrees at ff_cold and 65.8 at ff_hot (``loop``), and the model agreement at ss_hot is 10.9% (``model --corner ss_hot``). Note that the nodesets of the driver's benches carry the DAC's inner nodes, so ``scripts/make_nodesets.py`` must run again whenever those node names change.
+
+The transistor search of ``signoff sim signoff/driver.toml trim`` leaves 6.1 uV (ff_cold) to 25.7 uV (ff_hot) at the five corners and 2.3 to 19.0 uV on three mismatch samples at tt, whose untrimmed offsets lie up to 2.9 mV from the reset level. After power-down and a second wake, the offset over the first microsecond after ready is 5.7 to 25.0 uV at the corners and 3.2 to 20.5 uV on the samples. The search takes 21.8 us from trim to trim_done.

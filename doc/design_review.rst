@@ -344,8 +344,8 @@ The plan of the chopped offset-trim mode was read against the specification and 
      - a DAC current from the bias core is worth n kT/q at the pins and grows 1.7 times from -40 C to 125 C
      - serious
      - the unit current is vref_lo over a resistor of the bias core's kind, so it follows the pair's transconductance; the drift of a part trimmed at 27 C printed at both ends of the range
-     - fixed in the cell, which is not connected
-     - ``signoff sim signoff/driver.toml trim_dac``: LSB 42.97 to 44.32 uV over the five corners (ratio 1.03), range +/- 10.96 mV or more; drift of a nominal part -0.68 uV at -40 C and +3.96 uV at 125 C, of 8 samples -87 to -19 uV at 125 C
+     - fixed
+     - first cut, ``signoff sim signoff/driver.toml trim_dac``: LSB 42.97 to 44.32 uV over the five corners (ratio 1.03). Second cut, connected: t0 47.0 to 52.9 uV over the five corners (ratio 1.13), range 9.33 mV or more; drift of a nominal part +69.7 uV at -40 C and -24.3 uV at 125 C, of 8 samples -127 to +77 uV at -40 C and -91 to +29 uV at 125 C
    * - T4
      - chopper switches on sp and sn that hold about 0.9 V when off leak through Rf at ff_hot
      - serious
@@ -377,14 +377,14 @@ Three faults were found while the trim cells were built and joined to the driver
    * - B1
      - the trim DAC's unit sinks (w = 1, l = 19, four in series) hold 25 pF on their gate line, charged by 0.5 uA, so the DAC reaches its current 35 us after power_on and a trimmed part wakes with its trim ramping
      - serious
-     - two preset drives of the gate line tried and dropped (design notes, section "Trim DAC"); the DAC is taken off the M nodes until a faster unit is drawn
-     - open
-     - ``signoff sim signoff/driver.toml trim_dac_start``: 100% error at 1.2 and 3 us at every corner; the transistor search ended 3.9 to 8.7 mV off with the DAC connected
+     - two preset drives of the gate line tried and dropped (design notes, section "Trim DAC, first cut"); the second cut replaces the DAC (T6, T11)
+     - fixed by the second cut
+     - first cut, ``signoff sim signoff/driver.toml trim_dac_start``: 100% error at 1.2 and 3 us at every corner; the transistor search ended 3.9 to 8.7 mV off with the DAC connected. Second cut: see T6
    * - B2
      - the trim DAC loads each M node with 92 to 272 fF against 30 fF, which moved settling at ss_cold from 95.1 to 116.8 ns and the model agreement at ss_hot to 15.3%
      - serious
-     - one cascode per side at three sizes tried and dropped; the DAC is off the M nodes
-     - open
+     - one cascode per side at three sizes tried and dropped; the second cut sources from vdd through one PMOS cascode per side (T7)
+     - fixed by the second cut
      - ``signoff sim signoff/driver.toml trim_dac_load``; model bench at ss_hot: 15.26% with the DAC connected, 11.75% without
    * - B3
      - the o1 preset gates at l = 0.5 (the leakage rule) conduct less near mid-rail at 1.62 V and 125 C, and o1 sat 6.8 mV off vpre at release at ff_hot
@@ -392,3 +392,55 @@ Three faults were found while the trim cells were built and joined to the driver
      - the gates three times wider (nfet 96 um, pfet 192 um)
      - fixed
      - ``signoff sim signoff/driver.toml wake --corner ff_hot``: preset_hold 2.28 mV (6.84 before, 0.71 with l = 0.15); loop at ff_cold: 65.0 degrees
+
+Review of the trim-mode landing
+-------------------------------
+
+The landed trim mode was read with its first DAC, which stood off the M nodes. T6 to T8 are the first cut's failures, and T9 to T11 were found in the plan of the second cut. The second cut (design notes, section "Trim DAC, second cut") answers all six, and each has its run below. The runs use the drawn core extracted and the trim cells on their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 24 6 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Run and figure
+   * - T6
+     - the first DAC reached its current 29 to 38 us after power_on, so the transistor search ended 3.9 to 8.7 mV off
+     - serious
+     - PMOS bit sources of a few um2 each on one gate line at l = 1, whose master diode carries about the whole array's current
+     - fixed
+     - ``signoff sim signoff/driver.toml trim_dac_start``: error at 1.2 us 0.003% at worst (ss_cold) against 1%, at 3 us 0.003% against 0.1%, within 0.1% by 0.43 us (ff_cold) to 0.99 us (ss_cold) after power_on; ``trim``: 6.1 to 25.7 uV after the search at the five corners
+   * - T7
+     - the first DAC loaded each M node with 116 to 272 fF
+     - serious
+     - the steering switches of each side join on one node, and one PMOS cascode (w = 4, l = 0.5) per side feeds the M node
+     - fixed
+     - ``trim_dac_load``: 1.75 to 2.96 fF over the codes and corners against 30 fF; ``make op-table``: cascode VDS - VDSsat 870 mV at ss_cold, t9 source 196 mV; ``settle``: 101.6 ns at ss_cold and 96.5 ns at tt with the DAC connected
+   * - T8
+     - binary carries need the units matched to a fraction of a percent (67.3 uV step in one of 8 samples)
+     - serious
+     - ten bits of redundant weight (1 to 162 LSB, radix near 1.8) and a plain sign search; resolution and redundancy margin rows in place of the carry rows
+     - fixed
+     - ``trim_dac``: resolution 47.0 to 52.9 uV at the five corners and 53.2 uV at worst over 8 samples at tt against 62.5 uV; smallest margin 23.2 uV at the corners and 16.7 uV over the samples
+   * - T9
+     - the logic added 1 to a binary code, so with sub-binary weights a carry stepped backwards
+     - serious
+     - ``offset_trim.sv`` keeps or clears bits only; the half element is its own pin, off in every trial and on at the end; reset to RESET_CODE, the code nearest zero; per-bit weights in the model and the trim record
+     - fixed
+     - the unit tests, the sequencer co-simulation test (with its planted fault) and the trim record run in ``make test``; ``trim_record`` at tt: sigma 21.3 uV and worst 54.7 uV over 30 samples, and the nominal record 20.33 uV against 20.33 uV from the transistor search
+   * - T10
+     - an LSB unit in weak inversion matches at 15%, not 5%
+     - serious
+     - each bit its own device or stack of at least 8 um2; t4 to t0 and the half element as counts of identical fingers under one divider source
+     - fixed, spread above the sizing target
+     - ``trim_dac`` over 8 samples at tt: every bit's weight spreads by 6 to 8% sigma, alike for every bit, so the margins hold (16.7 uV or more)
+   * - T11
+     - the gate line slews, and a small-signal time constant hides it
+     - serious
+     - the gate line's large-signal charge from vdd held to 0.3 us at ss_cold by the master diode's current; row ``trim_dac_gate_charge``
+     - fixed
+     - ``signoff sim signoff/driver.toml trim_dac_start --corner ss_cold``: 0.195 us from 10% to 99% of the swing

@@ -35,6 +35,8 @@ DEVICES = [
     ("xauxp.xminp", PFET, "AuxP input"),
     ("xauxp.xmpcp", PFET, "AuxP output cascode (R8)"),
     ("xauxp.xmpbp", PFET, "AuxP output source (R8)"),
+    ("xdac.xmcas_p", PFET, "trim DAC cascode (T7)"),
+    ("xdac.xmu9", PFET, "trim DAC t9 source"),
 ]
 
 # devices that are off in normal operation on a high-impedance node: (path, model, table label)

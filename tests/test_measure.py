@@ -212,12 +212,16 @@ def run_trim_dac(path):
     return subprocess.run([sys.executable, SCRIPT, "trim_dac", str(path)], capture_output=True, text=True)
 
 
-def test_trim_figures_of_the_nominal_weights(tmp_path):
+def trim_figures(tmp_path, weights_lsb):
     path = tmp_path / "weights.txt"
-    write_weights(path, NOMINAL_LSB)
+    write_weights(path, weights_lsb)
     result = run_trim_dac(path)
     assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    return dict(line.split(" = ") for line in result.stdout.splitlines())
+
+
+def test_trim_figures_of_the_nominal_weights(tmp_path):
+    figures = trim_figures(tmp_path, NOMINAL_LSB)
     # t0 and t1 leave the widest gaps, one LSB; t1 has the least margin, half an LSB
     assert float(figures["trim_resolution_uv"]) == pytest.approx(50.0, abs=0.01)
     assert float(figures["trim_margin_uv"]) == pytest.approx(25.0, abs=0.01)
@@ -243,11 +247,7 @@ def test_worst_gap_and_margin_in_both_orders(tmp_path, t3, t6):
     weights = list(NOMINAL_LSB)
     weights[3] = t3
     weights[6] = t6
-    path = tmp_path / "weights.txt"
-    write_weights(path, weights)
-    result = run_trim_dac(path)
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    figures = trim_figures(tmp_path, weights)
     assert float(figures["trim_resolution_uv"]) == pytest.approx(150.0, abs=0.01)
     assert float(figures["trim_margin_uv"]) == pytest.approx(-100.0, abs=0.01)
 
