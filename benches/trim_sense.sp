@@ -116,6 +116,7 @@ end
 * frequency is moved up by the input chopper. n = 1 to 9 hold 96% of the weight, and the rest
 * is taken at the ninth harmonic's density
 alterparam noise_state = 1
+alterparam start = 0
 reset
 set density_sq = 0
 set weight_sum = 0

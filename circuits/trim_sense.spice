@@ -81,16 +81,16 @@ xmxmid_p crossed_mid crossed_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.
 xmxlate_n crossed_late crossed_mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmxlate_p crossed_late crossed_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* chopper drives, each phase gated by connect
+* chopper drives, each phase gated by connect and blank_b
 xmdir_na direct_b connect direct_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmdir_nb direct_ns direct_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmdir_nb direct_ns direct_late direct_nt vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmdir_pa direct_b connect vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdir_pb direct_b direct_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * drives six switch gates
 xmdir_n direct direct_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdir_p direct direct_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcro_na crossed_b connect crossed_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmcro_nb crossed_ns crossed_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmcro_nb crossed_ns crossed_late crossed_nt vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmcro_pa crossed_b connect vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcro_pb crossed_b crossed_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * same as the direct drive
@@ -265,6 +265,58 @@ xmsr_bpb held_b held held_s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.
 xmdec_n decision held_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmdec_p decision held_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* blanking
+* mismatched input chopper switches leave a differential charge on the pair's gates at every chop
+* edge, which drains for tens of ns at ss_cold. blank opens the output chopper and shorts c to d
+* meanwhile, so the pair's answer to it never reaches the integrator. listed last, so the mismatch
+* draws of the devices above stay as they were
+
+* one delay for each edge, so both blanks end on a falling ramp and are equally long
+xmslow_na1 delay_a chop_buf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmslow_pa1 delay_a chop_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* with 400 fF, blank lasts about 37 ns at ss_cold and 25 ns at tt, longest where the gates
+* settle slowest
+xrslow_a delay_a ramp_a vss sky130_fd_pr__res_high_po_0p35 l=52
+xcslow_a ramp_a vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xmslow_na2 ramp_a_b ramp_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmslow_pa2 ramp_a_b ramp_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmslow_na3 slow_a ramp_a_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmslow_pa3 slow_a ramp_a_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmslow_nb1 delay_b chop_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmslow_pb1 delay_b chop_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrslow_b delay_b ramp_b vss sky130_fd_pr__res_high_po_0p35 l=52
+xcslow_b ramp_b vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xmslow_nb2 ramp_b_b ramp_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmslow_pb2 ramp_b_b ramp_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmslow_nb3 slow_b ramp_b_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmslow_pb3 slow_b ramp_b_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* blank_b: not (chop and slow_a, or chop_b and slow_b)
+* the pin itself starts the blanking on a rising edge, so the output chopper opens before the
+* input chopper moves
+xmblank_na1 blank_b chop blank_s1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmblank_na2 blank_s1 slow_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmblank_nb1 blank_b chop_b blank_s2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmblank_nb2 blank_s2 slow_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmblank_pa1 blank_s3 chop vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmblank_pa2 blank_s3 slow_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmblank_pb1 blank_b chop_b blank_s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmblank_pb2 blank_b slow_b blank_s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmblank_n blank blank_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmblank_p blank blank_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* chopper drives, third inputs
+xmdir_nc direct_nt blank_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmdir_pc direct_b blank_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcro_nc crossed_nt blank_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmcro_pc crossed_b blank_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* c to d while blank is high
+* low threshold, because near 0.86 V a standard nfet is nearly off at ss_cold, and whatever c and
+* d still differ by when it opens goes to the integrator. minimum width, which equalizes c and d
+* in about a ns and adds the least to them
+xmshort c blank d vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * wire estimates
 cw_a a vss 1f
 cw_b b vss 1f
@@ -304,5 +356,7 @@ cw_zero_b zero_b vss 3f
 cw_reset reset vss 3f
 cw_reset_b reset_b vss 3f
 cw_latch_buf latch_buf vss 5f
+cw_blank_b blank_b vss 3f
+cw_blank blank vss 2f
 
 .ends trim_sense

@@ -235,13 +235,19 @@ A harder slew limit than the tanh (a knee of order 4 and 8) moved tt by less tha
 Sense cell threshold and noise at ss_cold
 -----------------------------------------
 
-The trim_sense bench meets its rows at every corner, but at ss_cold the spread of the integrator's threshold over five mismatch samples is 23.1 uV sigma at the driver's input (both chop orders averaged), against the 20 uV of the trim budget, and a single chop order reaches 37.6 uV. At ff_hot one order of one sample reads 43.2 uV while the mean of the orders stays at 8 uV. Two causes were found. The integrator is leaky (its time constant is a few hundred ns, set by the loads, the auto-zero sinks and the charge that the output chopper moves from c and d at each edge), so the last half period weighs more and a constant residual after the auto-zero no longer cancels. The sign of that part follows the chop order. At ss_cold the chopper switches are also close to off near 0.81 V, which slows the integrator and raises the chopper's injection. The attempts, each with ``signoff sim signoff/driver.toml trim_sense`` on five samples:
+The trim_sense bench met its rows at every corner, but at ss_cold the spread of the integrator's threshold over five mismatch samples was 23.1 uV sigma at the driver's input (both chop orders averaged), against the 20 uV of the trim budget, and a single chop order reached 37.6 uV. At ff_hot one order of one sample read 43.2 uV while the mean of the orders stayed at 8 uV. Two causes were first suspected. The integrator is leaky (its time constant is a few hundred ns, set by the loads, the auto-zero sinks and the charge that the output chopper moves from c and d at each edge), so the last half period weighs more and a constant residual after the auto-zero no longer cancels. The sign of that part follows the chop order. At ss_cold the chopper switches are also close to off near 0.81 V, which slows the integrator and raises the chopper's injection. The attempts, each with ``signoff sim signoff/driver.toml trim_sense`` on five samples:
 
 1. Loads of 17/2 without degeneration, 40/0.5 cascodes, a latch with 8 um2 inputs and a clocked tail at full current: an integrator gain of 300 at tt, and two of five samples decided +/- 2 LSB wrongly, because the latch's offset reached about 15 mV.
 2. Loads at 17/1 with 7 kOhm of degeneration, 10/0.5 cascodes, a current-limited latch tail from the cell's N unit and 16 um2 latch inputs: gain 381 at tt, no wrong decision, a threshold sigma of 10.9 uV at tt and 39.4 uV at ss_cold.
 3. Output chopper gates from 0.5/1 um to 2 um, because at ss_cold c stood several mV away from the integrator: gain at ss_cold from 152 to 223, threshold sigma 23.1 uV at ss_cold and 9.4 uV at tt.
 
-The fix that remains is a longer integrator time constant: a cascode on the PMOS loads (which the pfet threshold near 1.1 V at -40 C leaves little room for at 1.62 V) and smaller parasitics on c and d, which would also let the leaky-integrator residual cancel. The decision noise, printed as a stretch row, is 29.5 uV at tt and 48.7 uV at ss_cold from the preamplifier alone. At ss_cold the chopper and isolation switches give 19 and 15 nV/rtHz each at the pins, more than the pair. Wider switches would lower it, but the 20 fF that each summing node may gain outside trim holds the chopper switches to 4 um and the isolation switches to 6 um.
+A fourth attempt first split the miss by device group. In the kit's models an instance's mult scales its mismatch alone, so mult=1e12 on one group turns that group's mismatch off and leaves every draw in place. At ss_cold, with mismatch in the four input chopper switches alone, the five samples read -22.6, +26.3, -1.6, -27.1 and -17.1 uV against -27.6, +25.5, +2.3, -27.9 and -20.1 uV for the whole cell. The pair, the loads, the isolation and the auto-zero switches give the leaky-integrator residual of 3 to 4 uV, which flips sign with the chop order and cancels in the mean that the row reads. So the leaky integrator was not the cause. The switches' threshold mismatch leaves a differential charge of about 100 uV on the pair's gates at every chop edge, which decays over 10 to 15 ns at ss_cold through switches that are nearly off, and the output chopper demodulates those spikes with the same sign in both orders. Low-threshold chopper and isolation switches, a chopper drive that makes and breaks at the same moment, a short across the pair's gates, and an open output chopper without a short were tried in quick decks, and none reduced the error.
+
+4. Blanking after every chop edge: for 19 ns (ff_cold) to 37 ns (ss_cold) the output chopper is held open and a minimum-size nfet_01v8_lvt shorts c to d, so the pair's answer to the edge charge is dropped. Two RC delays (res_high_po_0p35 of l = 52 and 400 fF), one for each edge, and an AOI gate make the pulse, which starts from the chop pin itself so that the output chopper opens before the input chopper moves. The threshold sigma is 0.73 uV at tt and 3.44 uV at ss_cold over the same five samples, the worst single chop order 6.8 and 6.4 uV, the gain at ss_cold 213 to 248, and no decision is wrong. Kept.
+
+Blanking costs about 4.5 uA more while trimming (the delay capacitors), and the nominal threshold is no longer exactly zero (0.47 uV at ff_cold), because the blank after a falling edge starts one inverter later. The output chopper opens only 0.23 to 0.40 ns before the input chopper's gate starts to move on a rising edge. No run showed a problem with that margin, but it is thin. The leaky-integrator part still sets the single-order figures (up to 26.4 uV at ff_hot), which no row reads.
+
+The decision noise, printed as a stretch row, is 29.5 uV at tt and 48.7 uV at ss_cold from the preamplifier alone. At ss_cold the chopper and isolation switches give 19 and 15 nV/rtHz each at the pins, more than the pair. Wider switches would lower it, but the 20 fF that each summing node may gain outside trim holds the chopper switches to 4 um and the isolation switches to 6 um.
 
 Attaching the cell leaves every driver row within its limit, but the settle bench at ss_cold moves from 95.1 to 116.2 ns (tt 95.1 ns). The same bench with 6 fF or 16 fF of plain capacitance on each summing node in place of the cell read 111.6 and 114.5 ns, so any added capacitance moves the last entry into the 0.05% band to a later ringing lobe at that corner.
 

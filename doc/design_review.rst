@@ -332,8 +332,8 @@ The plan of the chopped offset-trim mode was read against the specification and 
      - the latch's and the integrator's offsets lie outside the choppers, so they are not modulated
      - serious
      - the preamplifier's output current is stored on auto-zero sinks during reset and the integrator is reset to a copy level, so the latch sees the integrated difference behind a gain of 220 to 460; the latch's inputs are 16 um2 each
-     - open at ss_cold
-     - ``signoff sim signoff/driver.toml trim_sense``: threshold sigma at the driver's input over 5 samples 9.4 uV at tt, 23.1 uV at ss_cold against the 20 uV of the budget; no wrong decision at +/- 2 LSB at any corner or sample. The trim record carries each sample's threshold, and with the DAC connected its sigma over 30 samples was 17.4 to 37.0 uV at the five corners (``make trim-record``)
+     - fixed
+     - ``signoff sim signoff/driver.toml trim_sense``: threshold sigma at the driver's input over 5 samples 9.4 uV at tt and 23.1 uV at ss_cold against the 20 uV of the budget, until a split by device group showed the input chopper switches' edge charge as the cause; with blanking after every chop edge (design notes, Sense cell threshold and noise at ss_cold) 0.73 uV at tt and 3.44 uV at ss_cold, where the row ``trim_sense_threshold_sigma`` now also runs; no wrong decision at +/- 2 LSB at any corner or sample
    * - T2
      - the decision noise is budgeted at the pins, and no transient sees it
      - serious

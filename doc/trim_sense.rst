@@ -3,6 +3,8 @@ Offset-trim sense cell
 
 ``trim_sense`` reads the sign of the voltage between the summing nodes while the driver runs in its loop, for the successive-approximation search of the offset-trim mode (Driver architecture, Chopped offset-trim mode). An input chopper swaps sp and sn into a cascoded NMOS pair. The pair's output currents pass an output chopper, driven by the same phases, into two 400 fF integrating capacitors, and a clocked latch compares the capacitors at the end of the window. The pair, its cascodes, its degenerated PMOS loads and two auto-zero sinks lie between the choppers, so their offsets and flicker noise are modulated. While integrate is low the sinks are diode-connected and store whatever current the stage carries, input included, on 400 fF hold capacitors. That stored current is constant between the choppers and cancels over the whole chop periods of the window, so it only keeps the integrator near its reset level. The latch has a current-limited tail and 16 um2 input devices, and its offset of about 1.4 mV is divided by the integrator's gain of 200 to 470 (pin input to integrator).
 
+Every edge of chop starts a blank of 19 to 37 ns (ff_cold to ss_cold), made by two RC delays and an AOI gate, during which the output chopper is open and a small low-threshold nfet shorts the two sides of the integrator's input. The input chopper switches differ in threshold, so each edge leaves a differential charge on the pair's gates that drains for tens of ns at the slow corners, and the output chopper would otherwise demodulate it into an offset of the same sign in both chop orders (Design notes, Sense cell threshold and noise at ss_cold).
+
 Outside trim all four chopper switches are open, minimum-width keepers hold the chopper's inner nodes at sp and sn, and isolation switches keep the pair's gates off those nodes. Every switch on sp and sn then holds 0 V or the driver's offset, and the summing nodes see only open l = 0.5 switches and the keepers.
 
 Ports
@@ -21,23 +23,23 @@ nbias      bias     not used; the cell's own mirror runs from pbias
 pbias      bias     one P unit (10 uA), switched by trim_on
 ========== ======== ============================================================
 
-The logic inputs are 1.8 V CMOS levels with the timing of the offset-trim logic at 50 MHz. Each decision settles 32 cycles, holds integrate low for 8, integrates for 64 (four chop periods, chop toggling every 8 cycles) and raises latch for 2. Latch must rise with the fall of integrate or while integrate is still high, because the integrator is cleared once integrate and latch are both low. The chop state during the reset is the state the window starts in.
+The logic inputs are 1.8 V CMOS levels with the timing of the offset-trim logic at 50 MHz. Each decision settles 16 cycles, holds integrate low for 8, integrates for 64 (four chop periods, chop toggling every 8 cycles) and raises latch for 2. Latch must rise with the fall of integrate or while integrate is still high, because the integrator is cleared once integrate and latch are both low. The chop state during the reset is the state the window starts in.
 
 Figures
 -------
 
-From ``signoff sim signoff/driver.toml trim_sense --corner CORNER`` on the schematic, five fixed-seed mismatch samples at every corner. Thresholds and noise are given at the driver's input (twice the pins' value). The threshold is the integrator's zero crossing, interpolated between decisions at +62.5 uV and -62.5 uV at the pins, and does not contain the latch's offset. The latch's share was read once, with a bisection of the latch alone at tt over ten samples (1.4 mV sigma, about 8 uV at the driver's input at a gain of 360), and is not part of the bench.
+From ``signoff sim signoff/driver.toml trim_sense --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 5`` on the schematic, five fixed-seed mismatch samples at every corner. Thresholds and noise are given at the driver's input (twice the pins' value). The threshold is the integrator's zero crossing, interpolated between decisions at +62.5 uV and -62.5 uV at the pins, and does not contain the latch's offset. The latch's share was read once, with a bisection of the latch alone at tt over ten samples (1.4 mV sigma, about 8 uV at the driver's input at a gain of 360), and is not part of the bench.
 
 ================================= ====== ======= ======= ======= =======
 figure                            tt     ss_cold ss_hot  ff_cold ff_hot
 ================================= ====== ======= ======= ======= =======
 wrong decisions, nominal and 5    0      0       0       0       0
-threshold, nominal, uV            0.002  0.010   0.014   0.000   0.008
-threshold sigma (both orders), uV 9.4    23.1    10.4    11.6    9.1
-worst single-order threshold, uV  17.7   37.6    28.1    19.7    43.2
-integrator gain                   362    223     256     457     317
-current in trim, uA               62.3   44.0    64.2    65.0    84.3
-current outside trim, nA          0.15   0.12    1.9     0.19    2.2
+threshold, nominal, uV            0.017  0.011   0.013   0.472   0.252
+threshold sigma (both orders), uV 0.73   3.44    0.88    0.78    0.68
+worst single-order threshold, uV  6.8    6.4     8.6     10.0    26.4
+integrator gain                   364    236     265     421     338
+current in trim, uA               66.8   48.4    68.8    69.5    88.0
+current outside trim, nA          0.17   0.14    2.0     0.22    2.4
 attach offset, worst of 5, uV     5e-5   1e-5    0.026   1e-5    0.026
 preamplifier noise, nV/rtHz       23.7   38.4    34.3    17.6    29.6
 decision noise, uVrms             29.5   48.7    42.9    21.7    36.8

@@ -5,6 +5,10 @@ untrimmed offset and weight of each trim pin at the driver's input, one mismatch
 .include $ROOT/circuits/driver.spice
 .include $ROOT/benches/nodesets.inc
 
+* the weights are differences of tens of uV at the output, and at the default reltol of 1e-3 one
+* op of a sample at ss_cold converged 200 uV away from its neighbours
+.option reltol=1e-5 vntol=1e-8
+
 vdd vdd 0 {vdd}
 vpon pon 0 {vdd}
 vpre pre 0 0
