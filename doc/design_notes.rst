@@ -511,6 +511,8 @@ Over 8 mismatch samples at tt the range is 8.40 mV or more, the resolution 53.2 
 
 The reference diode carries about the current of the whole array, so the gate line charges from vdd in about 0.2 us, 10% to 99% of its swing (0.195 us at ss_cold, ``signoff sim signoff/driver.toml trim_dac_start --corner ss_cold``). With every pin high, the current is within 1% of its final value 0.37 us (ff_cold) to 0.92 us (ss_cold) after power_on rises and within 0.1% by 0.99 us, and the error 1.2 us after power_on is 0.003% at worst. Each M node sees 1.75 to 2.96 fF over the codes and corners (``trim_dac_load``) against 30 fF for the first cut's 92 to 272 fF, and the powered-down DAC draws 0.0011 uA or less.
 
-With the DAC connected, every driver row that the first cut moved holds: ``signoff sim signoff/driver.toml settle`` reads 96.5 ns at tt, 101.6 ns at ss_cold, 100.4 ns at ss_hot and 78.6 ns at ff_hot, the differential margin is 65.3 degrees at ff_cold and 65.8 at ff_hot (``loop``), and the model agreement at ss_hot is 10.9% (``model --corner ss_hot``). Note that the nodesets of the driver's benches carry the DAC's inner nodes, so ``scripts/make_nodesets.py`` must run again whenever those node names change.
+With the DAC connected, every driver row that the first cut moved holds: ``signoff sim signoff/driver.toml settle`` reads 96.5 ns at tt, 101.6 ns at ss_cold, 100.4 ns at ss_hot and 78.6 ns at ff_hot, the differential margin is 65.3 degrees at ff_cold and 65.8 at ff_hot (``loop``), and the model agreement at ss_hot is 10.9% (``model --corner ss_hot``). The first ``make trim-record`` of the second cut stopped at ss_cold sample 9, where raising t1 moved the offset up by 126 uV instead of down by about 74 uV. The op of that one code had converged with the M nodes 0.13 mV off their neighbours' level, which the default reltol of 1e-3 allows in a loop of this gain. With reltol = 1e-5 and vntol = 10 nV the same deck read 75.0 uV for t1, within 1.3 uV of a run at reltol = 1e-6, at about twice the CPU time. Both DC decks that read the weights (``benches/trim_dac.sp`` and the trim record's) now carry these tolerances.
+
+Note that the nodesets of the driver's benches carry the DAC's inner nodes, so ``scripts/make_nodesets.py`` must run again whenever those node names change.
 
 The transistor search of ``signoff sim signoff/driver.toml trim`` leaves 6.1 uV (ff_cold) to 25.7 uV (ff_hot) at the five corners and 2.3 to 19.0 uV on three mismatch samples at tt, whose untrimmed offsets lie up to 2.9 mV from the reset level. After power-down and a second wake, the offset over the first microsecond after ready is 5.7 to 25.0 uV at the corners and 3.2 to 20.5 uV on the samples. The search takes 21.8 us from trim to trim_done.

@@ -86,8 +86,8 @@ The latch takes its sign at its rising edge, at the end of the last whole period
 ends the decide cycle, which also applies the next trial code or the final code.
 
 A short decision takes 91 cycles (1.82 us) and each of the last two takes 155 cycles (3.10 us), so a search takes
-1038 cycles from its first trial to its last decision. The settle phase covers the DAC, which settles in about 100 ns
-behind its cascodes, and the driver's loop. The parameters of ``offset_trim`` change these counts, and
+1038 cycles from its first trial to its last decision. The settle phase covers the DAC and the driver's loop. The settling
+of a trial code was not measured on its own, and the transistor search meets its rows with 16 cycles. The parameters of ``offset_trim`` change these counts, and
 ``driver_control`` passes them through.
 
 =================  ===============  =========================================================
