@@ -25,10 +25,10 @@ A fully differential, duty-cycled driver for the successive-approximation conver
 | output_stage | circuits/output_stage.spice | free class-AB output with Cbat, Rlarge and Rc-Cc Miller compensation, preset and power-down switches |
 | cmfb | circuits/cmfb.spice | output common-mode sense and NMOS pair with its own resistive local CMFB |
 | trim_sense | circuits/trim_sense.spice | chopped sense amplifier of the offset-trim mode: input chopper, cascoded pair with auto-zero, output chopper, integrating capacitors, clocked latch (Offset-trim sense cell, in doc/) |
-| trim_dac | circuits/trim_dac.spice | current DAC into the M nodes with redundant bit weights: PMOS bit sources on one gate line set by vref_lo over core-type res_high_po, a divider for t4 down to the half element, steering switches joined on one cascode per side, power-down clamps |
-| amplifier, driver, feedback | circuits/amplifier.spice, circuits/driver.spice | the eight leaves with three pairs of break-point ports (cm_out and cm_ctrl, gcn_n and gcn_n_gate, gcp_n and gcp_n_gate) that the driver joins, and the trim pins t0 to t9, trim_on, chop, integrate, latch and decision; the feedback network of Rin, Rf and the lead capacitors Cf |
+| trim_dac | circuits/trim_dac.spice | current DAC into the M nodes with redundant bit weights: PMOS bit sources on one gate line set by vref_lo over core-type res_high_po, a divider for t4 down to the half element, steering switches joined on one cascode per side, power-down clamps (design notes, Trim DAC, second cut) |
+| amplifier, driver, feedback | circuits/amplifier.spice, circuits/driver.spice | the eight leaves with three pairs of break-point ports (cm_out and cm_ctrl, gcn_n and gcn_n_gate, gcp_n and gcp_n_gate) that the driver joins, and the trim pins t0 to t9, t_half, trim_on, chop, integrate, latch and decision; the feedback network of Rin, Rf and the lead capacitors Cf |
 | wake_sequencer | logic/wake_sequencer.sv | 2-flop synchroniser, preset count (56 cycles), ready 12 cycles after release |
-| offset_trim | logic/offset_trim.sv | successive-approximation search of the trim code with a half-LSB shift, chop, integrate and latch timing, code held through power-down (Offset trim logic, in doc/) |
+| offset_trim | logic/offset_trim.sv | sign search of the redundant trim bits with the half element switched on at the end, chop, integrate and latch timing, code held through power-down (Offset trim logic, in doc/) |
 | driver_control | logic/driver_control.sv | control top of wake_sequencer and offset_trim, built by the OpenROAD flow |
 | driver_model | model/driver_model.sv | real-number model of the driver for long converter records, with gain, GBW, second pole, slew, offset, pole-zero pair, input pole, wake-up, trim code and sense decision |
 
@@ -96,7 +96,7 @@ The input stage, AuxN and AuxP are drawn (`layout/draw_core.py`, picture in `doc
 | AuxN doublet settling | 100 ns | 51.9 ns (ss_hot) | 55.6 ns (tt) |
 | AuxP doublet settling | 100 ns | 44.3 ns (ss_hot) | 46.4 ns (ss_hot) |
 
-The three drawn cells have their own configurations (`signoff/input_stage.toml`, `signoff/aux_n.toml`, `signoff/aux_p.toml`), each with one row on the extracted cell: input-stage settling, the AuxN margin and the AuxP margin. Crossing corners (in doc/) holds the shortest bench of each block, and the model bench, at the crossing corners that the four corners leave out; it was made at commit 074f49f, before ff_hot joined the corners, and has not been run again. Offset split gives the offset split by device, and Operating point the headroom of every stacked device. The model, its equations and its agreement are in Driver model, its long record in Model record, and the sequencer's flow in Wake sequencer flow. The trim mode is described in the datasheet's Offset trim section, Offset trim logic and Offset-trim sense cell. Open in `signoff/pending`: the brief excursions beyond the rails at power-up (`preset_kick`, after three recorded attempts), signoff's "schematic" label on extracted figures (`extracted_mark`, a tool row), the trim DAC's start-up and M-node load with every trim row that needs the DAC, which is not connected to the M nodes in this release, and the 30-sample transistor search (`trim_sweep`).
+The three drawn cells have their own configurations (`signoff/input_stage.toml`, `signoff/aux_n.toml`, `signoff/aux_p.toml`), each with one row on the extracted cell: input-stage settling, the AuxN margin and the AuxP margin. Crossing corners (in doc/) holds the shortest bench of each block, and the model bench, at the crossing corners that the four corners leave out; it was made at commit 074f49f, before ff_hot joined the corners, and has not been run again. Offset split gives the offset split by device, and Operating point the headroom of every stacked device. The model, its equations and its agreement are in Driver model, its long record in Model record, and the sequencer's flow in Wake sequencer flow. The trim mode is described in the datasheet's Offset trim section, Offset trim logic and Offset-trim sense cell. Open in `signoff/pending`: the brief excursions beyond the rails at power-up (`preset_kick`, after three recorded attempts) and signoff's "schematic" label on extracted figures (`extracted_mark`, a tool row).
 
 ## Sign-off
 
@@ -112,6 +112,8 @@ make test       # unit tests, the sequencer co-simulation test, signoff run, the
 make plots      # the datasheet's plots, from signoff sim runs of the settle, loop and wake benches
 make datasheet  # the datasheet's figure table, from the last signoff run of signoff/driver.toml
 make model-record  # the model in a 16384-sample converter record, about 4 minutes in Icarus
+make trim-record   # the trim record over 30 samples at every corner
+make trim-sweep    # the transistor search on 30 samples at tt, about four CPU hours, outside CI
 make flow       # the sequencer through the OpenROAD flow into build/flow
 ```
 
