@@ -46,8 +46,9 @@ rswn outn samn 100
 csn samn 0 10p
 
 * the search ends near 22.3 us; the output is read from 23.4 to 23.9 us, and again over the first
-* microsecond after ready rises on the second wake, near 27.3 us
-.tran 0.2n 28600n 0 0.5n
+* microsecond after ready rises on the second wake, near 27.3 us. a 1 ns step reads the same
+* offsets as 0.5 ns to 0.1 uV
+.tran 0.2n 28600n 0 1n
 
 .control
 save v(vdd) v(trim) v(ready) v(trim_done) v(samp) v(samn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)

@@ -57,8 +57,8 @@ xmoff_casg casg power_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 
 xmoff_jp join_p power_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmoff_jn join_n power_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* bit sources, about 8.6 nA per LSB; each bit has at least 8 um2 for about 5% sigma at -40 C,
-* so t5 to t7 are stacks of two or three devices
+* bit sources, about 8.6 nA per LSB; t9 to t5 have at least 8 um2 each for about 5% sigma at
+* -40 C, so t5 to t7 are stacks of two or three devices
 xmu9 d9 gate vdd vdd sky130_fd_pr__pfet_01v8 w=19.4 l=1 nf=7 ad=5.63 as=5.63 pd=39.8 ps=39.8
 xmu8 d8 gate vdd vdd sky130_fd_pr__pfet_01v8 w=10.4 l=1 nf=4 ad=3.02 as=3.02 pd=21.8 ps=21.8
 xmu7a d7 gate u7 vdd sky130_fd_pr__pfet_01v8 w=10.9 l=1 nf=4 ad=3.16 as=3.16 pd=22.8 ps=22.8

@@ -465,7 +465,7 @@ The second cut sources current from vdd into the M nodes through PMOS devices, w
 
 The nominal weights are 1, 1.5, 2.5, 4.5, 8, 15, 27, 49, 89 and 162 LSB for t0 to t9, and 0.5 LSB for the half element, 360.5 LSB in all. Every weight is below one LSB plus the sum of the lower weights, so a sign search ends next to its target from either side. The reset code (t9, t5, t2 and t_half high) is the level nearest zero.
 
-Two facts of the kit shaped the sizes. Narrow pfet fingers carry more current per um of width than wide ones, so width ratios only hold between devices drawn as counts of identical fingers, which is why every device on the gate line is l = 1 with fingers of 1.5 to 3 um. Note also that ngspice integrates the stacked sources poorly at large time steps. At a 2 ns maximum step they kept a numerical tail of a few percent for microseconds, so every transient that carries the DAC (the start-up testbench and the driver's benches) holds its maximum step at 0.5 ns.
+Two facts of the kit shaped the sizes. Narrow pfet fingers carry more current per um of width than wide ones, so width ratios only hold between devices drawn as counts of identical fingers, which is why every device on the gate line is l = 1 with fingers of 1.5 to 3 um. Note also that ngspice integrates the stacked sources poorly at large time steps. At a 2 ns maximum step they kept a numerical tail of a few percent for microseconds, so the start-up testbench and the driver's benches hold their maximum step at 0.5 ns. The trim bench, the longest of them, runs at 1 ns, where ``signoff sim signoff/driver.toml trim --corner tt,ss_cold,ff_hot --samples 0`` read every trimmed and second-wake offset within 0.1 uV of the 0.5 ns run, and each run took about 7 minutes with three at once. ``make trim-sweep`` ran before that change, at 0.5 ns.
 
 .. list-table:: Weights at the driver's input (``signoff sim signoff/driver.toml trim_dac --corner CORNER``)
    :header-rows: 1
@@ -507,12 +507,16 @@ Two facts of the kit shaped the sizes. Narrow pfet fingers carry more current pe
      - 52.9 uV
      - 26.9 uV
 
-Over 8 mismatch samples at tt the range is 8.40 mV or more, the resolution 53.2 uV at worst and the smallest margin 16.7 uV. Every bit's weight spreads by 6 to 8% sigma (t0 by 3.66 uV, 7.4%), more than the 5% that the bit devices were sized for and about alike for every bit. That points to a share common to all bits, from the reference amplifier's offset and the resistor, which scales the LSB and not the margins. The drift of a nominal part trimmed at 27 C is +69.7 uV at -40 C and -24.3 uV at 125 C (tt), and over the samples -127 to +77 uV and -91 to +29 uV.
+Over 8 mismatch samples at tt (``signoff run signoff/driver.toml`` on the clean clone that the README names) the range is 8.47 mV or more, the resolution 59.9 uV at worst (sample 4) and the smallest margin 15.6 uV. Each bit's weight spreads by 6.1% (t9) to 10.7% (the half element) sigma, of which about 6% is common to every bit: relative to the sum of all weights, t9 spreads by 1.0%, t5 to t8 by 1.7 to 3.2%, t2 to t4 by 3.2 to 4.7%, and t1, t0 and the half element by 5.3, 7.2 and 8.0%. A common share, such as the reference amplifier's offset or the resistor's, scales the LSB and not the margins. t5 to t9 hold 8 um2 or more each and stay below the 5% target, but the divider's fingers of 1.5 um by 1 um give t0 and t1 only 3 and 4.5 um2, so they and the half element miss it, and the resolution over the samples is within 2.6 uV of its 62.5 uV bound. Larger divider fingers would cost gate-line charge time and were not tried. The drift of a nominal part trimmed at 27 C is +69.8 uV at -40 C and -24.3 uV at 125 C (tt), and over the samples -183 to +117 uV and -67 to +89 uV.
 
-The reference diode carries about the current of the whole array, so the gate line charges from vdd in about 0.2 us, 10% to 99% of its swing (0.195 us at ss_cold, ``signoff sim signoff/driver.toml trim_dac_start --corner ss_cold``). With every pin high, the current is within 1% of its final value 0.37 us (ff_cold) to 0.92 us (ss_cold) after power_on rises and within 0.1% by 0.99 us, and the error 1.2 us after power_on is 0.003% at worst. Each M node sees 1.75 to 2.96 fF over the codes and corners (``trim_dac_load``) against 30 fF for the first cut's 92 to 272 fF, and the powered-down DAC draws 0.0011 uA or less.
+The reference diode carries about the current of the whole array, so the gate line charges from vdd in about 0.2 us, 10% to 99% of its swing (0.195 us at ss_cold, ``signoff sim signoff/driver.toml trim_dac_start --corner ss_cold``). With every pin high, the current is within 1% of its final value 0.37 us (ff_cold) to 0.92 us (ss_cold) after power_on rises and within 0.1% by 0.99 us, and the error 1.2 us after power_on is 0.003% at worst. Each M node sees 2.03 to 2.96 fF at the reset code and with every bit on its side (``trim_dac_load``), against 30 fF and the first cut's 92 to 272 fF, and the powered-down DAC draws 0.0011 uA or less.
 
-With the DAC connected, every driver row that the first cut moved holds: ``signoff sim signoff/driver.toml settle`` reads 96.5 ns at tt, 101.6 ns at ss_cold, 100.4 ns at ss_hot and 78.6 ns at ff_hot, the differential margin is 65.3 degrees at ff_cold and 65.8 at ff_hot (``loop``), and the model agreement at ss_hot is 10.9% (``model --corner ss_hot``). The first ``make trim-record`` of the second cut stopped at ss_cold sample 9, where raising t1 moved the offset up by 126 uV instead of down by about 74 uV. The op of that one code had converged with the M nodes 0.13 mV off their neighbours' level, which the default reltol of 1e-3 allows in a loop of this gain. With reltol = 1e-5 and vntol = 10 nV the same deck read 75.0 uV for t1, within 1.3 uV of a run at reltol = 1e-6, at about twice the CPU time. Both DC decks that read the weights (``benches/trim_dac.sp`` and the trim record's) now carry these tolerances.
+With the DAC connected, every driver row that the first cut moved holds in the clean-clone run: settling reads 96.7 ns at tt, 101.6 ns at ss_cold, 100.4 ns at ss_hot and 78.6 ns at ff_hot, the differential margin is 65.3 degrees at ff_cold and 65.8 at ff_hot, and the model agreement is 12.2% at worst (ff_cold) and 10.9% at ss_hot. The first ``make trim-record`` of the second cut stopped at ss_cold sample 9, where raising t1 moved the offset up by 126 uV instead of down by about 74 uV. The op of that one code had converged with the M nodes 0.13 mV off their neighbours' level, which the default reltol of 1e-3 allows in a loop of this gain. With reltol = 1e-5 and vntol = 10 nV the same deck read 75.0 uV for t1, within 1.3 uV of a run at reltol = 1e-6, at about twice the CPU time. Both DC decks that read the weights (``benches/trim_dac.sp`` and the trim record's) now carry these tolerances.
 
 Note that the nodesets of the driver's benches carry the DAC's inner nodes, so ``scripts/make_nodesets.py`` must run again whenever those node names change.
 
-The transistor search of ``signoff sim signoff/driver.toml trim`` leaves 6.1 uV (ff_cold) to 25.7 uV (ff_hot) at the five corners and 2.3 to 19.0 uV on three mismatch samples at tt, whose untrimmed offsets lie up to 2.9 mV from the reset level. After power-down and a second wake, the offset over the first microsecond after ready is 5.7 to 25.0 uV at the corners and 3.2 to 20.5 uV on the samples. The search takes 21.8 us from trim to trim_done.
+In the clean-clone run the transistor search of the ``trim`` bench leaves 6.1 uV (ff_cold) to 25.7 uV (ff_hot) at the five corners and 0.4 to 33.8 uV on three mismatch samples at tt. After power-down and a second wake, the offset over the first microsecond after ready is 5.7 to 25.0 uV at the corners and 3.1 to 35.6 uV on the samples. The search takes 21.8 us from trim to trim_done.
+
+``make trim-sweep`` runs the same search on 30 mismatch samples at tt. Its first eight runs (the nominal part and samples 1 to 7) ran out of signoff's 30-minute time-out while other benches shared the eight cores, and ``signoff sim signoff/driver.toml trim --corner tt --samples 7`` ran them again alone in about 17 minutes. Over the 30 samples the trimmed offset has a sigma of 22.3 uV, a mean of -9.2 uV and a worst sample of 52.2 uV (sample 29), and after power-down and a second wake 22.5 uV and 55.4 uV. The sense cell's blanking devices (section "Sense cell threshold and noise at ss_cold") shifted the mismatch draws of the DAC, which is listed after it, so sample numbers before and after that change are different parts, and every sample figure here is from after it.
+
+The trim record at tt in the clean-clone run reads a sigma of 15.0 uV and a worst sample of 31.9 uV over the same 30 sample numbers. Sample by sample, 19 of the 30 end within 5 uV of the transistor search (15 of them within 0.4 uV, the same final code), and 11 end one decision apart, 15 to 58 uV away: about one t0 weight, or the difference of t1 and t0. So the record reproduces the search where the last decisions are clear, and it reads about two thirds of the transistors' spread. The sense cell's own threshold cannot explain the difference, because its sigma is 0.7 uV at tt. The record also takes the sense threshold from the sense cell alone, whose mismatch draws differ from those of the same cell inside the driver, because the draws follow the order of the netlist. What moves the last decisions in the transistor search (the settling of a trial code in 16 cycles, or the chopper's charge on the summing nodes while the driver's loop runs) was not isolated, and the record's 30-sample rows should be read with the sweep's figures beside them.

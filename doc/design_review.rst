@@ -356,8 +356,8 @@ The plan of the chopped offset-trim mode was read against the specification and 
      - a transistor search over 30 samples does not fit in CI
      - serious
      - the transistor search at five corners and three samples at tt (bench ``trim``); the 30-sample statistic from the trim record, the model fed with each sample's offset, DAC weight and sense threshold from its own transistor runs; ``make trim-record`` at every corner and ``make trim-sweep`` for the 30-sample transistor search
-     - open
-     - with the DAC connected: trim_record at tt, sigma 18.7 uV and worst 35.8 uV over 30 samples, noiseless; the transistor search (``signoff run signoff/driver.toml`` at commit 7b5fd73) ended 3.9 to 8.7 mV off at the five corners, because the DAC's current was still ramping. The DAC is now off the M nodes and the trim rows that need it stand in ``signoff/pending``
+     - fixed
+     - with the first DAC the transistor search ended 3.9 to 8.7 mV off at the five corners. With the second cut, ``make trim-sweep`` (the 30-sample transistor search at tt) read a sigma of 22.3 uV and a worst sample of 52.2 uV, and 22.5 and 55.4 uV from ready on after a second wake; its first eight runs ran out of signoff's 30-minute time-out on a loaded machine and were run again alone (``signoff sim signoff/driver.toml trim --corner tt --samples 7``). The trim record at tt in the clean-clone run: sigma 15.0 uV, worst 31.9 uV; 19 of the 30 samples end within 5 uV of the transistor search and 11 one decision apart (design notes, section "Trim DAC, second cut")
 
 Findings of the trim-mode build
 -------------------------------
@@ -431,7 +431,7 @@ The landed trim mode was read with its first DAC, which stood off the M nodes. T
      - serious
      - ``offset_trim.sv`` keeps or clears bits only; the half element is its own pin, off in every trial and on at the end; reset to RESET_CODE, the code nearest zero; per-bit weights in the model and the trim record
      - fixed
-     - the unit tests, the sequencer co-simulation test (with its planted fault) and the trim record run in ``make test``; ``trim_record`` at tt: sigma 21.3 uV and worst 54.7 uV over 30 samples, and the nominal record 20.33 uV against 20.33 uV from the transistor search
+     - the unit tests, the sequencer co-simulation test (with its planted fault) and the trim record run in ``make test``; ``trim_record`` at tt in the clean-clone run: sigma 15.0 uV and worst 31.9 uV over 30 samples, and the nominal record 20.33 uV against 20.33 uV from the transistor search
    * - T10
      - an LSB unit in weak inversion matches at 15%, not 5%
      - serious
