@@ -150,7 +150,7 @@ The untrimmed offset (2 mV sigma at the driver's input) is to be trimmed in the 
 
 A rising edge of ``trim`` while ready is high starts a search, and an edge while the driver wakes is held until ready rises. ready falls at the start of the search and rises again 12 cycles after the last decision, when trim_done is high. A request during a search is ignored. If enable falls during a search, the search stops, the last completed code returns and the driver powers down. Each of the ten decisions settles its trial code for 16 cycles, resets and auto-zeroes the sense cell for 8 cycles and integrates four chop periods (fchop = 3.125 MHz), eight for the last two decisions, before the latch takes the sign. The search takes 21.8 us from a trim request during the wake-up to trim_done (``trim_time``), of which 20.8 us is the search itself.
 
-The DAC sources current from vdd into the M nodes. Its unit current is vref_lo over a resistor of the bias core's kind, so the LSB tracks the input pair's transconductance. The figures below are from ``signoff sim signoff/driver.toml trim_dac``, ``trim_dac_start``, ``trim``, ``trim_record`` and ``make trim-sweep`` at the commit that the README names.
+The DAC sources current from vdd into the M nodes. Its unit current is vref_lo over a resistor of the bias core's kind, so the LSB tracks the input pair's transconductance. The figures below are from the ``trim_dac``, ``trim_dac_start``, ``trim_dac_load``, ``trim`` and ``trim_record`` benches of the clean-clone run that the README names, and from ``make trim-sweep``.
 
 .. list-table::
    :header-rows: 1
@@ -159,42 +159,42 @@ The DAC sources current from vdd into the M nodes. Its unit current is vref_lo o
      - Figure
      - Condition
    * - range at the driver's input, from the reset code
-     - +/- 9.33 mV or more nominal, 8.40 mV at worst over 8 samples at tt
+     - +/- 9.33 mV or more nominal, 8.47 mV at worst over 8 samples at tt
      - bound +/- 8 mV
    * - weight of t0 (the LSB) at the driver's input
      - 47.0 to 52.9 uV over the five corners
      - printed
    * - resolution, the largest gap between neighbouring levels
-     - 52.9 uV nominal at worst (ff_hot), 53.2 uV at worst over 8 samples at tt
+     - 52.9 uV nominal at worst (ff_hot), 59.9 uV at worst over 8 samples at tt
      - bound 62.5 uV
    * - smallest redundancy margin
-     - 23.2 uV nominal, 16.7 uV over 8 samples at tt
+     - 23.2 uV nominal, 15.6 uV over 8 samples at tt
      - 0 or more
    * - DAC current within 0.1% after power_on
      - 0.43 to 0.99 us
      - bound 3 us, and 1% at 1.2 us
    * - load on each M node
-     - 1.75 to 2.96 fF
+     - 2.03 to 2.96 fF
      - bound 30 fF
    * - drift of a nominal part trimmed at 27 C
-     - +69.7 uV at -40 C, -24.3 uV at 125 C (tt)
+     - +69.8 uV at -40 C, -24.3 uV at 125 C (tt)
      - printed
    * - drift of a mismatch sample trimmed at 27 C
-     - -127 to +77 uV at -40 C, -91 to +29 uV at 125 C, over 8 samples at tt
+     - -183 to +117 uV at -40 C, -67 to +89 uV at 125 C, over 8 samples at tt
      - printed
    * - offset after a transistor search, nominal part
      - 6.1 to 25.7 uV over the five corners
      - bound 200 uV
    * - offset after a transistor search, 3 samples at tt
-     - 2.3 to 19.0 uV, untrimmed up to 2.9 mV
+     - 0.4 to 33.8 uV
      - bound 200 uV
    * - offset from ready on after power-down and a second wake
-     - 5.7 to 25.0 uV nominal, 3.2 to 20.5 uV on the 3 samples
+     - 5.7 to 25.0 uV nominal, 3.1 to 35.6 uV on the 3 samples
      - bound 200 uV
    * - trimmed offset over 30 samples at tt, noiseless (trim record)
      - sigma 15.0 uV, worst 31.9 uV
      - bounds 80 uV sigma, 200 uV worst
-   * - trimmed offset over 30 samples at tt, transistor search (``make trim-sweep``)
+   * - trimmed offset over 30 samples at tt, transistor search (``make trim-sweep`` at commit ec364a8)
      - sigma 22.3 uV, worst 52.2 uV, mean -9.2 uV; after a second wake sigma 22.5 uV, worst 55.4 uV
      - bounds 80 uV sigma, 200 uV worst
 

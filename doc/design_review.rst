@@ -345,7 +345,7 @@ The plan of the chopped offset-trim mode was read against the specification and 
      - serious
      - the unit current is vref_lo over a resistor of the bias core's kind, so it follows the pair's transconductance; the drift of a part trimmed at 27 C printed at both ends of the range
      - fixed
-     - first cut, ``signoff sim signoff/driver.toml trim_dac``: LSB 42.97 to 44.32 uV over the five corners (ratio 1.03). Second cut, connected: t0 47.0 to 52.9 uV over the five corners (ratio 1.13), range 9.33 mV or more; drift of a nominal part +69.7 uV at -40 C and -24.3 uV at 125 C, of 8 samples -127 to +77 uV at -40 C and -91 to +29 uV at 125 C
+     - first cut, ``signoff sim signoff/driver.toml trim_dac``: LSB 42.97 to 44.32 uV over the five corners (ratio 1.03). Second cut, connected: t0 47.0 to 52.9 uV over the five corners (ratio 1.13), range 9.33 mV or more; drift of a nominal part +69.8 uV at -40 C and -24.3 uV at 125 C, of 8 samples -183 to +117 uV at -40 C and -67 to +89 uV at 125 C
    * - T4
      - chopper switches on sp and sn that hold about 0.9 V when off leak through Rf at ff_hot
      - serious
@@ -396,7 +396,7 @@ Three faults were found while the trim cells were built and joined to the driver
 Review of the trim-mode landing
 -------------------------------
 
-The landed trim mode was read with its first DAC, which stood off the M nodes. T6 to T8 are the first cut's failures, and T9 to T11 were found in the plan of the second cut. The second cut (design notes, section "Trim DAC, second cut") answers all six, and each has its run below. The runs use the drawn core extracted and the trim cells on their schematics.
+The landed trim mode was read with its first DAC, which stood off the M nodes. T6 to T8 are the first cut's failures, and T9 to T11 were found in the plan of the second cut. The second cut (design notes, section "Trim DAC, second cut") answers all six, and each has its run below. The figures are from the clean-clone run that the README names, unless a row names another run, with the drawn core extracted and the trim cells on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -419,13 +419,13 @@ The landed trim mode was read with its first DAC, which stood off the M nodes. T
      - serious
      - the steering switches of each side join on one node, and one PMOS cascode (w = 4, l = 0.5) per side feeds the M node
      - fixed
-     - ``trim_dac_load``: 1.75 to 2.96 fF over the codes and corners against 30 fF; ``make op-table``: cascode VDS - VDSsat 870 mV at ss_cold, t9 source 196 mV; ``settle``: 101.6 ns at ss_cold and 96.5 ns at tt with the DAC connected
+     - ``trim_dac_load``: 2.03 to 2.96 fF at the reset code and with every bit on one side, at the five corners, against 30 fF; ``make op-table``: cascode VDS - VDSsat 870 mV at ss_cold, t9 source 196 mV; ``settle``: 101.6 ns at ss_cold and 96.7 ns at tt with the DAC connected
    * - T8
      - binary carries need the units matched to a fraction of a percent (67.3 uV step in one of 8 samples)
      - serious
      - ten bits of redundant weight (1 to 162 LSB, radix near 1.8) and a plain sign search; resolution and redundancy margin rows in place of the carry rows
      - fixed
-     - ``trim_dac``: resolution 47.0 to 52.9 uV at the five corners and 53.2 uV at worst over 8 samples at tt against 62.5 uV; smallest margin 23.2 uV at the corners and 16.7 uV over the samples
+     - ``trim_dac``: resolution 47.0 to 52.9 uV at the five corners and 59.9 uV at worst over 8 samples at tt against 62.5 uV; smallest margin 23.2 uV at the corners and 15.6 uV over the samples
    * - T9
      - the logic added 1 to a binary code, so with sub-binary weights a carry stepped backwards
      - serious
@@ -436,8 +436,8 @@ The landed trim mode was read with its first DAC, which stood off the M nodes. T
      - an LSB unit in weak inversion matches at 15%, not 5%
      - serious
      - each bit its own device or stack of at least 8 um2; t4 to t0 and the half element as counts of identical fingers under one divider source
-     - fixed, spread above the sizing target
-     - ``trim_dac`` over 8 samples at tt: every bit's weight spreads by 6 to 8% sigma, alike for every bit, so the margins hold (16.7 uV or more)
+     - fixed for t5 to t9, open for the smallest bits
+     - ``trim_dac`` over 8 samples at tt: relative to the sum of the weights, t9 to t2 spread by 1.0 to 4.7% sigma, but t1, t0 and the half element, whose divider fingers hold 1.5 to 4.5 um2, by 5.3, 7.2 and 8.0%; the margins hold (15.6 uV or more) and the resolution (59.9 uV at worst) is within 2.6 uV of its bound
    * - T11
      - the gate line slews, and a small-signal time constant hides it
      - serious

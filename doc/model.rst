@@ -148,7 +148,7 @@ Every parameter is a module parameter with its unit in its name. The defaults ar
 
 The loop gain is measured by Middlebrook's method, with a voltage injected in series between each summing node and its amplifier pin and then a current injected into the summing node. Near the crossover the amplifier's input capacitance is not small against the impedance of the summing node, so the voltage ratio alone reads too much gain and phase there (with the first Miller resistor, 85.9 degrees of margin at tt against 49.3 degrees from both injections, in the same run). With both injections the closed-loop response divided by T/(1+T) is a single pole at 16.5 MHz at tt (a fit of a pole and a zero from 0.3 MHz to the crossover puts the zero beyond any frequency of interest), which is the lead network's pole that INPUT_POLE_HZ carries.
 
-No parameter is taken from the transistor step that the agreement is judged on. The model bench runs without mismatch, so the nominal circuit's offset is that of the trim DAC at its reset code (24.9 uV at tt). A sample of the offset can be given to OFFSET_V by hand.
+No parameter is taken from the transistor step that the agreement is judged on. The model bench runs without mismatch, so the nominal circuit's offset is that of the trim DAC at its reset code (28.9 uV at tt in the clean-clone run that the README names). A sample of the offset can be given to OFFSET_V by hand.
 
 Power-down, preset and wake-up
 ------------------------------

@@ -18,7 +18,7 @@ Flow settings
 -------------
 
 Yosys reads the SystemVerilog with its own reader and maps it with the flow's default script. The floorplan aims at
-30% core utilization, which gives a die 113.8 um square, and placement runs at a density of 0.6. Every timing repair
+30% core utilization, which gives a die 109.7 um square, and placement runs at a density of 0.6. Every timing repair
 sees two Liberty corners at once, ss_100C_1v60 as the slow corner and ff_n40C_1v95 as the fast one, which are the
 slow and fast corners that signoff takes for sky130hd. The repair after clock tree synthesis is moved into a step of
 its own (``flow/sequencer/post_cts.tcl``). It reads the constraints again once the tree exists, so that the port
@@ -52,37 +52,37 @@ the committed constraints with the derate, and fails when ``check_setup`` finds 
 path is timed. The violation count is taken from the detailed router's report ``5_route_drc.rpt`` and must agree with
 the router's last count in its log.
 
-The figures come from ``bash scripts/sequencer_flow.sh`` in a clean clone of commit 4de493e with an empty HOME.
-``make flow`` in the working tree and ``signoff sim signoff/driver.toml sequencer_flow`` gave the same figures, and
-the latter met all five rows.
+The figures come from the ``sequencer_flow`` bench of ``signoff run signoff/driver.toml`` in the clean-clone run
+that the README names, which met all five rows.
 
 ======================  =========  ========
 figure                  limit      value
 ======================  =========  ========
-setup_slack_slow_ns     0 or more  9.436
-hold_slack_slow_ns      0 or more  0.617
-setup_slack_fast_ns     0 or more  13.764
-hold_slack_fast_ns      0 or more  0.154
+setup_slack_slow_ns     0 or more  13.186
+hold_slack_slow_ns      0 or more  0.628 
+setup_slack_fast_ns     0 or more  14.773
+hold_slack_fast_ns      0 or more  0.158 
 route_violations        0          0
 ======================  =========  ========
 
-The worst setup path at both corners runs from decision through the keep logic of the search into trim_code[7]. The
-worst hold path at both corners is the second stage of the enable synchroniser. The release of rst_n leaves 13.2 ns of
-recovery slack at the slow corner and 0.80 ns of removal slack. The flow's own final report reads 9.44 ns of setup
-slack with both corners loaded together.
+The worst setup path at the slow corner runs from decision through the keep logic of the search into trim_code[8]
+(13.186 ns). At the fast corner the worst setup-type check is the recovery of a search counter after the release of
+rst_n (14.773 ns), and the decision path follows at 14.951 ns. The worst hold path at both corners is the second stage
+of the enable synchroniser. The release of rst_n leaves 13.25 ns of recovery slack at the slow corner, and 0.80 ns
+(slow) and 0.45 ns (fast) of removal slack.
 
-Synthesis gives 411 cells of 3751 um2. The routed block holds 440 logic cells of 4250 um2, which with the tap cells
-fill 37% of the core, along with 1218 fill cells. The areas are the cells' LEF sizes.
+Synthesis gives 368 cells of 3478 um2. The routed block holds 399 logic cells of 3976 um2 (4151 um2 with the tap
+cells, 37% of the core), along with 1085 fill cells. The areas are the cells' LEF sizes.
 
 ==============================  =====  ===========
 cells                           count  area (um2)
 ==============================  =====  ===========
-sequential                      67     1680.4
-combinational                   309    1910.6
-inverters                       16     75.1
-clock buffers                   10     229.0
-buffers, synthesis and repair   38     355.3
-tap cells                       168    210.2
+sequential                      68     1711.6
+combinational                   263    1611.6
+inverters                       23     127.6
+clock buffers                   9      225.2
+timing repair buffers           36     300.3
+tap cells                       140    175.2
 ==============================  =====  ===========
 
 What the flow does not cover

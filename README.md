@@ -42,46 +42,54 @@ The input stage, AuxN and AuxP are drawn (`layout/draw_core.py`, picture in `doc
 
 | Figure | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| settling, 1.6 V step, typical | 200 ns | 94.0 ns | tt | met, extracted core |
-| settling, 1.6 V step | 200 ns | 99.1 ns | ss_hot | met, extracted core |
-| settling on 30 mismatch samples | 200 ns | 114.4 ns | tt | met, extracted core |
-| settling tail from 200 ns, nominal and 30 samples | 0.4 mV | 0.158, 0.179 mV | ff_hot, tt | met, extracted core |
+| settling, 1.6 V step, typical | 200 ns | 96.7 ns | tt | met, extracted core |
+| settling, 1.6 V step | 200 ns | 101.6 ns | ss_cold | met, extracted core |
+| settling on 30 mismatch samples | 200 ns | 118.6 ns | tt | met, extracted core |
+| settling tail from 200 ns, nominal and 30 samples | 0.4 mV | 0.163, 0.192 mV | ff_hot, tt | met, extracted core |
 | wake-up from enable | 2000 ns | 1249 ns | ss_hot | met, extracted core |
-| output error from ready on | 0.8 mV | 0.059 mV | ff_hot | met, extracted core |
-| DC open-loop gain (and 130 dB stretch) | 105 dB | 154.4 dB | ff_hot | met, extracted core |
-| differential phase margin | 60 deg | 65.0 deg | ff_cold | met, extracted core |
-| common-mode phase margin | 60 deg | 75.5 deg | ff_hot | met, extracted core |
-| AuxN loop phase margin | 45 deg | 68.2 deg | ff_cold | met, extracted core |
-| AuxP loop phase margin | 45 deg | 51.2 deg | ff_cold | met, extracted core |
-| AuxN, AuxP doublet settling | 100 ns | 55.9, 47.3 ns | tt, ss_hot | met, extracted core |
-| AuxN, AuxP follower loop phase margin | 45 deg | 61.2, 55.0 deg | ff_cold | met, extracted core |
-| preset state at release (o1, MON gates) | 3 mV | 2.28 mV | ff_hot | met, extracted core |
-| preset state at release (outputs) | 10 mV | 5.37 mV | ss_cold | met, extracted core |
-| preset state at release (vpre, vbn, cm_ctrl) | 10 mV | 3.98 mV | tt | met, extracted core |
+| output error from ready on | 0.8 mV | 0.060 mV | ff_hot | met, extracted core |
+| DC open-loop gain (and 130 dB stretch) | 105 dB | 155.1 dB | ff_hot | met, extracted core |
+| differential phase margin | 60 deg | 65.3 deg | ff_cold | met, extracted core |
+| common-mode phase margin | 60 deg | 75.4 deg | ff_cold | met, extracted core |
+| AuxN loop phase margin | 45 deg | 68.1 deg | ff_cold | met, extracted core |
+| AuxP loop phase margin | 45 deg | 60.3 deg | ff_cold | met, extracted core |
+| AuxN, AuxP doublet settling | 100 ns | 56.3, 47.7 ns | tt, ss_hot | met, extracted core |
+| AuxN, AuxP follower loop phase margin | 45 deg | 61.1, 54.6 deg | ff_cold | met, extracted core |
+| preset state at release (o1, MON gates) | 3 mV | 2.12 mV | ff_hot | met, extracted core |
+| preset state at release (outputs) | 10 mV | 5.32 mV | ss_cold | met, extracted core |
+| preset state at release (vpre, vbn, cm_ctrl) | 10 mV | 3.80 mV | ff_hot | met, extracted core |
 | bias start-up after enable | 1000 ns | 497 ns | ss_hot | met, schematic |
 | bias start-up after a 10 us supply ramp | 1000 ns | 0 ns | all | met, schematic (within 1% before the ramp reaches 90%) |
-| quiescent current | 1000 uA | 673 uA | tt | met, extracted core |
+| quiescent current | 1000 uA | 672 uA | tt | met, extracted core |
 | power-down current at 125 C | 5 uA | 1.67 uA | ff_cold | met, extracted core |
-| input offset sigma, 30 seeds | 3 mV | 2.70 mV | tt | met, extracted core |
-| THD, 100 kHz, 1.6 Vpp (stretch) | -80 dBc | -118.7 dBc | tt | met, extracted core |
-| input noise at 100 kHz (reported) | | 78.5 nV/rtHz | ss_hot | extracted core, from .noise |
-| output noise, 1 kHz to 100 MHz (reported) | | 330 uVrms | ss_hot | extracted core, from .noise |
-| model against transistors, 0.05% settling time | 15% | 11.8% | ss_hot | met, model |
-| model's own settling | 200 ns | 110.7 ns | ss_hot | met, model |
+| input offset sigma, 30 seeds, untrimmed | 3 mV | 2.66 mV | tt | met, extracted core |
+| THD, 100 kHz, 1.6 Vpp (stretch) | -80 dBc | -117.9 dBc | tt | met, extracted core |
+| input noise at 100 kHz (reported) | | 78.2 nV/rtHz | ss_hot | extracted core, from .noise |
+| output noise, 1 kHz to 100 MHz (reported) | | 321 uVrms | ff_hot | extracted core, from .noise |
+| model against transistors, 0.05% settling time | 15% | 12.2% | ff_cold | met, model |
+| model's own settling | 200 ns | 111.3 ns | ss_hot | met, model |
 | logic bench around the model, failed checks | 0 | 0 | | met, Icarus |
 | control-top outputs unknown after reset | 0 | 0 | | met, Icarus |
-| control-top setup and hold slack, slow corner | 0 ns | 9.44, 0.617 ns | ss_100C_1v60 | met, routed |
-| control-top setup and hold slack, fast corner | 0 ns | 13.76, 0.154 ns | ff_n40C_1v95 | met, routed |
+| control-top setup and hold slack, slow corner | 0 ns | 13.19, 0.628 ns | ss_100C_1v60 | met, routed |
+| control-top setup and hold slack, fast corner | 0 ns | 14.77, 0.158 ns | ff_n40C_1v95 | met, routed |
 | control-top violations after detailed routing | 0 | 0 | | met, routed |
 | sense cell, wrong decisions at +/- 2 LSB, nominal and 5 samples | 0 | 0 | all | met, schematic |
-| sense cell threshold, nominal and sigma of 5 samples | 20 uV | 0.014, 9.4 uV | ss_hot, tt | met, schematic |
-| sense cell current outside trim | 0.1 uA | 0.0022 uA | ff_hot | met, schematic |
+| sense cell threshold, nominal and sigma of 5 samples | 20 uV | 0.47, 3.44 uV | ff_cold, ss_cold | met, schematic |
+| sense cell current outside trim | 0.1 uA | 0.0024 uA | ff_hot | met, schematic |
 | offset moved by attaching the sense cell | 20 uV | 0.026 uV | ff_hot | met, schematic |
-| trim time, trim to trim_done | 25 us | 22.8 us | tt | met, extracted core |
-| trimmed offset, nominal part | 200 uV | 0.30 uV | ss_hot | met only because a nominal part has no offset; the trim DAC is not connected |
-| trimmed offset, 3 samples | 200 uV | 3069 uV | tt | pending, the trim DAC is not connected |
-| trim DAC range, LSB, carries, start-up, M-node load | | | | pending (`signoff/pending`), figures with the DAC connected in the datasheet |
-| trim record, sigma and worst of 30 samples | 80, 200 uV | | tt | pending, needs the DAC; 18.7 and 35.8 uV with it connected (`make trim-record`) |
+| trim DAC range from the reset code, nominal and 8 samples | 8 mV | 9.33, 8.47 mV | ff_cold, tt | met, extracted core |
+| trim DAC resolution, nominal and 8 samples | 62.5 uV | 52.9, 59.9 uV | ff_hot, tt | met, extracted core |
+| trim DAC redundancy margin, nominal and 8 samples | 0 uV | 23.2, 15.6 uV | ss_cold, tt | met, extracted core |
+| trim DAC current at 1.2 us and 3 us after power_on | 1%, 0.1% | 0.0027, 0.0026% | ss_cold | met, schematic |
+| trim DAC gate-line charge after power_on | 0.3 us | 0.195 us | ss_cold | met, schematic |
+| trim DAC load on each M node, every bit on the side and reset code | 30 fF | 2.96, 2.65 fF | ss_hot | met, schematic |
+| trim DAC current in power-down at 125 C | 0.1 uA | 0.0010 uA | tt | met, extracted core |
+| trim time, trim to trim_done | 25 us | 21.8 us | tt | met, extracted core |
+| trimmed offset, nominal part | 200 uV | 25.7 uV | ff_hot | met, extracted core |
+| trimmed offset, 3 samples | 200 uV | 33.8 uV | tt | met, extracted core |
+| offset from ready on after power-down and a second wake, nominal and 3 samples | 200 uV | 25.0, 35.6 uV | ff_hot, tt | met, extracted core |
+| trim record, sigma and worst of 30 samples | 80, 200 uV | 15.0, 31.9 uV | tt | met, extracted core and model |
+| transistor search on 30 samples (`make trim-sweep`, outside CI), sigma and worst | 80, 200 uV | 22.3, 52.2 uV | tt | met, extracted core |
 
 `make results-table` runs the settle, loop and aux benches at the four corners with and without `--schematic` and writes the side-by-side table below to `doc/results_table.md`. It was made at commit 074f49f and has not been run again since the trim cells joined (the schematic of a drawn cell carries no wire estimates, because LVS compares it with the layout).
 
