@@ -164,7 +164,7 @@ Agreement with the transistors
 
 The model bench (``scripts/model_bench.py``, bench ``model`` in ``signoff/driver.toml``) runs four decks under ``benches/model/`` at each corner with the netlist that signoff gives, extracted where the cells are drawn: the loop (DC and ac), the bias start-up, the 2 V slew step and the 1.6 V transistor step. It writes the parameters, runs the model's own 1.6 V step in Icarus (``tests/cases/model_step_tb.sv``) with the transistor step's exact size at the driver pins, and compares the 0.05% settling times, the worse edge of each. Both are read with the settle bench's measurement, from the DC final values. The row ``model_settling_agreement`` bounds the difference at 15%, and the project's row ``model_settling`` holds the model's own settling to the specification's 200 ns. The bench takes about 30 s per corner.
 
-The figures below come from ``signoff run signoff/driver.toml`` at commit b871ffc, which ended SIGNOFF PASS.
+The figures below come from ``signoff run signoff/driver.toml`` in the clean-clone run that the README names, with the trim DAC connected, which ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -176,31 +176,37 @@ The figures below come from ``signoff run signoff/driver.toml`` at commit b871ff
      - Phase margin, deg
      - Slew, V/us
    * - tt
-     - 94.09
-     - 81.28
-     - 13.6
-     - 71.6
-     - 32.9
+     - 96.71
+     - 85.08
+     - 12.0
+     - 71.4
+     - 31.9
    * - ss_cold
-     - 95.07
-     - 98.33
-     - 3.4
-     - 76.8
-     - 24.9
+     - 101.65
+     - 103.10
+     - 1.4
+     - 76.9
+     - 23.9
    * - ss_hot
-     - 92.87
-     - 106.53
-     - 14.7
-     - 77.6
-     - 30.0
+     - 100.37
+     - 111.28
+     - 10.9
+     - 77.3
+     - 29.2
    * - ff_cold
-     - 74.25
-     - 65.62
-     - 11.6
-     - 65.4
-     - 39.1
+     - 77.42
+     - 67.99
+     - 12.2
+     - 65.3
+     - 37.8
+   * - ff_hot
+     - 78.58
+     - 72.32
+     - 8.0
+     - 65.8
+     - 44.9
 
-The model is faster than the transistors at tt and ff_cold and slower at ss_hot, so the margin to the 15% limit is thin at tt and ss_hot. The transistors overshoot after slewing by a few mV (2.4 mV at tt, 10.5 mV at ff_cold with a 1.8 kOhm Miller resistor), because the Miller resistor holds a drop while the output slews, and the model has no such term. At ss_hot the transistors' last millivolts settle faster than the model's input pole allows. The model bench at the crossing corners is in Crossing corners.
+The model is faster than the transistors at tt, ff_cold and ff_hot and slower at ss_cold and ss_hot, so the margin to the 15% limit is thin at tt, ss_hot and ff_cold. The transistors overshoot after slewing by a few mV (2.4 mV at tt, 10.5 mV at ff_cold with a 1.8 kOhm Miller resistor), because the Miller resistor holds a drop while the output slews, and the model has no such term. At ss_hot the transistors' last millivolts settle faster than the model's input pole allows. The model bench at the crossing corners is in Crossing corners.
 
 The first cut read the loop gain from the injected voltage alone and put the second pole where that reading's phase margin (82 to 91 degrees) placed it. It met the row at tt (6.4%), ss_cold (5.9%) and ss_hot (5.0%) but read 25.2% at ff_cold, where the transistors overshoot by 57 mV after slewing and ring at about 30 MHz while the model did not ring. The loop gain from both injections then gave margins of 44.0 to 54.7 degrees, below the specification's 60, and the Miller resistor was lengthened to about 1.5 kOhm (design notes, Loop gain from the injected voltage alone).
 
