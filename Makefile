@@ -11,7 +11,7 @@ include logic/logic.mk
 all: logic
 
 layout:
-	$(PYTHON_EXE) layout/draw_core.py build/gds
+	for script in $(sort $(wildcard layout/draw_*.py)); do $(PYTHON_EXE) $$script build/gds || exit 1; done
 
 settle: logic layout
 	@mkdir -p build

@@ -302,11 +302,11 @@ def resistor_unit(cell, x, y, width, length):
 class Floorplan:
     """rows stacked upwards from y = 0, each centred on x = 0 with its channel of tracks above"""
 
-    def __init__(self, layout, name):
-        self.sizes = SIZES[name]
-        self.fold = FOLD.get(name, {})
+    def __init__(self, layout, name, sizes=None, ports=None, fold=None):
+        self.sizes = SIZES[name] if sizes is None else sizes
+        self.fold = FOLD.get(name, {}) if fold is None else fold
         self.cell = Cell(layout, name)
-        self.ports = PORTS[name].split()
+        self.ports = (PORTS[name] if ports is None else ports).split()
         self.channels = []
         self.rails = []
         self.straps = []

@@ -1,4 +1,4 @@
-"""Generates doc/layout_core.png from the drawn cells in build/gds."""
+"""Draws cells of build/gds side by side into a PNG (doc/layout_core.png: the input stage and the aux cells)."""
 
 import os
 import sys
@@ -15,11 +15,12 @@ SHOWN = [(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (
 def main():
     source = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     target = sys.argv[2] if len(sys.argv) > 2 else "doc/layout_core.png"
+    cells = sys.argv[3:] or CELLS
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("core")
     x = 0
-    for name in CELLS:
+    for name in cells:
         path = os.path.join(source, f"{name}.gds")
         if not os.path.exists(path):
             sys.exit(f"{path} is missing; make layout draws it")
