@@ -84,19 +84,6 @@
 .nodeset v(xamp.xdac.ota_out)={vdd < 1.71 ? 1.03713 : vdd < 1.89 ? 0.99124 : 1.02606}
 .nodeset v(xamp.xdac.ota_tail)={vdd < 1.71 ? 1.43785 : vdd < 1.89 ? 1.38526 : 1.50404}
 .nodeset v(xamp.xdac.pon_b)={vdd < 1.71 ? 0.00000 : vdd < 1.89 ? 0.00000 : 0.00000}
-.nodeset v(xamp.xdac.r1)={vdd < 1.71 ? 0.22628 : vdd < 1.89 ? 0.23050 : 0.23653}
-.nodeset v(xamp.xdac.r10)={vdd < 1.71 ? 0.06962 : vdd < 1.89 ? 0.07092 : 0.07278}
-.nodeset v(xamp.xdac.r11)={vdd < 1.71 ? 0.05222 : vdd < 1.89 ? 0.05319 : 0.05458}
-.nodeset v(xamp.xdac.r12)={vdd < 1.71 ? 0.03481 : vdd < 1.89 ? 0.03546 : 0.03639}
-.nodeset v(xamp.xdac.r13)={vdd < 1.71 ? 0.01741 : vdd < 1.89 ? 0.01773 : 0.01819}
-.nodeset v(xamp.xdac.r2)={vdd < 1.71 ? 0.20887 : vdd < 1.89 ? 0.21277 : 0.21833}
-.nodeset v(xamp.xdac.r3)={vdd < 1.71 ? 0.19147 : vdd < 1.89 ? 0.19504 : 0.20014}
-.nodeset v(xamp.xdac.r4)={vdd < 1.71 ? 0.17406 : vdd < 1.89 ? 0.17731 : 0.18194}
-.nodeset v(xamp.xdac.r5)={vdd < 1.71 ? 0.15666 : vdd < 1.89 ? 0.15958 : 0.16375}
-.nodeset v(xamp.xdac.r6)={vdd < 1.71 ? 0.13925 : vdd < 1.89 ? 0.14185 : 0.14556}
-.nodeset v(xamp.xdac.r7)={vdd < 1.71 ? 0.12184 : vdd < 1.89 ? 0.12412 : 0.12736}
-.nodeset v(xamp.xdac.r8)={vdd < 1.71 ? 0.10444 : vdd < 1.89 ? 0.10639 : 0.10917}
-.nodeset v(xamp.xdac.r9)={vdd < 1.71 ? 0.08703 : vdd < 1.89 ? 0.08865 : 0.09097}
 .nodeset v(xamp.xdac.rtop)={vdd < 1.71 ? 0.24369 : vdd < 1.89 ? 0.24823 : 0.25472}
 .nodeset v(xamp.xdac.t0_b)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}
 .nodeset v(xamp.xdac.t1_b)={vdd < 1.71 ? 1.62000 : vdd < 1.89 ? 1.80000 : 1.98000}

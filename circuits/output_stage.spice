@@ -24,8 +24,31 @@ xcbn o1n gnn sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 
 * large bias resistor, about 800 kOhm. the MON gate recovers through it with a time constant near 4 us,
 * and the output's slow tail after a step shrinks with that frequency, to about 0.1 mV at tt
-xrlp gnp vbn vss sky130_fd_pr__res_high_po_0p35 l=732
-xrln gnn vbn vss sky130_fd_pr__res_high_po_0p35 l=732
+* drawn as twelve series units of l = 61 each, in a serpentine
+xrlp1 gnp rlp1 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrlp2 rlp1 rlp2 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrlp3 rlp2 rlp3 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrlp4 rlp3 rlp4 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrlp5 rlp4 rlp5 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrlp6 rlp5 rlp6 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrlp7 rlp6 rlp7 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrlp8 rlp7 rlp8 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrlp9 rlp8 rlp9 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrlp10 rlp9 rlp10 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrlp11 rlp10 rlp11 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrlp12 rlp11 vbn vss sky130_fd_pr__res_high_po_0p35 l=61
+xrln1 gnn rln1 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrln2 rln1 rln2 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrln3 rln2 rln3 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrln4 rln3 rln4 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrln5 rln4 rln5 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrln6 rln5 rln6 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrln7 rln6 rln7 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrln8 rln7 rln8 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrln9 rln8 rln9 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrln10 rln9 rln10 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrln11 rln10 rln11 vss sky130_fd_pr__res_high_po_0p35 l=61
+xrln12 rln11 vbn vss sky130_fd_pr__res_high_po_0p35 l=61
 
 * miller compensation, Cc about 4 pF for a 25 MHz loop crossover
 xccp o1p ccp sky130_fd_pr__cap_mim_m3_1 w=44 l=44
@@ -77,17 +100,5 @@ xmpdgn gnn power_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 * power-down: booster drains at vdd, so that preset closing on them does not pull vpre and o1 down
 xmpdbp bst_p power_ok vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpdbn bst_n power_ok vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire estimates
-cw1 gnp vss 10f
-cw2 gnn vss 10f
-cw3 ccp vss 10f
-cw4 ccn vss 10f
-cw5 preset_b vss 5f
-cw6 preset_on vss 5f
-cw7 power_b vss 5f
-cw8 power_ok vss 5f
-cw9 vop vss 20f
-cw10 von vss 20f
 
 .ends output_stage

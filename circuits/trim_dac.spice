@@ -32,23 +32,17 @@ xrref11 r10 r11 vss sky130_fd_pr__res_high_po w=1 l=15.75
 xrref12 r11 r12 vss sky130_fd_pr__res_high_po w=1 l=15.75
 xrref13 r12 r13 vss sky130_fd_pr__res_high_po w=1 l=15.75
 xrref14 r13 vss vss sky130_fd_pr__res_high_po w=1 l=15.75
-cota_tail ota_tail vss 2f
-cota_mirror ota_mirror vss 2f
-cota_out ota_out vss 2f
-crtop rtop vss 5f
 
 * gate line
 * the reference diode carries about the current of the whole array, so the line charges from vdd
 * in a fraction of a microsecond. every device on it is l = 1 with fingers of 2 to 3 um, because
 * narrower fingers draw more current per width and would spoil the ratios across corners
 xmdiode gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=40.4 l=1 nf=14 ad=11.7 as=11.7 pd=82.9 ps=82.9
-cgate gate vss 10f
 
 * cascode gate, a strong-inversion diode on a copy of the reference amplifier's mirror current,
 * so that the joined switches sit about 0.3 V below vdd
 xmcas_diode casg casg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmcas_sink casg ota_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-ccasg casg vss 3f
 
 * power-down clamps, off in normal operation and on slow nodes, so l = 0.5
 xmoff_ota ota_out pon_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -80,7 +74,6 @@ xmf2 d2 gate div vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=5 ad=2.18 as=2.18 pd=1
 xmf1 d1 gate div vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 nf=3 ad=1.31 as=1.31 pd=9.58 ps=9.58
 xmf0 d0 gate div vdd sky130_fd_pr__pfet_01v8 w=3 l=1 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmfh dh gate div vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-cdiv div vss 3f
 
 * bleed of 8 LSB into each side, so that neither cascode runs dry at the ends of the range
 xmbleed_pa join_p gate bleed_p vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -111,8 +104,6 @@ xmsp0 join_p t0_b d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xmsn0 join_n t0 d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsph join_p t_half_b dh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsnh join_n t_half dh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cjoin_p join_p vss 10f
-cjoin_n join_n vss 10f
 
 * one cascode a side, so that each M node sees a single small drain
 xmcas_p m_p casg join_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
