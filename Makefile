@@ -1,12 +1,12 @@
 SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIG := signoff/driver.toml
-CELL_CONFIGS := signoff/input_stage.toml signoff/aux_n.toml signoff/aux_p.toml
+CELL_CONFIGS := signoff/input_stage.toml signoff/aux_n.toml signoff/aux_p.toml signoff/bias.toml signoff/output_stage.toml signoff/cmfb.toml signoff/trim_dac.toml signoff/trim_sense.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 include logic/logic.mk
 
-.PHONY: all layout settle test unit signoff op-table offset-split crossings results-table corners clean model-record trim-record trim-sweep
+.PHONY: all layout settle test unit signoff op-table offset-split crossings results-table corners clean model-record trim-record trim-sweep placement
 
 all: logic
 
@@ -40,8 +40,15 @@ offset-split: logic layout
 crossings: logic layout
 	python3 scripts/crossings.py > doc/crossings.rst
 
+# the extracted side is the last make signoff (or .ci/run); the schematic side runs here, about
+# three CPU hours
 results-table: logic layout
-	python3 scripts/results_table.py > doc/results_table.md
+	@mkdir -p build
+	python3 scripts/results_table.py > build/results_table.md
+	mv build/results_table.md doc/results_table.md
+
+placement: plot-tools layout
+	python3 layout/place_driver.py build/gds
 
 corners: logic layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) settle --corner $$corner; done

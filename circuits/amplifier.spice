@@ -30,46 +30,54 @@ xsense vdd vss vip vin chop integrate latch trim_on decision nbias pbias trim_se
 
 xdac vdd vss m_p m_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t_half power_on pbias vref_lo trim_dac
 
-* wire estimates between blocks
-cw1 nbias vss 20f
-cw2 pbias vss 20f
-cw3 ncas vss 10f
-cw4 pcas vss 10f
-cw5 vref_hi vss 10f
-cw6 vref_lo vss 10f
-cw7 vbn vss 10f
-cw8 vpre vss 10f
-cw9 naux vss 10f
-cw10 paux vss 10f
-cw11 gcn_p vss 5f
-cw12 gcn_n vss 5f
-cw13 gcp_p vss 5f
-cw14 gcp_n vss 5f
-cw15 cm_ctrl vss 10f
-* the sense cell sits beside the input pair; its stubs on vip and vin are part of the 20 fF
-* that the summing nodes may gain
-cw_sense_vip vip vss 2f
-cw_sense_vin vin vss 2f
-cw_sense_chop chop vss 5f
-cw_sense_integrate integrate vss 5f
-cw_sense_latch latch vss 5f
-cw_sense_trim_on trim_on vss 5f
-cw_sense_decision decision vss 5f
-cw16 m_p vss 3f
-cw17 m_n vss 3f
-* the trim DAC sits beside the input stage; its cascode drains reach the M nodes in a few um
-cw_dac_m_p m_p vss 3f
-cw_dac_m_n m_n vss 3f
-cw_dac_t0 t0 vss 5f
-cw_dac_t1 t1 vss 5f
-cw_dac_t2 t2 vss 5f
-cw_dac_t3 t3 vss 5f
-cw_dac_t4 t4 vss 5f
-cw_dac_t5 t5 vss 5f
-cw_dac_t6 t6 vss 5f
-cw_dac_t7 t7 vss 5f
-cw_dac_t8 t8 vss 5f
-cw_dac_t9 t9 vss 5f
-cw_dac_t_half t_half vss 5f
+* wire estimates between leaves, from their placement (make placement, a met3 trunk at 0.1 fF/um
+* over the half perimeter of each net)
+cw_cm_ctrl cm_ctrl vss 28f
+cw_gcn_n gcn_n vss 22f
+cw_gcn_p gcn_p vss 20f
+cw_gcp_n gcp_n vss 9f
+cw_gcp_p gcp_p vss 12f
+cw_m_n m_n vss 15f
+cw_m_p m_p vss 13f
+cw_naux naux vss 34f
+cw_nbias nbias vss 92f
+cw_ncas ncas vss 34f
+cw_o1n o1n vss 23f
+cw_o1p o1p vss 23f
+cw_paux paux vss 33f
+cw_pbias pbias vss 81f
+cw_pcas pcas vss 35f
+cw_power_on power_on vss 67f
+cw_preset preset vss 35f
+cw_vbn vbn vss 49f
+cw_vin vin vss 7f
+cw_vip vip vss 7f
+cw_vocm vocm vss 2f
+cw_von von vss 16f
+cw_vop vop vss 8f
+cw_vpre vpre vss 37f
+cw_vref_hi vref_hi vss 14f
+cw_vref_lo vref_lo vss 59f
+cw_xn xn vss 21f
+cw_xp xp vss 22f
+cw_yn yn vss 15f
+cw_yp yp vss 15f
+* the sense and trim pins leave the macro to the control top
+cw_chop chop vss 5f
+cw_integrate integrate vss 5f
+cw_latch latch vss 5f
+cw_trim_on trim_on vss 5f
+cw_decision decision vss 5f
+cw_t0 t0 vss 5f
+cw_t1 t1 vss 5f
+cw_t2 t2 vss 5f
+cw_t3 t3 vss 5f
+cw_t4 t4 vss 5f
+cw_t5 t5 vss 5f
+cw_t6 t6 vss 5f
+cw_t7 t7 vss 5f
+cw_t8 t8 vss 5f
+cw_t9 t9 vss 5f
+cw_t_half t_half vss 5f
 
 .ends amplifier

@@ -15,11 +15,13 @@ xmint_n1 integrate_b integrate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.
 xmint_p1 integrate_b integrate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmint_n2 integrate_buf integrate_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmint_p2 integrate_buf integrate_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlatch_n1 latch_b latch vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmlatch_p1 latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the latch clock is twice as wide: latch_b and latch_buf each carry about 70 fF of wiring in the
+* drawn cell, and the decision must settle 20 ns after latch at ss_cold
+xmlatch_n1 latch_b latch vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlatch_p1 latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * drives the latch's clocked tail and four precharge gates
-xmlatch_n2 latch_buf latch_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlatch_p2 latch_buf latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlatch_n2 latch_buf latch_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlatch_p2 latch_buf latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sense phase, trim_on and integrate
 xmsense_na sense_b on sense_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -226,10 +228,12 @@ xmrst_n x reset y vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 xmrst_p x reset_b y vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * latch
-* clocked tail, an N unit from nref. the limited current keeps the input pair near weak inversion
-* while it integrates, so its threshold mismatch alone sets the latch's offset
+* clocked tail, three N units from nref. the drawn latch carries about 60 fF of wiring on its
+* outputs and pair drains, which one unit discharged too late for a decision 20 ns after latch at
+* ss_cold. the pair stays near moderate inversion, so its threshold mismatch still sets most of
+* the latch's offset
 xmsa_clock sa_tail latch_buf sa_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsa_tail sa_source nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsa_tail sa_source nref vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 * input pair, 16 um2 each for a threshold near 1.5 mV, a few uV behind the integrator's gain
 xmsa_x sa_dx x sa_tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 xmsa_y sa_dy y sa_tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
@@ -258,8 +262,10 @@ xmsr_qpb held_s2 held_b held_s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as
 xmsr_qpc held on_b held_s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsr_bna held_b set_x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmsr_bnb held_b held vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmsr_bpa held_s3 set_x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsr_bpb held_b held held_s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2 um, because held_b rises through both and its wiring of about 20 fF set the falling decision
+* late at ss_cold
+xmsr_bpa held_s3 set_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsr_bpb held_b held held_s3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output
 xmdec_n decision held_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -316,47 +322,5 @@ xmcro_pc crossed_b blank_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=
 * d still differ by when it opens goes to the integrator. minimum width, which equalizes c and d
 * in about a ns and adds the least to them
 xmshort c blank d vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* wire estimates
-cw_a a vss 1f
-cw_b b vss 1f
-cw_direct_in direct_in vss 3f
-cw_gate_a gate_a vss 3f
-cw_gate_b gate_b vss 3f
-cw_crossed_in crossed_in vss 3f
-cw_tail tail vss 5f
-cw_pair_c pair_c vss 3f
-cw_pair_d pair_d vss 3f
-cw_c c vss 3f
-cw_d d vss 3f
-cw_load_c load_c vss 2f
-cw_load_d load_d vss 2f
-cw_sa_source sa_source vss 2f
-cw_x x vss 5f
-cw_y y vss 5f
-cw_hold_c hold_c vss 2f
-cw_hold_d hold_d vss 2f
-cw_vr vr vss 5f
-cw_vcas vcas vss 3f
-cw_pload pload vss 5f
-cw_nref nref vss 5f
-cw_ref_p ref_p vss 2f
-cw_sa_tail sa_tail vss 2f
-cw_sa_dx sa_dx vss 2f
-cw_sa_dy sa_dy vss 2f
-cw_out_x out_x vss 2f
-cw_out_y out_y vss 2f
-cw_direct direct vss 5f
-cw_crossed crossed vss 5f
-cw_direct_b direct_b vss 3f
-cw_crossed_b crossed_b vss 3f
-cw_connect_b connect_b vss 2f
-cw_zero zero vss 3f
-cw_zero_b zero_b vss 3f
-cw_reset reset vss 3f
-cw_reset_b reset_b vss 3f
-cw_latch_buf latch_buf vss 5f
-cw_blank_b blank_b vss 3f
-cw_blank blank vss 2f
 
 .ends trim_sense

@@ -520,3 +520,30 @@ In the clean-clone run the transistor search of the ``trim`` bench leaves 6.1 uV
 ``make trim-sweep`` runs the same search on 30 mismatch samples at tt. Its first eight runs (the nominal part and samples 1 to 7) ran out of signoff's 30-minute time-out while other benches shared the eight cores, and ``signoff sim signoff/driver.toml trim --corner tt --samples 7`` ran them again alone in about 17 minutes. Over the 30 samples the trimmed offset has a sigma of 22.3 uV, a mean of -9.2 uV and a worst sample of 52.2 uV (sample 29), and after power-down and a second wake 22.5 uV and 55.4 uV. The sense cell's blanking devices (section "Sense cell threshold and noise at ss_cold") shifted the mismatch draws of the DAC, which is listed after it, so sample numbers before and after that change are different parts, and every sample figure here is from after it.
 
 The trim record at tt in the clean-clone run reads a sigma of 15.0 uV and a worst sample of 31.9 uV over the same 30 sample numbers. Sample by sample, 19 of the 30 end within 5 uV of the transistor search (15 of them within 0.4 uV, the same final code), and 11 end one decision apart, 15 to 58 uV away: about one t0 weight, or the difference of t1 and t0. So the record reproduces the search where the last decisions are clear, and it reads about two thirds of the transistors' spread. The sense cell's own threshold cannot explain the difference, because its sigma is 0.7 uV at tt. The record also takes the sense threshold from the sense cell alone, whose mismatch draws differ from those of the same cell inside the driver, because the draws follow the order of the netlist. What moves the last decisions in the transistor search (the settling of a trial code in 16 cycles, or the chopper's charge on the summing nodes while the driver's loop runs) was not isolated, and the record's 30-sample rows should be read with the sweep's figures beside them.
+
+The whole driver drawn
+----------------------
+
+The bias block, the output stage, the CMFB, the trim DAC and the sense cell are drawn by ``layout/draw_bias.py``, ``layout/draw_output_stage.py``, ``layout/draw_cmfb.py``, ``layout/draw_trim_dac.py`` and ``layout/draw_trim_sense.py`` in the style of the core, with the core's floorplan class. Each passes DRC, LVS and its own row at the five corners in its own configuration, and the driver's configuration simulates all eight leaves extracted. The failures met on the way follow.
+
+Narrow fingers in the bias core
+-------------------------------
+
+The first bias drawing split the core pfets (20 um) into two 10 um fingers and the vbn leg's pfet (14 um) into 7 um fingers. LVS accepts this, because the total width is the same, but the narrower fingers fall into another bin of the kit's models. Extracted, vref_lo read 248.5 mV against 251.1 mV on the schematic, the DAC's current was 1.1% low, and ``trim_range_mismatch`` missed at tt with 7.913 mV against at least 8 mV (``signoff sim signoff/driver.toml trim_dac --corner tt --samples 8``). Giving the schematic the same narrow fingers reproduced the extracted voltages exactly, which confirmed the cause. The layout now draws the schematic's finger widths, with a second tie row for the tall fingers, and vref_lo and the DAC current agree with the schematic within 0.1%.
+
+Resistor units in the bias block
+--------------------------------
+
+The long res_high_po resistors of the bias block are chains of series units near 15.5 um, each chain keeping the former value. The units are 0.36 um wide, because Magic extracts a 0.35 um body as res_high_po_0p35, whose model has a 14% higher sheet resistance than the generic device at that width. A chain agrees with the single resistor it replaces within 0.03% at 27 C and 125 C and within 0.55% at -40 C, where each unit's end contacts count.
+
+Metal over the MIM capacitors
+-----------------------------
+
+Magic's sky130 extraction counts metal 4 over a MIM's capm as metal 4 over metal 3 (84 aF/um2), although the top plate shields it. With the core's MIM, whose metal-4 strap covers the whole top plate, that put 166 fF across each Cc and 103 fF across each Cbat, and the slew rate fell by about 5.5%. The model bench then missed its agreement row at ff_cold with 24.7% against 15%, because the transistor settling rose from 77.4 to 80.8 ns while the model's fell from 67.8 to 60.8 ns (``signoff sim signoff/driver.toml model --corner ff_cold``). The output stage's capacitors now take their top plate through a via-3 strip under a narrow strap. The agreement is then 12.5, 0.3, 10.3, 10.6 and 7.3% at tt, ss_cold, ss_hot, ff_cold and ff_hot. The CMFB's small bypass capacitors keep the core's full strap, which adds about 11 fF across each sense capacitor.
+
+Output-stage fingers
+--------------------
+
+The first output-stage drawing interleaved MOP in segments of eight fingers. At l = 0.25 a finger leaves no room for a gate contact between the stripes, so MOP is drawn as two-finger units in abba order, each with its gate contact on the outer end and mirrored about the booster leg, the same granularity as MON.
+
+Cbat and Cc have their top plate on o1 and their bottom plate on the MON gate and on the Rc node. The metal-3 bottom plate carries the capacitance to the substrate, which the Rc node behind the low-impedance output and the MON gate with its own large gate capacitance hardly notice. On o1 it would load the first stage's high-impedance node and lower the loop's second pole. The CMFB's bypass capacitors have their bottom plates on the outputs for the same reason.

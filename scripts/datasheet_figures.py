@@ -168,10 +168,14 @@ def sources(config, rows, read=read_text):
             raise DatasheetError(f"row {row['name']}: no bench {bench} in {CONFIG}")
         elif "deck" not in benches[bench]:
             raise DatasheetError(f"row {row['name']}: bench {bench} is a command of unknown kind")
-        elif deck_cells(benches[bench]["deck"], cells, read) & drawn:
-            found[bench] = "extracted core"
         else:
-            found[bench] = "schematic"
+            used = deck_cells(benches[bench]["deck"], cells, read)
+            if used and used <= drawn:
+                found[bench] = "extracted"
+            elif used & drawn:
+                found[bench] = "partly extracted"
+            else:
+                found[bench] = "schematic"
     return found
 
 
@@ -184,7 +188,7 @@ def check_extracted(config, read=read_text):
         name = f"{RUN}/netlists/{cell['name']}.spice"
         lines = read(name).splitlines()
         if not lines or "extracted by Magic" not in lines[0]:
-            raise DatasheetError(f"{name}: not an extracted netlist, so the mark 'extracted core' would be wrong")
+            raise DatasheetError(f"{name}: not an extracted netlist, so the mark 'extracted' would be wrong")
 
 
 def file_hash(name):

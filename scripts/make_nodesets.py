@@ -3,6 +3,7 @@ driver at rest with its drawn cells extracted, at three corners of different sup
 xdut includes it, so that its operating point starts near the settled state and converges without
 ngspice's transient fallback. Each nodeset picks its value by the supply."""
 
+import concurrent.futures
 import os
 import sys
 
@@ -37,7 +38,8 @@ def kept(name):
 
 def rest_point(corner, schematic=False):
     """every node voltage at the end of the rest bench"""
-    _, folder = sim("design/design.toml", "rest", corner, schematic)
+    out = os.path.join("build", "signoff", f"nodesets.{corner}{'.schematic' if schematic else ''}")
+    _, folder = sim("design/design.toml", "rest", corner, schematic, out=out)
     return last_point(os.path.join(folder, "rest.raw"))
 
 
@@ -51,8 +53,12 @@ def settled(corner, schematic=False):
 def main():
     # only nets that the schematic and the extracted cells both have, because a nodeset on a missing
     # node is an error
-    states = {corner: settled(corner) for corner in CORNERS}
-    schematic = [settled(corner, schematic=True) for corner in CORNERS]
+    # the six runs are independent, each in its own folder
+    with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
+        extracted = {corner: pool.submit(settled, corner) for corner in CORNERS}
+        plain = [pool.submit(settled, corner, True) for corner in CORNERS]
+        states = {corner: future.result() for corner, future in extracted.items()}
+        schematic = [future.result() for future in plain]
     names = sorted(set.intersection(*(set(state) for state in list(states.values()) + schematic)))
     # the driver as xdut, and its amplifier and feedback network as xamp and xfeedback in the loop and
     # aux benches, which open one pair of the amplifier's ports

@@ -1,54 +1,90 @@
-"""Runs the settle, loop and aux benches at the four corners, once with the drawn cells extracted and
-once on the schematic (signoff sim ... --schematic), and prints the README's side-by-side table of
-the worst figure of each row."""
+"""Every row of signoff/driver.toml, its worst figure with the leaves extracted (from the values of
+the last signoff run, build/signoff/driver) beside the same row with every leaf on its schematic
+(signoff sim ... --schematic of every transistor bench). Prints the README's side-by-side table."""
 
-import re
+import csv
+import os
+import subprocess
 import sys
+import tomllib
 
-from signoff_sim import sim
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-ROWS = [
-    ("settle", "settling", "settling, 1.6 V step", "ns", max),
-    ("loop", "open_loop_gain", "DC open-loop gain", "dB", min),
-    ("loop", "phase_margin_diff", "differential phase margin", "deg", min),
-    ("loop", "phase_margin_cm", "common-mode phase margin", "deg", min),
-    ("aux", "aux_n_phase_margin", "AuxN loop phase margin", "deg", min),
-    ("aux", "aux_p_phase_margin", "AuxP loop phase margin", "deg", min),
-    ("aux", "aux_n_doublet", "AuxN doublet settling", "ns", max),
-    ("aux", "aux_p_doublet", "AuxP doublet settling", "ns", max),
-]
-ROW = re.compile(r"^row (\w+), \w[^:]*: (-?[0-9.eE+-]+) ")
+ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+CONFIG = "signoff/driver.toml"
+EXTRACTED = "build/signoff/driver"
+SCHEMATIC = "build/signoff/driver_schematic"
+# benches of the logic alone, which no netlist changes
+LOGIC = {"sequencer", "sequencer_flow"}
 
 
-def figures(bench, corner, schematic):
-    result, _ = sim("signoff/driver.toml", bench, corner, schematic, check=False)
+def read_toml(name):
+    with open(os.path.join(ROOT, name), "rb") as handle:
+        return tomllib.load(handle)
+
+
+def read_values(folder):
+    name = os.path.join(ROOT, folder, "spec", "values.csv")
+    if not os.path.exists(name):
+        raise SystemExit(f"{name} is missing; run signoff run {CONFIG} (make signoff) first")
     found = {}
-    for line in result.stdout.splitlines():
-        match = ROW.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    if result.returncode != 0 or not found:
-        raise SystemExit(f"{' '.join(result.args)} gave no rows:\n{result.stdout}{result.stderr}")
+    with open(name, newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise SystemExit(f"{name}: row {record['row']} has no number ({record['value']})") from None
+            found.setdefault(record["row"], []).append((value, record["where"], record["unit"]))
     return found
 
 
+def worst(row, found):
+    """the figure that stands nearest its limit, or the range of a row without one"""
+    if row["name"] not in found:
+        return "not run"
+    values = found[row["name"]]
+    unit = values[0][2]
+    if "max" in row:
+        value, where, _ = max(values)
+    elif "min" in row:
+        value, where, _ = min(values)
+    else:
+        low, high = min(values)[0], max(values)[0]
+        return f"{low:.4g} to {high:.4g} {unit}"
+    return f"{value:.4g} {unit} ({where})"
+
+
+def limit(row):
+    unit = row.get("unit", "")
+    if "max" in row and "min" in row:
+        return f"{row['min']} to {row['max']} {unit}"
+    if "max" in row:
+        return f"at most {row['max']} {unit}"
+    if "min" in row:
+        return f"at least {row['min']} {unit}"
+    return "reported"
+
+
 def main():
-    runs = {}
-    for bench in sorted({row[0] for row in ROWS}):
-        for corner in CORNERS:
-            for schematic in (True, False):
-                runs[bench, corner, schematic] = figures(bench, corner, schematic)
-    print("| Figure | Limit | Schematic, worst (corner) | Extracted core, worst (corner) |")
+    jobs = sys.argv[1] if len(sys.argv) > 1 else "8"
+    config = read_toml(CONFIG)
+    rows = read_toml(config["include"]).get("spec", []) + config.get("spec", [])
+    extracted = read_values(EXTRACTED)
+
+    benches = [bench["name"] for bench in config["bench"] if bench["name"] not in LOGIC]
+    command = ["signoff", "sim", CONFIG, *benches, "--schematic", "-j", jobs, "--out", SCHEMATIC]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    schematic = read_values(SCHEMATIC)
+    if result.returncode != 0 and not schematic:
+        raise SystemExit(f"{' '.join(command)} failed:\n{result.stdout[-3000:]}{result.stderr[-3000:]}")
+
+    print("| Row | Limit | Schematic, worst | Extracted, worst |")
     print("|---|---|---|---|")
-    limits = {"settling": "200 ns", "open_loop_gain": "105 dB", "phase_margin_diff": "60 deg", "phase_margin_cm": "60 deg",
-              "aux_n_phase_margin": "45 deg", "aux_p_phase_margin": "45 deg", "aux_n_doublet": "100 ns", "aux_p_doublet": "100 ns"}
-    for bench, row, label, unit, worst in ROWS:
-        cells = []
-        for schematic in (True, False):
-            values = {corner: runs[bench, corner, schematic][row] for corner in CORNERS}
-            corner = worst(values, key=values.get)
-            cells.append(f"{values[corner]:.1f} {unit} ({corner})")
-        print(f"| {label} | {limits[row]} | {cells[0]} | {cells[1]} |")
+    for row in rows:
+        figure = row.get("figure", "")
+        if figure.split(".")[0] in LOGIC or not figure:
+            side = "logic, no netlist"
+            print(f"| {row['name']} | {limit(row)} | {side} | {side} |")
+            continue
+        print(f"| {row['name']} | {limit(row)} | {worst(row, schematic)} | {worst(row, extracted)} |")
     return 0
 
 

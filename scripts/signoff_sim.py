@@ -6,9 +6,13 @@ import subprocess
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
 
-def sim(config, bench, corner, schematic=False, check=True):
-    """Runs the bench and returns signoff's result and the folder of the run."""
+def sim(config, bench, corner, schematic=False, check=True, out=None):
+    """Runs the bench and returns signoff's result and the folder of the run. Runs at the same
+    time need an out folder each."""
     command = ["signoff", "sim", config, bench, "--corner", corner] + (["--schematic"] if schematic else [])
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=check)
     name = os.path.splitext(os.path.basename(config))[0]
-    return result, os.path.join(ROOT, "build", "signoff", f"{name}.sim.{bench}", "spec", bench, corner)
+    folder = out or os.path.join("build", "signoff", f"{name}.sim.{bench}")
+    if out:
+        command += ["-j", "1", "--out", out]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=check)
+    return result, os.path.join(ROOT, folder, "spec", bench, corner)

@@ -122,8 +122,15 @@ def test_sources_from_the_configuration():
             {"name": "route", "figure": "sequencer_flow.route_violations"},
             {"name": "record", "figure": "model_record.error_lsb"}]
     found = sheet.sources(CONFIG, rows, read_files)
-    assert found == {"settle": "extracted core", "startup": "schematic", "model": "model",
+    assert found == {"settle": "partly extracted", "startup": "schematic", "model": "model",
                      "sequencer": "RTL in Icarus", "sequencer_flow": "routed netlist", "model_record": "model"}
+
+
+def test_sources_all_drawn():
+    config = dict(CONFIG, cell=[{"name": "input_stage", "layout": "build/gds/input_stage.gds"},
+                                {"name": "bias", "layout": "build/gds/bias.gds"}])
+    rows = [{"name": "settling", "figure": "settle.settle_ns"}, {"name": "start", "figure": "startup.enable_start_ns"}]
+    assert sheet.sources(config, rows, read_files) == {"settle": "extracted", "startup": "extracted"}
 
 
 @pytest.mark.parametrize("figure", ["absent.x_ns", "odd.x_ns"])
@@ -140,14 +147,14 @@ def test_missing_deck_fails():
 
 ROWS = [{"name": "settling", "figure": "settle.settle_ns", "max": 200, "unit": "ns", "about": "settling"},
         {"name": "agreement", "figure": "model.settle_error_pct", "max": 15, "unit": "%", "about": "model"}]
-SOURCES = {"settle": "extracted core", "model": "model"}
+SOURCES = {"settle": "extracted", "model": "model"}
 
 
 def test_table_shows_worst_and_pending():
     values = {"settling": [("tt", 99.3, "ns"), ("ss_cold", 121.8, "ns")]}
     judged = {"settling": ("met", None, ""), "agreement": ("missed", "the model is not built yet", "")}
     text = "\n".join(sheet.figure_table(ROWS, values, judged, SOURCES))
-    assert "     - 121.8 ns\n     - ss_cold\n     - met\n     - binding\n     - extracted core" in text
+    assert "     - 121.8 ns\n     - ss_cold\n     - met\n     - binding\n     - extracted" in text
     assert "     - not in this run\n     - \n     - pending: the model is not built yet" in text
 
 
