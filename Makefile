@@ -23,8 +23,20 @@ unit: logic
 	python3 -m pytest -q tests
 	bash tests/test_sequencer_cosim.sh
 
+# the leaves' configurations run one core at a time beside the driver's, whose last checks leave
+# cores idle; their logs are printed after it
 signoff: logic layout
-	status=0; for config in $(CONFIG) $(CELL_CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p build/cells
+	@rm -f build/cells/status
+	status=0; \
+	( cells=0; for config in $(CELL_CONFIGS); do \
+		$(SIGNOFF) run $$config -j 1 > build/cells/$$(basename $$config .toml).log 2>&1 || cells=1; \
+	done; echo $$cells > build/cells/status ) & \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait; \
+	for config in $(CELL_CONFIGS); do cat build/cells/$$(basename $$config .toml).log; done; \
+	[ "$$(cat build/cells/status 2> /dev/null)" = 0 ] || status=1; \
+	exit $$status
 
 test: unit signoff
 	@echo "signoff/pending:"

@@ -1,7 +1,7 @@
 SAR-ADC driver datasheet
 ========================
 
-The driver buffers a bridge-sensor signal into the sampling capacitors of a successive-approximation converter on SKY130. It is a fully differential, super-gain-boosted class AB-AB Miller amplifier in a unity-gain inverting loop, with Rin = Rf = 20 kOhm in res_high_po and a feedback factor of one half. The first stage is an NMOS pair with resistive local common-mode feedback, followed by regulated-cascode branches whose cascodes are driven by the auxiliary amplifiers AuxN and AuxP. A free class-AB output stage with a floating battery capacitor and series-RC Miller compensation drives 10 pF on each output. The driver is duty-cycled. A SystemVerilog sequencer clocked at 50 MHz wakes it from power-down, presets its internal nodes for a counted number of cycles and then releases the loop. The input stage, AuxN and AuxP are drawn and are simulated from their extracted layout, and the bias generator, the output stage and the common-mode feedback are simulated from their schematics.
+The driver buffers a bridge-sensor signal into the sampling capacitors of a successive-approximation converter on SKY130. It is a fully differential, super-gain-boosted class AB-AB Miller amplifier in a unity-gain inverting loop, with Rin = Rf = 20 kOhm in res_high_po and a feedback factor of one half. The first stage is an NMOS pair with resistive local common-mode feedback, followed by regulated-cascode branches whose cascodes are driven by the auxiliary amplifiers AuxN and AuxP. A free class-AB output stage with a floating battery capacitor and series-RC Miller compensation drives 10 pF on each output. The driver is duty-cycled. A SystemVerilog sequencer clocked at 50 MHz wakes it from power-down, presets its internal nodes for a counted number of cycles and then releases the loop. Every leaf of the driver is drawn, and every transistor figure is simulated from the extracted layouts, with wire estimates between the leaves taken from their placement.
 
 Block diagram
 -------------
@@ -207,7 +207,7 @@ Figures
 
 Every row of the specification and of the project's own review is listed below, with its limit, the worst figure over its corners and the corner where it occurs. A binding row must hold at every corner, and a stretch row is printed and gates nothing. The verdict is the one that ``signoff run`` gave, and rows that stand in ``signoff/pending`` show their reason.
 
-The source column was decided from the configuration, not from ``spec/values.csv``. signoff labels every transistor figure "schematic" in that file because the bias generator, the output stage and the common-mode feedback stay schematic. A bench whose deck instantiates any of the drawn cells (input_stage, aux_n, aux_p, which have a ``layout`` key in ``signoff/driver.toml``) is marked "extracted core", and a bench that instantiates none of them (the bias start-up bench) is marked "schematic". Figures of the model bench are marked "model", the sequencer's Icarus bench "RTL in Icarus" and the sequencer's OpenROAD flow "routed netlist". The same settle, loop and aux figures with every cell on its schematic stand beside the extracted ones in the side-by-side table of the README's Results section (``make results-table``).
+The source column comes from the configuration. A bench whose deck instantiates only drawn cells (those with a ``layout`` key in ``signoff/driver.toml``, which are now all eight leaves) is marked "extracted", and ``make datasheet`` stops unless the run's own netlist of each drawn cell is Magic's extraction. Figures of the model bench are marked "model", the sequencer's Icarus bench "RTL in Icarus" and the sequencer's OpenROAD flow "routed netlist". Every row with every leaf on its schematic stands beside the extracted figure in the side-by-side table of the README's Results section (``make results-table``).
 
 .. include:: datasheet_figures.rst
    :start-after: .. figures-start
@@ -248,6 +248,35 @@ Plots
 
    Wake-up at ss_cold from the wake bench (``signoff sim signoff/driver.toml wake --corner ss_cold``), with the sequencer co-simulated in Icarus and a full-scale input held. The lowest panel shows the output error about its value at the end of the run.
 
+Layout
+------
+
+Each leaf is drawn by its own script in ``layout/`` and passes DRC, LVS and one row on its extracted netlist in its own configuration (``signoff/CELL.toml``). The leaves are placed as below, and the wire estimates of the nets between them come from this placement (Placement of the leaves, in doc/).
+
+.. figure:: placement.png
+
+   Placement of the eight leaves, from ``make placement``.
+
 .. figure:: layout_core.png
 
    The drawn core (input stage, AuxN and AuxP), rendered from ``build/gds`` by ``layout/render_core.py``.
+
+.. figure:: layout_bias.png
+
+   The bias block, with the beta multiplier's K = 4 device split about its unit device.
+
+.. figure:: layout_output_stage.png
+
+   The output stage, its two sides mirrored, with MOP and MON as interleaved fingers, Cbat and Cc in cap_mim_m3_1 and Rlarge as a serpentine of units.
+
+.. figure:: layout_cmfb.png
+
+   The common-mode feedback, with its pair as a cross-quad and its sense resistors interdigitated.
+
+.. figure:: layout_trim_dac.png
+
+   The trim DAC, with its bit sources split about the master diode.
+
+.. figure:: layout_trim_sense.png
+
+   The sense cell of the offset trim, with its choppers mirror-symmetric and its integrator pair as a common centroid.

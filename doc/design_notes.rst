@@ -547,3 +547,22 @@ Output-stage fingers
 The first output-stage drawing interleaved MOP in segments of eight fingers. At l = 0.25 a finger leaves no room for a gate contact between the stripes, so MOP is drawn as two-finger units in abba order, each with its gate contact on the outer end and mirrored about the booster leg, the same granularity as MON.
 
 Cbat and Cc have their top plate on o1 and their bottom plate on the MON gate and on the Rc node. The metal-3 bottom plate carries the capacitance to the substrate, which the Rc node behind the low-impedance output and the MON gate with its own large gate capacitance hardly notice. On o1 it would load the first stage's high-impedance node and lower the loop's second pole. The CMFB's bypass capacitors have their bottom plates on the outputs for the same reason.
+
+Latch of the drawn sense cell
+-----------------------------
+
+With the sense cell first extracted, ``signoff sim signoff/driver.toml trim_sense --corner tt`` read four wrong decisions. The decision settled about 22 ns after latch, against about 12 ns on the schematic, because the drawn latch carries about 60 fF of wiring on its outputs and on the pair's drains, which its 10 uA tail had to discharge before regeneration. Decks that removed one group of wiring capacitance at a time showed the share of each. The latch tail is now three N units (30 uA), and the latch output tracks are kept apart.
+
+At ss_cold the same bench then read two wrong decisions, with the decision at 1.02 to 1.11 V when it was read on the -2 LSB step. The set-reset stage raised its held output through two series 1 um pfets into about 23 fF, the decision trunk stood on the far side of the latch row beside another track (31.6 fF), and a 0.5 um nfet pulled down the 70 fF latch clock line. The decision trunk now stands on its driver's side (19 fF), the set-reset pfets are 2 um and the latch clock inverters are twice as wide. The falling decision settles about 16 ns after latch at ss_cold, and the bench reads no wrong decision at tt and ss_cold, nominal and over five samples.
+
+The comparator pair of the latch is drawn side by side with dummies and not as a common centroid, because with two fingers each on one diffusion an interleave gives one drain twice the area of the other. Its offset is divided by the integrator's gain of about 290.
+
+Trimmed offset with the drawn sense cell
+----------------------------------------
+
+With every leaf extracted, the transistor search at tt ends at 69.5 uV (two LSB from zero), against 20.3 uV with the sense cell on its schematic and the other leaves extracted (``signoff sim signoff/driver.toml trim --corner tt``), and at 40.5 to 68.8 uV on the three mismatch samples. The cell's own threshold is 4.85 uV, so one decision of the search goes the other way in the driver. The cause was not found. Injection of the input chopper and the summing-node wiring seen through the loop are suspected. The figure is within the specification's 200 uV.
+
+Placement of the leaves
+-----------------------
+
+``layout/place_driver.py`` places the eight leaves in rows and estimates each net between leaves as the half perimeter of its metal-3 trunks at 0.1 fF/um, and circuits/amplifier.spice carries those estimates (Placement of the leaves, in doc/). The sense cell lies under the input stage, turned upside down, so that sp and sn reach the summing-node trunks at the stage's sides in about 7 fF. The trim DAC lies above the input stage, across the M-node trunks, which adds 13 and 15 fF to m_p and m_n beside the DAC's own 10 to 12 fF. Because the aux amplifiers are pseudo-differential and stand beside the input stage, each of their nets crosses the stage, and xp, xn, gcn_p and gcn_n carry 20 to 22 fF. With these estimates the loop and aux benches at ff_cold read 62.7 degrees of differential margin and 72.7 degrees of common-mode margin, and 70.9 and 85.1 degrees for AuxN and AuxP (``signoff sim signoff/driver.toml aux loop --corner ff_cold``).
