@@ -30,9 +30,11 @@ xrfn2 rfn1 rfn2 vss sky130_fd_pr__res_high_po_0p69 l=9.5
 xrfn3 rfn2 rfn3 vss sky130_fd_pr__res_high_po_0p69 l=9.5
 xrfn4 rfn3 outn vss sky130_fd_pr__res_high_po_0p69 l=9.5
 
-* lead capacitors, Rf Cf = Rin Cin with Cin the summing node's own capacitance
-xcfp sn outp sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xcfn sp outn sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* lead capacitors, Rf Cf = Rin Cin with Cin the summing node's own capacitance. the drawn sense
+* cell and its wires add about 12 fF to each summing node, and ss_cold settling is the sharpest
+* judge of the match (123 ns at 15 um, 104 ns at 15.3 um, 109 ns at 15.6 um)
+xcfp sn outp sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
+xcfn sp outn sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
 
 * wire estimates
 cw1 sp vss 10f

@@ -566,3 +566,8 @@ Placement of the leaves
 -----------------------
 
 ``layout/place_driver.py`` places the eight leaves in rows and estimates each net between leaves as the half perimeter of its metal-3 trunks at 0.1 fF/um, and circuits/amplifier.spice carries those estimates (Placement of the leaves, in doc/). The sense cell lies under the input stage, turned upside down, so that sp and sn reach the summing-node trunks at the stage's sides in about 7 fF. The trim DAC lies above the input stage, across the M-node trunks, which adds 13 and 15 fF to m_p and m_n beside the DAC's own 10 to 12 fF. Because the aux amplifiers are pseudo-differential and stand beside the input stage, each of their nets crosses the stage, and xp, xn, gcn_p and gcn_n carry 20 to 22 fF. With these estimates the loop and aux benches at ff_cold read 62.7 degrees of differential margin and 72.7 degrees of common-mode margin, and 70.9 and 85.1 degrees for AuxN and AuxP (``signoff sim signoff/driver.toml aux loop --corner ff_cold``).
+
+Lead capacitors with the drawn sense cell
+-----------------------------------------
+
+With every leaf extracted, the settle bench read 123.4 ns at ss_cold against 102.9 ns with the sense cell alone on its schematic, and the model agreement at ss_cold rose to 16.8% against the specification's 15% (``signoff sim signoff/driver.toml settle model --corner ss_cold``, with one leaf at a time put back on its schematic in a copy of the configuration: bias 122.5 ns, output stage 122.5 ns, CMFB 123.2 ns, trim DAC 122.7 ns, sense cell 102.9 ns). The extracted sense cell puts about 8.4 fF of wiring on each of sp and sn, and its placement adds 7 fF, about 12 fF more than the schematic's estimates, so Rf Cf no longer matched Rin Cin. With Cf at 15.3, 15.6 and 16 um square the bench read 104.0, 108.9 and 116.5 ns at ss_cold. Cf is now 15.3 um square, which gives 78.1 to 104.0 ns of settling at the five corners, a model agreement of 1.9 to 11.7% and 63.1 degrees of differential margin at ff_cold.
