@@ -1,10 +1,5 @@
-import os
-import sys
-
-import klayout.db as db
-
 from draw_core import (Floorplan, Pin, Row, NWELL, M1, PSDM, NPC, RPM, TRACK_PITCH, ROW_GAP, nm, half,
-                       resistor_unit)
+                       resistor_unit, write_cells)
 
 # device sizes, equal to circuits/bias.spice: mos (w, l, nf), resistor (w, unit l, units)
 SIZES = {
@@ -273,12 +268,7 @@ def draw_bias(layout):
 
 
 def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
-    os.makedirs(out, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_bias(layout)
-    layout.write(os.path.join(out, "bias.gds"))
+    write_cells((("bias", draw_bias),))
 
 
 if __name__ == "__main__":

@@ -1,9 +1,4 @@
-import os
-import sys
-
-import klayout.db as db
-
-from draw_core import Floorplan, NWELL, ROW_GAP, centroid_order, interleaved, nm
+from draw_core import Floorplan, NWELL, ROW_GAP, centroid_order, interleaved, nm, write_cells
 
 # device sizes, equal to circuits/cmfb.spice: mos (w, l, nf), resistor (w, l), mim (w, l)
 SIZES = {
@@ -86,12 +81,7 @@ def draw_cmfb(layout):
 
 
 def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
-    os.makedirs(out, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_cmfb(layout)
-    layout.write(os.path.join(out, "cmfb.gds"))
+    write_cells((("cmfb", draw_cmfb),))
 
 
 if __name__ == "__main__":

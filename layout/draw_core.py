@@ -477,12 +477,17 @@ def interleaved(a, b, s, da, db, ga, gb, order):
 
 def finish(plan, x_left, x_right):
     """tracks, trunks, rails and labels; trunks stand left and right in the given order"""
-    cell = plan.cell
     trunk_x = {}
     for i, net in enumerate(plan.left):
         trunk_x.setdefault(net, []).append(x_left - 1000 - i * TRUNK_PITCH)
     for i, net in enumerate(plan.right):
         trunk_x.setdefault(net, []).append(x_right + 1000 + i * TRUNK_PITCH)
+    return route(plan, trunk_x)
+
+
+def route(plan, trunk_x):
+    """tracks, rails, straps and labels onto trunks that stand where trunk_x says"""
+    cell = plan.cell
     reach = {net: [] for net in trunk_x}
     crossings = {net: 0 for net in plan.ports}
 
@@ -672,7 +677,6 @@ def follower_capacitor(plan, rail):
 
 def draw_aux_n(layout):
     plan = Floorplan(layout, "aux_n")
-    sizes = plan.sizes
     cell = plan.cell
 
     # nmos: side p, the follower in the middle, side n mirrored
@@ -719,7 +723,6 @@ def draw_aux_n(layout):
 
 def draw_aux_p(layout):
     plan = Floorplan(layout, "aux_p")
-    sizes = plan.sizes
     cell = plan.cell
 
     # input pair and follower on one diffusion in a small well on p, flanked by the shunt halves
@@ -773,14 +776,19 @@ def check_used(sizes, used, fold):
             raise ValueError(f"{name}: {used.get(name, 0)} fingers drawn, {wanted} wanted")
 
 
-def main():
+def write_cells(cells):
+    """draws each (name, function) into its own GDS, in the folder that the command line names"""
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(out, exist_ok=True)
-    for name, draw in (("input_stage", draw_input_stage), ("aux_n", draw_aux_n), ("aux_p", draw_aux_p)):
+    for name, draw in cells:
         layout = db.Layout()
         layout.dbu = 0.001
         draw(layout)
         layout.write(os.path.join(out, f"{name}.gds"))
+
+
+def main():
+    write_cells((("input_stage", draw_input_stage), ("aux_n", draw_aux_n), ("aux_p", draw_aux_p)))
 
 
 if __name__ == "__main__":

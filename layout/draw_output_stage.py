@@ -1,10 +1,5 @@
-import os
-import sys
-
-import klayout.db as db
-
 from draw_core import (CAPM, M3, M4, VIA3, Floorplan, Pin, Row, M1, NPC, NWELL, PSDM, RPM, ROW_GAP, TRACK_PITCH,
-                       centroid_order, half, interleaved, nm, resistor_unit)
+                       centroid_order, half, interleaved, nm, resistor_unit, write_cells)
 
 # device sizes, equal to circuits/output_stage.spice: mos (w, l, nf), resistor (w, l), mim (w, l)
 SIZES = {
@@ -260,12 +255,7 @@ def draw_output_stage(layout):
 
 
 def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
-    os.makedirs(out, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_output_stage(layout)
-    layout.write(os.path.join(out, "output_stage.gds"))
+    write_cells((("output_stage", draw_output_stage),))
 
 
 if __name__ == "__main__":

@@ -1,9 +1,4 @@
-import os
-import sys
-
-import klayout.db as db
-
-from draw_core import Floorplan, NWELL, ROW_GAP, nm
+from draw_core import Floorplan, NWELL, ROW_GAP, nm, write_cells
 from draw_bias import dummy, serpentine_row
 
 # device sizes, equal to circuits/trim_dac.spice: mos (w, l, nf), resistor (w, unit l, units), mim (w, l)
@@ -181,12 +176,7 @@ def draw_trim_dac(layout):
 
 
 def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
-    os.makedirs(out, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_trim_dac(layout)
-    layout.write(os.path.join(out, "trim_dac.gds"))
+    write_cells((("trim_dac", draw_trim_dac),))
 
 
 if __name__ == "__main__":

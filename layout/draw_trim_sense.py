@@ -1,12 +1,6 @@
-import os
-import sys
-
-import klayout.db as db
-
-from draw_core import (Floorplan, Pin, Row, SD, SEGMENT_GAP, TRACK, TRACK_PITCH, TRUNK, TRUNK_PITCH, ROW_GAP,
-                       STRAP_GAP, STRAP, DIFF, NSDM, PSDM, POLY, POLYRES, RPM, NPC, LICON, LI, MCON, M1, VIA1, M2,
-                       M3, M4, VIA3, NWELL, nm, half, centroid_order, interleaved, blocks_to_stripes, tap_strip,
-                       check_used)
+from draw_core import (Floorplan, Pin, Row, SD, SEGMENT_GAP, TRACK_PITCH, TRUNK_PITCH, ROW_GAP, STRAP_GAP, STRAP,
+                       DIFF, NSDM, PSDM, POLY, POLYRES, RPM, NPC, LICON, LI, MCON, M1, M2, M3, NWELL, nm, half,
+                       centroid_order, interleaved, blocks_to_stripes, tap_strip, check_used, route, write_cells)
 
 LVTN = (125, 44)
 
@@ -867,9 +861,8 @@ def trunk_spans(plan):
 
 
 def finish(plan, x_left, x_right):
-    """finish of draw_core, with trunks packed: a trunk takes the innermost place, in the given
+    """draw_core's finish, with trunks packed: a trunk takes the innermost place, in the given
     order, whose column is free over its own height, so that nets of disjoint rows share a column"""
-    cell = plan.cell
     trunk_x = {}
     spans = trunk_spans(plan)
     for nets, edge, step in ((plan.left, x_left - 1000, -TRUNK_PITCH), (plan.right, x_right + 1000, TRUNK_PITCH)):
@@ -889,80 +882,7 @@ def finish(plan, x_left, x_right):
                 k = len(columns)
                 columns.append([(low, high)])
             trunk_x.setdefault(net, []).append(edge + k * step)
-    reach = {net: [] for net in trunk_x}
-    crossings = {net: 0 for net in plan.ports}
-
-    for y, pins, up in plan.channels:
-        nets = []
-        for pin in pins:
-            if pin.net not in nets:
-                nets.append(pin.net)
-        for net in nets:
-            crossings[net] = crossings.get(net, 0) + 1
-        sign = 1 if up else -1
-        track_y = {net: y + sign * k * TRACK_PITCH for k, net in enumerate(nets)}
-        for net in nets:
-            ty = track_y[net]
-            xs = [pin.x for pin in pins if pin.net == net]
-            for x in trunk_x.get(net, []):
-                xs.append(x)
-                cell.via2(x, ty)
-                reach[net].append(ty)
-            cell.box(M2, min(xs) - 200, ty - TRACK // 2, max(xs) + 200, ty + TRACK // 2)
-            # close the notch between landing pads that nearly touch
-            pads = sorted(pin.x for pin in pins if pin.net == net)
-            for left, right in zip(pads, pads[1:]):
-                if right - left < 500:
-                    cell.box(M1, left, ty - 160, right, ty + 160)
-        for pin in pins:
-            ty = track_y[pin.net]
-            edge = pin.width // 2
-            end = ty + 160 if pin.up else ty - 160
-            cell.box(M1, pin.x - edge, min(pin.y, end), pin.x + edge, max(pin.y, end))
-            cell.box(M1, pin.x - 130, ty - 160, pin.x + 130, ty + 160)
-            cell.via1(pin.x, ty)
-
-    for y, net, x0, x1 in plan.rails:
-        xs = trunk_x[net]
-        cell.box(M1, min(xs + [x0]) - 200, y - 150, max(xs + [x1]) + 200, y + 150)
-        for x in xs:
-            cell.via1(x, y)
-            cell.box(M2, x - 140, y - 185, x + 140, y + 185)
-            cell.via2(x, y)
-            reach[net].append(y)
-
-    for y, net, x0, x1 in plan.end_rails:
-        left, right = min(trunk_x[net]), max(trunk_x[net])
-        if left > x0 or right < x1:
-            raise ValueError(f"{net} needs a trunk on each side")
-        for xa, xb, x in ((left, x0 - 400, left), (x1 + 400, right, right)):
-            cell.box(M1, xa - 200, y - 150, xb + 200, y + 150)
-            cell.via1(x, y)
-            cell.box(M2, x - 140, y - 185, x + 140, y + 185)
-            cell.via2(x, y)
-        reach[net].append(y)
-
-    for y, x_from, net, side in plan.straps:
-        x = trunk_x[net][0] if side == "left" or len(trunk_x[net]) == 1 else trunk_x[net][-1]
-        if (side == "left") != (x < x_from):
-            raise ValueError(f"{net} has no trunk on the {side}")
-        cell.box(M4, min(x, x_from) - 300, y - 300, max(x, x_from) + 300, y + 300)
-        cell.box(VIA3, x - 100, y - 100, x + 100, y + 100)
-        reach[net].append(y)
-
-    for net, count in crossings.items():
-        if (count > 1 or net in plan.ports) and net not in trunk_x:
-            raise ValueError(f"{net} needs a trunk")
-    for net, xs in trunk_x.items():
-        if not reach[net]:
-            reach[net] = [plan.y - 2000]
-        low = min(reach[net]) - 500
-        high = max(reach[net]) + 500
-        for x in xs:
-            cell.box(M3, x - TRUNK // 2, low, x + TRUNK // 2, high)
-        if net in plan.ports:
-            cell.label(M3, xs[0], high - 300, net)
-    return trunk_x
+    return route(plan, trunk_x)
 
 
 def trunks(plan):
@@ -1011,12 +931,7 @@ def trunks(plan):
 
 
 def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
-    os.makedirs(out, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_trim_sense(layout)
-    layout.write(os.path.join(out, "trim_sense.gds"))
+    write_cells((("trim_sense", draw_trim_sense),))
 
 
 if __name__ == "__main__":
