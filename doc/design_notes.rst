@@ -560,7 +560,7 @@ The comparator pair of the latch is drawn side by side with dummies and not as a
 Trimmed offset with the drawn sense cell
 ----------------------------------------
 
-With every leaf extracted, the transistor search at tt ends at 69.5 uV (two LSB from zero), against 20.3 uV with the sense cell on its schematic and the other leaves extracted (``signoff sim signoff/driver.toml trim --corner tt``), and at 40.5 to 68.8 uV on the three mismatch samples. The cell's own threshold is 4.85 uV, so one decision of the search goes the other way in the driver. The cause was not found. Injection of the input chopper and the summing-node wiring seen through the loop are suspected. The figure is within the specification's 200 uV.
+With every leaf extracted, the transistor search ends at 16.2 to 69.5 uV at the five corners (69.5 uV at tt, two LSB from zero) and at 15.9 to 67.7 uV on the three mismatch samples at tt, in the clean-clone run of 3d095da. Before the other new leaves were joined, with only the core extracted, the search at tt ended at 20.3 uV with the sense cell on its schematic and at 69.5 uV with it extracted (``signoff sim signoff/driver.toml trim --corner tt``), so one decision of the search goes the other way with the drawn cell, although the cell's own threshold is 4.85 uV. The cause was not found. Injection of the input chopper and the summing-node wiring seen through the loop are suspected. Every figure is within the specification's 200 uV.
 
 Placement of the leaves
 -----------------------
@@ -571,3 +571,8 @@ Lead capacitors with the drawn sense cell
 -----------------------------------------
 
 With every leaf extracted, the settle bench read 123.4 ns at ss_cold against 102.9 ns with the sense cell alone on its schematic, and the model agreement at ss_cold rose to 16.8% against the specification's 15% (``signoff sim signoff/driver.toml settle model --corner ss_cold``, with one leaf at a time put back on its schematic in a copy of the configuration: bias 122.5 ns, output stage 122.5 ns, CMFB 123.2 ns, trim DAC 122.7 ns, sense cell 102.9 ns). The extracted sense cell puts about 8.4 fF of wiring on each of sp and sn, and its placement adds 7 fF, about 12 fF more than the schematic's estimates, so Rf Cf no longer matched Rin Cin. With Cf at 15.3, 15.6 and 16 um square the bench read 104.0, 108.9 and 116.5 ns at ss_cold. Cf is now 15.3 um square, which gives 78.1 to 104.0 ns of settling at the five corners, a model agreement of 1.9 to 11.7% and 63.1 degrees of differential margin at ff_cold.
+
+Trim cells at ss_hot with the drawn bias
+----------------------------------------
+
+In the clean-clone run of 3d095da the trim DAC's start-up bench left the DAC off at ss_hot (0.0004 uA at the end, the gate line at 1.44 V, 667651% against 1%), and the sense cell's bench read 10048 uV for one chop order with one wrong decision there. Every other corner passed. Single runs at ss_hot with one leaf at a time on its schematic (``signoff sim`` with a copy of the configuration) showed that the DAC starts (2.84 uA) with either the bias or the DAC on its schematic, and that the sense cell reads 5.2 uV with the bias on its schematic but still 1250 uV with the sense cell on its schematic and the bias extracted. The extracted bias at ss_hot is therefore the shared factor. The cause is not found yet, and the four rows stand in ``signoff/pending``.

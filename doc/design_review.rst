@@ -444,3 +444,85 @@ The landed trim mode was read with its first DAC, which stood off the M nodes. T
      - the gate line's large-signal charge from vdd held to 0.3 us at ss_cold by the master diode's current; row ``trim_dac_gate_charge``
      - fixed
      - ``signoff sim signoff/driver.toml trim_dac_start --corner ss_cold``: 0.195 us from 10% to 99% of the swing
+
+Review of the whole driver drawn
+--------------------------------
+
+The bias block, the output stage, the CMFB, the trim DAC and the sense cell were drawn, each with its own configuration, and the driver's configuration now simulates all eight leaves extracted. The faults below were found while that was done, from the runs that each row names. Unless a row names another run, its figures are from the clean-clone run of commit 3d095da (``.ci/run``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 24 6 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Run and figure
+   * - W1
+     - the bias core's pfets drawn as narrower fingers than the schematic's pass LVS but fall into another model bin, so vref_lo reads 1% low and ``trim_range_mismatch`` misses (7.913 mV against 8 mV at tt)
+     - serious
+     - the layout draws the schematic's finger widths (design notes, section "Narrow fingers in the bias core")
+     - fixed
+     - ``signoff sim signoff/driver.toml trim_dac --corner tt``: vref_lo and the DAC current within 0.1% of the schematic; trim_range_mismatch 8.49 mV, trim_resolution_mismatch 59.8 uV, trim_margin_mismatch 12.7 uV over 8 samples (bias and trim DAC extracted)
+   * - W2
+     - Magic counts metal 4 over a MIM as metal 4 over metal 3, which puts 166 fF across each Cc and 103 fF across each Cbat and takes the model agreement to 24.7% at ff_cold
+     - serious
+     - the output stage's MIM top plates are reached through a via-3 strip under a narrow strap (design notes, section "Metal over the MIM capacitors")
+     - fixed
+     - ``signoff sim signoff/driver.toml model``: agreement 12.5% at worst (tt) with the output stage extracted; in the clean-clone run 1.9 to 11.7% (ss_hot)
+   * - W3
+     - the drawn latch of the sense cell decides about 22 ns after latch at tt and later still on a falling decision at ss_cold, so ``trim_sense_decisions`` reads 4 and 2 wrong decisions
+     - serious
+     - a 30 uA latch tail, wider set-reset pfets and latch clock inverters, the decision trunk on its driver's side (design notes, section "Latch of the drawn sense cell")
+     - fixed
+     - ``signoff sim signoff/driver.toml trim_sense --corner tt`` and ``--corner ss_cold``: no wrong decision, nominal and over 5 samples; in the clean-clone run none at tt, ss_cold, ff_cold and ff_hot, but one at ss_hot (W11)
+   * - W4
+     - the extracted sense cell adds about 12 fF to each summing node, Rf Cf no longer matches Rin Cin, settling reads 123.4 ns at ss_cold and the model agreement 16.8% against 15%
+     - serious
+     - Cf at 15.3 um square (design notes, section "Lead capacitors with the drawn sense cell")
+     - fixed
+     - ``signoff sim signoff/driver.toml settle model`` at the five corners: settling 78.1 to 104.0 ns, agreement 1.9 to 11.7%; in the clean-clone run settling 98.2 ns at tt and 104.0 ns at ss_cold, 119.8 ns at worst over 30 samples, agreement 11.7% at worst
+   * - W5
+     - the planted faults on the bias, the Miller capacitors and the sense cell's demodulator patched the schematic alone, which LVS of the extracted leaf would now refuse before the row could miss
+     - serious
+     - each is one patch of the schematic and the layout script, rebuilt with ``make layout`` in the copy
+     - fixed
+     - the faults check of ``signoff run signoff/driver.toml`` in the clean-clone run: bias_startup_cut and miller_capacitor_tenfold caught by their rows; demodulator_inverted not judged, because its row already misses at ss_hot without it (W11), and it stands in ``signoff/pending``; in a copy with the patch the trim_sense bench at tt read 4 wrong decisions
+   * - W6
+     - no layout fault on the new cells
+     - minor
+     - two planted faults on the output stage: one Rlarge unit strapped by metal 1, and the battery capacitor's plates swapped
+     - fixed
+     - ``signoff run signoff/output_stage.toml`` in the clean-clone run: both caught by LVS (L = 732 against 671, and a top plate missing on o1p)
+   * - W7
+     - the summing-node and M-node budgets (20 and 30 fF) depend on where the sense cell and the DAC stand
+     - serious
+     - the sense cell under the input stage, turned towards its summing-node trunks, and the DAC across the M-node trunks; wire estimates between leaves from the placement (design notes, section "Placement of the leaves")
+     - fixed
+     - ``make placement``: vip and vin 7 fF, m_p and m_n 13 and 15 fF beside the DAC's own (``trim_dac_m_load`` 11.1 fF at worst, ff_hot); differential margin 63.1 degrees at ff_cold in the clean-clone run
+   * - W8
+     - with the sense cell extracted the transistor search at tt ends one decision further from zero
+     - minor
+     - none; the cause is not found (design notes, section "Trimmed offset with the drawn sense cell")
+     - open
+     - ``trim`` in the clean-clone run: 16.2 to 69.5 uV at the five corners and 15.9 to 67.7 uV over 3 samples at tt, against 20.3 uV at tt with the sense cell on its schematic in an earlier run with only the core extracted
+   * - W9
+     - with every leaf extracted the clean-clone run takes 78 min 32 s, above the 30 minutes asked of it, because each transistor search takes about 25 CPU minutes and the eight searches hold the cores
+     - serious
+     - none yet
+     - open
+     - ``.ci/run`` on a clean clone of 3d095da: 78 min 32 s on 8 cores, 500 CPU minutes; the driver's checks of the rows took 3818 s and its faults 841 s
+   * - W10
+     - the tool row ``extracted_mark``, signoff's "schematic" label on figures of benches whose cells were partly undrawn
+     - minor
+     - every leaf drawn; the row is taken out of ``signoff/pending``
+     - fixed
+     - ``spec/values.csv`` of the clean-clone run labels every transistor figure "configured" and none "schematic"
+   * - W11
+     - at ss_hot, with the bias extracted, the trim DAC stays off in its start-up bench (667651% against 1%) and the sense cell reads 10048 uV for one chop order with one wrong decision
+     - serious
+     - none yet; with the bias on its schematic both benches pass at ss_hot, and the DAC starts when either the bias or the DAC alone is on its schematic
+     - open
+     - the clean-clone run; ``signoff sim`` of trim_dac_start and trim_sense at ss_hot with one leaf at a time on its schematic (copies of the configuration); rows in ``signoff/pending``

@@ -180,8 +180,8 @@ def sources(config, rows, read=read_text):
 
 
 def check_extracted(config, read=read_text):
-    """signoff marks every figure of this configuration "schematic", so the run's own netlists
-    must show that each drawn cell was simulated as Magic extracted it."""
+    """The source column rests on the configuration, so the run's own netlists must show that each
+    drawn cell was simulated as Magic extracted it."""
     for cell in config.get("cell", []):
         if not cell.get("layout"):
             continue
