@@ -2,65 +2,34 @@
 the last signoff run, build/signoff/driver) beside the same row with every leaf on its schematic
 (signoff sim ... --schematic of every transistor bench). Prints the README's side-by-side table."""
 
-import csv
 import os
 import subprocess
 import sys
-import tomllib
 
-ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-CONFIG = "signoff/driver.toml"
-EXTRACTED = "build/signoff/driver"
+from datasheet_figures import CONFIG, ROOT, RUN, DatasheetError, limit_text, read_text, read_toml, read_values, worst
+
 SCHEMATIC = "build/signoff/driver_schematic"
 # benches of the logic alone, which no netlist changes
 LOGIC = {"sequencer", "sequencer_flow"}
 
 
-def read_toml(name):
-    with open(os.path.join(ROOT, name), "rb") as handle:
-        return tomllib.load(handle)
-
-
-def read_values(folder):
-    name = os.path.join(ROOT, folder, "spec", "values.csv")
-    if not os.path.exists(name):
+def values_of(folder):
+    name = f"{folder}/spec/values.csv"
+    if not os.path.exists(os.path.join(ROOT, name)):
         raise SystemExit(f"{name} is missing; run signoff run {CONFIG} (make signoff) first")
-    found = {}
-    with open(name, newline="") as handle:
-        for record in csv.DictReader(handle):
-            try:
-                value = float(record["value"])
-            except ValueError:
-                raise SystemExit(f"{name}: row {record['row']} has no number ({record['value']})") from None
-            found.setdefault(record["row"], []).append((value, record["where"], record["unit"]))
-    return found
+    return read_values(read_text(name), name)
 
 
-def worst(row, found):
+def worst_text(row, found):
     """the figure that stands nearest its limit, or the range of a row without one"""
     if row["name"] not in found:
         return "not run"
-    values = found[row["name"]]
-    unit = values[0][2]
-    if "max" in row:
-        value, where, _ = max(values)
-    elif "min" in row:
-        value, where, _ = min(values)
-    else:
-        low, high = min(values)[0], max(values)[0]
-        return f"{low:.4g} to {high:.4g} {unit}"
+    figures = found[row["name"]]
+    if "max" not in row and "min" not in row:
+        values = [value for _, value, _ in figures]
+        return f"{min(values):.4g} to {max(values):.4g} {figures[0][2]}"
+    where, value, unit = worst(row, figures)
     return f"{value:.4g} {unit} ({where})"
-
-
-def limit(row):
-    unit = row.get("unit", "")
-    if "max" in row and "min" in row:
-        return f"{row['min']} to {row['max']} {unit}"
-    if "max" in row:
-        return f"at most {row['max']} {unit}"
-    if "min" in row:
-        return f"at least {row['min']} {unit}"
-    return "reported"
 
 
 def main():
@@ -71,7 +40,7 @@ def main():
     jobs = numbers[0] if numbers else "8"
     config = read_toml(CONFIG)
     rows = read_toml(config["include"]).get("spec", []) + config.get("spec", [])
-    extracted = read_values(EXTRACTED)
+    extracted = values_of(RUN)
 
     if not reuse:
         benches = [bench["name"] for bench in config["bench"] if bench["name"] not in LOGIC]
@@ -79,7 +48,7 @@ def main():
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         if result.returncode != 0 and not os.path.exists(os.path.join(ROOT, SCHEMATIC, "spec", "values.csv")):
             raise SystemExit(f"{' '.join(command)} failed:\n{result.stdout[-3000:]}{result.stderr[-3000:]}")
-    schematic = read_values(SCHEMATIC)
+    schematic = values_of(SCHEMATIC)
 
     print("# Schematic beside extracted")
     print()
@@ -92,11 +61,14 @@ def main():
         figure = row.get("figure", "")
         if figure.split(".")[0] in LOGIC or not figure:
             side = "logic, no netlist"
-            print(f"| {row['name']} | {limit(row)} | {side} | {side} |")
+            print(f"| {row['name']} | {limit_text(row)} | {side} | {side} |")
             continue
-        print(f"| {row['name']} | {limit(row)} | {worst(row, schematic)} | {worst(row, extracted)} |")
+        print(f"| {row['name']} | {limit_text(row)} | {worst_text(row, schematic)} | {worst_text(row, extracted)} |")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except DatasheetError as error:
+        sys.exit(f"results-table: {error}")
