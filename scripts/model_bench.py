@@ -200,17 +200,41 @@ def extract(work, logs):
 
 # model
 
+# the model's defaults are the parameters of the typical corner, so its runs as shipped are held to this
+# corner's transistors
+DEFAULTS_CORNER = "tt"
+
+
+def model_defaults():
+    """The real parameters of the model as it ships, from their defaults in its source."""
+    path = os.path.join(ROOT, "model", "driver_model.sv")
+    with open(path) as handle:
+        text = handle.read()
+    values = {}
+    for name, value in re.findall(r"parameter\s+real\s+(\w+)\s*=\s*([^,\s)]+)", text):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise BenchError(f"{path}: the default of {name}, '{value}', is not a number") from None
+    missing = [name for name in ("VDD_V", "GAIN_DB", "OFFSET_V") if name not in values]
+    if missing:
+        raise BenchError(f"{path}: no default for {', '.join(missing)}")
+    return values
+
+
 def model_final(parameters, level):
     loop = BETA * 10 ** (parameters["GAIN_DB"] / 20)
     return -(level + parameters["OFFSET_V"]) * loop / (1.0 + loop)
 
 
-def run_model(parameters, vdd, level, work):
-    lines = [f"    .VDD_V({vdd:.6g})"] + [f"    .{name}({float(value):.9g})" for name, value in parameters.items()]
+def run_model(overrides, vdd, level, work):
+    """The model's step in Icarus in folder `work`, with `overrides` on its default parameters and the
+    inputs about vdd/2; the settling of both edges and after the release of preset, each about the
+    model's own DC final value."""
+    os.makedirs(work, exist_ok=True)
+    lines = [f"    .{name}({float(value):.9g})" for name, value in overrides.items()]
     with open(os.path.join(work, "model_parameters.svh"), "w") as handle:
         handle.write(",\n".join(lines) + "\n")
-    with open(os.path.join(work, "model_parameters.txt"), "w") as handle:
-        handle.write("".join(f"{name} = {float(value):.9g}\n" for name, value in parameters.items()))
     binary = os.path.join(work, "model_step.vvp")
     compile_result = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", work, "-o", binary,
                                      os.path.join(ROOT, "model", "driver_model.sv"),
@@ -226,6 +250,7 @@ def run_model(parameters, vdd, level, work):
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"vvp failed on the model step, see {work}/model_step.log")
     time, stimulus, response, preset = measure.read_columns(waveform, ["time", "vid", "vod", "preset"])
+    parameters = {**model_defaults(), **overrides}
     finals = [model_final(parameters, level), model_final(parameters, -level)]
     release = release_settling(time, stimulus, response, preset, finals[1], BAND_V)
     return measure.settling(time, stimulus, response, band=BAND_V, finals=finals), release
@@ -272,7 +297,9 @@ def main():
     transistor = measure.settling(time, stimulus, response, band=BAND_V, finals=finals)
     level = 0.5 * abs(transistor[0]["step"])
 
-    model, release = run_model(parameters, vdd, level, work)
+    with open(os.path.join(work, "model_parameters.txt"), "w") as handle:
+        handle.write("".join(f"{name} = {float(value):.9g}\n" for name, value in parameters.items()))
+    model, release = run_model({"VDD_V": vdd, **parameters}, vdd, level, work)
     transistor_ns = max(result["settle"] for result in transistor) * 1e9
     model_ns = max(result["settle"] for result in model) * 1e9
 
@@ -288,6 +315,15 @@ def main():
     print(f"model_settle_ns = {model_ns:.3f}")
     print(f"transistor_settle_ns = {transistor_ns:.3f}")
     print(f"settle_error_pct = {100 * abs(model_ns - transistor_ns) / transistor_ns:.3f}")
+
+    # the model as it ships, on the same transistor step
+    if os.environ.get("SIGNOFF_CORNER") == DEFAULTS_CORNER:
+        shipped, _ = run_model({}, vdd, level, os.path.join(work, "defaults"))
+        shipped_ns = max(result["settle"] for result in shipped) * 1e9
+        for index, ours in enumerate(shipped):
+            print(f"defaults_edge{index + 1}_ns = {ours['settle'] * 1e9:.3f}")
+        print(f"defaults_settle_ns = {shipped_ns:.3f}")
+        print(f"defaults_error_pct = {100 * abs(shipped_ns - transistor_ns) / transistor_ns:.3f}")
     return 0
 
 

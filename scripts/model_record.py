@@ -3,12 +3,13 @@
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 import time as time_module
 
 import numpy as np
+
+import model_bench
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 COMMAND = "make model-record"
@@ -76,16 +77,6 @@ def settling_error(time, vid, vod, frequency, closed_gain, offset):
     return error, float(delay), float(gain_error), residual
 
 
-def model_defaults():
-    with open(os.path.join(ROOT, "model", "driver_model.sv")) as handle:
-        text = handle.read()
-    values = dict(re.findall(r"parameter real (\w+) = ([-+0-9.eE]+)", text))
-    try:
-        return {name: float(values[name]) for name in ("GAIN_DB", "OFFSET_V")}
-    except KeyError as error:
-        raise RecordError(f"driver_model.sv has no default for {error}") from None
-
-
 def run(work, step_ns=STEP_NS, samples=SAMPLES, cycles=CYCLES):
     os.makedirs(work, exist_ok=True)
     binary = os.path.join(work, "model_record.vvp")
@@ -105,7 +96,7 @@ def run(work, step_ns=STEP_NS, samples=SAMPLES, cycles=CYCLES):
 def report(time, vid, vod, commit, elapsed):
     frequency = CYCLES * SAMPLE_RATE_HZ / SAMPLES
     sndr, thd = spectrum(vod, CYCLES)
-    defaults = model_defaults()
+    defaults = model_bench.model_defaults()
     loop = 0.5 * 10 ** (defaults["GAIN_DB"] / 20)
     error, delay, gain_error, residual = settling_error(time, vid, vod, frequency, loop / (1 + loop),
                                                         defaults["OFFSET_V"])
@@ -153,7 +144,8 @@ def main(argv):
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
         text = report(time, vid, vod, commit, elapsed)
-    except (RecordError, subprocess.CalledProcessError, subprocess.TimeoutExpired, OSError) as error:
+    except (RecordError, model_bench.BenchError, subprocess.CalledProcessError, subprocess.TimeoutExpired,
+            OSError) as error:
         print(f"model_record.py: {error}", file=sys.stderr)
         return 1
     with open(arguments.output, "w") as handle:

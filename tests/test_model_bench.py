@@ -112,6 +112,15 @@ def test_missing_or_garbled_values_fail(log):
         model_bench.printed(log, "output_offset_v")
 
 
+def test_model_defaults_read_every_real_parameter():
+    with open(os.path.join(ROOT, "model", "driver_model.sv")) as handle:
+        declared = handle.read().count("parameter real ")
+    defaults = model_bench.model_defaults()
+    assert len(defaults) == declared
+    assert defaults["VDD_V"] == 1.8
+    assert all(math.isfinite(value) for value in defaults.values())
+
+
 def test_amplifier_keeps_all_but_the_leaves():
     text = ".include bias.spice\n.include input_stage.spice\n.include other.spice\n.subckt amplifier a b\n.ends\n"
     kept = model_bench.amplifier_without_leaves(text)
