@@ -576,3 +576,8 @@ Trim cells at ss_hot with the drawn bias
 ----------------------------------------
 
 In the clean-clone run of 3d095da the trim DAC's start-up bench left the DAC off at ss_hot (0.0004 uA at the end, the gate line at 1.44 V, 667651% against 1%), and the sense cell's bench read 10048 uV for one chop order with one wrong decision there. Every other corner passed. Single runs at ss_hot with one leaf at a time on its schematic (``signoff sim`` with a copy of the configuration) showed that the DAC starts (2.84 uA) with either the bias or the DAC on its schematic, and that the sense cell reads 5.2 uV with the bias on its schematic but still 1250 uV with the sense cell on its schematic and the bias extracted. The extracted bias at ss_hot is therefore the shared factor. The cause is not found yet, and the four rows stand in ``signoff/pending``.
+
+Model defaults behind the circuit
+---------------------------------
+
+The model's defaults, the parameters that ``make model-record`` and every testbench that leaves them out run on, were the tt values of the run at commit b871ffc. The lead capacitors, the trim cells and the drawn leaves have since lowered the second pole from 79.7 to 67.8 MHz and the slow pair from 71 to 36 kHz and raised the DC gain from 163 to 166 dB, and nothing took the defaults again, because the model bench hands the model its own run's parameters. With the shipped defaults the model settled in 81.3 ns against the transistors' 98.2 ns at tt, 17.2% against the specification's 15% (``signoff sim signoff/driver.toml model --corner tt`` on the circuits of commit 03090ac, every leaf extracted). The model bench now also runs the model with its defaults alone at tt, and the project's row ``model_defaults_agreement`` holds that difference to 15%. The defaults were taken again from that run's tt parameters, rounded to four digits, and the row reads 10.7%, the same as ``model_settling_agreement`` at tt. The circuits were not changed.

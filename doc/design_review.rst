@@ -230,7 +230,7 @@ The vpre booster of C1 changed the architecture, so the plan (design notes, sect
 Findings of the model bench
 ---------------------------
 
-The model bench reads the loop with its own decks, and three of its results changed the design or the bench. The figures are from ``signoff run signoff/driver.toml`` after the repair, with the drawn cells extracted.
+The model bench reads the loop with its own decks, and four of its results changed the design, the bench or the model. The figures of M1 to M3 are from ``signoff run signoff/driver.toml`` after the repair, with the drawn cells extracted; M4 names its own run.
 
 .. list-table::
    :header-rows: 1
@@ -260,6 +260,12 @@ The model bench reads the loop with its own decks, and three of its results chan
      - project row ``model_settling`` holds the model's own step to 200 ns; the planted fault types Cc ten times too large
      - fixed
      - faults: ``miller_capacitor_tenfold`` caught by ``model_settling`` at every corner
+   * - M4
+     - the model's shipped defaults, from an older cut, missed the transistors by 17.2% at tt
+     - serious
+     - defaults taken again from the tt model bench; project row ``model_defaults_agreement``
+     - fixed
+     - model bench at tt on 03090ac's circuits: 17.2% before, 10.7% after
 
 Review of the built driver
 --------------------------

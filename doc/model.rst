@@ -76,7 +76,7 @@ Each first-order section is stepped with its exact response to an input held ove
 Parameters
 ----------
 
-Every parameter is a module parameter with its unit in its name. The defaults are the tt values of ``signoff run signoff/driver.toml`` at commit b871ffc, rounded to four digits. The model bench writes the values of its own corner to ``model_parameters.txt`` in its run folder.
+Every parameter is a module parameter with its unit in its name. The figures on this page come from one model bench run, ``signoff sim signoff/driver.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` on the circuits of commit 03090ac with every leaf extracted (the model bench run). The defaults of the gain, frequency, slew, offset, power-down and start-up parameters are its tt values, rounded to four digits. The model bench writes the values of its own corner to ``model_parameters.txt`` in its run folder. At tt it also runs the model with its defaults alone on the same transistor step, and the project's row ``model_defaults_agreement`` holds that difference to 15%, as ``model_settling_agreement`` holds the model with the run's own parameters at each corner (10.7% for both at tt in the model bench run).
 
 .. list-table::
    :header-rows: 1
@@ -92,39 +92,39 @@ Every parameter is a module parameter with its unit in its name. The defaults ar
    * - GAIN_DB
      - dB
      - loop gain at 1 mHz over the feedback factor of one half, ac run (``benches/model/loop.sp``)
-     - 163.1
+     - 166.0
    * - GBW_HZ
      - Hz
      - from the loop gain's 0 dB crossover fc and the second pole, fc sqrt(1 + (fc/f2)^2) / (0.5 k), where k is the gain step of the pole-zero pair, ac run
-     - 53.70e6
+     - 52.92e6
    * - POLE2_HZ
      - Hz
      - fc / tan(90 deg - phase margin), ac run
-     - 79.73e6
+     - 67.85e6
    * - INPUT_POLE_HZ
      - Hz
      - phase of the closed-loop response over the loop gain's T/(1+T), median of f/tan(-phase) from 0.5 to 5 MHz, ac run
-     - 16.50e6
+     - 15.00e6
    * - DOUBLET_ZERO_HZ, DOUBLET_POLE_HZ
      - Hz
      - the step k of |T| f between 60 dB under the DC gain and a tenth of the crossover, centred where |T| f is halfway on a log scale, ac run
-     - 71.08e3, 74.05e3
+     - 35.68e3, 37.06e3
    * - SLEW_V_PER_US
      - V/us
      - mean output slope between 20% and 80% of the swing, mean of both edges of a 2 V differential step, transient run (``benches/model/slew.sp``)
-     - 32.92
+     - 31.64
    * - OFFSET_V
      - V
      - minus the differential output with the inputs at vdd/2, DC run (``benches/model/loop.sp``)
-     - 0.0
+     - 28.81e-6
    * - POWERDOWN_GAIN_V_PER_V
      - V/V
      - differential output over differential input with power_on low, DC run (``benches/model/loop.sp``)
-     - 0.5820
+     - 0.5942
    * - BIAS_START_NS
      - ns
      - bias core within 1% of its final current after its enable rises, transient run of the bias block (``benches/model/bias.sp``)
-     - 366.1
+     - 447.9
    * - STEP_NS
      - ns
      - fixed time step; 0.05 in the model bench, 1 in the long record
@@ -146,25 +146,25 @@ Every parameter is a module parameter with its unit in its name. The defaults ar
      - input-referred threshold of the sense latch at the summing nodes, 0 until a sense bench gives it
      - 0.0
 
-The loop gain is measured by Middlebrook's method, with a voltage injected in series between each summing node and its amplifier pin and then a current injected into the summing node. Near the crossover the amplifier's input capacitance is not small against the impedance of the summing node, so the voltage ratio alone reads too much gain and phase there (with the first Miller resistor, 85.9 degrees of margin at tt against 49.3 degrees from both injections, in the same run). With both injections the closed-loop response divided by T/(1+T) is a single pole at 16.5 MHz at tt (a fit of a pole and a zero from 0.3 MHz to the crossover puts the zero beyond any frequency of interest), which is the lead network's pole that INPUT_POLE_HZ carries.
+The loop gain is measured by Middlebrook's method, with a voltage injected in series between each summing node and its amplifier pin and then a current injected into the summing node. Near the crossover the amplifier's input capacitance is not small against the impedance of the summing node, so the voltage ratio alone reads too much gain and phase there (with the first Miller resistor, 85.9 degrees of margin at tt against 49.3 degrees from both injections, in the same run). With both injections the closed-loop response divided by T/(1+T) is a single pole, the lead network's pole that INPUT_POLE_HZ carries (15.0 MHz at tt in the model bench run). On an earlier cut of the circuit a fit of a pole and a zero from 0.3 MHz to the crossover put the zero beyond any frequency of interest.
 
-No parameter is taken from the transistor step that the agreement is judged on. The model bench runs without mismatch, so the nominal circuit's offset is that of the trim DAC at its reset code (28.9 uV at tt in the clean-clone run that the README names). A sample of the offset can be given to OFFSET_V by hand.
+No parameter is taken from the transistor step that the agreement is judged on. The model bench runs without mismatch, so the nominal circuit's offset is that of the trim DAC at its reset code (28.8 uV at tt in the model bench run, the default of OFFSET_V). A sample of the offset can be given to OFFSET_V by hand.
 
 Power-down, preset and wake-up
 ------------------------------
 
-The wake sequencer raises power_on and preset together, holds preset for 56 cycles (1.12 us) and then releases it. In the model the bias is up BIAS_START_NS after power_on rises (366 ns at tt, 497 ns at ss_hot), inside the preset window. While preset is asserted the differential output is zero and the common mode is vocm, as the transistor preset holds them. When preset falls, the loop starts from that state and settles to -(v_in + OFFSET_V) times the closed-loop gain. The model bench reads this settling from the model's own step run (``model_release_ns``, with the input held at -0.8 V): 37.8 to 51.9 ns at the four corners, well inside the 12 cycles (240 ns) before ready.
+The wake sequencer raises power_on and preset together, holds preset for 56 cycles (1.12 us) and then releases it. In the model the bias is up BIAS_START_NS after power_on rises (448 ns at tt and 617 ns at ss_cold and ss_hot in the model bench run), inside the preset window. While preset is asserted the differential output is zero and the common mode is vocm, as the transistor preset holds them. When preset falls, the loop starts from that state and settles to -(v_in + OFFSET_V) times the closed-loop gain. The model bench reads this settling from the model's own step run (``model_release_ns``, with the input held at -0.8 V): 39.2 to 51.9 ns at the five corners, well inside the 12 cycles (240 ns) before ready.
 
-While power_on is low, the transistor driver's output stage is off and the feedback and common-mode sense resistors tie the outputs to the inputs. The model then sets the output common mode to the input common mode and the differential output to POWERDOWN_GAIN_V_PER_V times the input difference (0.58 at every corner). This is the DC value. The transistors reach it through the 10 pF loads with a time constant of several hundred nanoseconds, which the model leaves out.
+While power_on is low, the transistor driver's output stage is off and the feedback and common-mode sense resistors tie the outputs to the inputs. The model then sets the output common mode to the input common mode and the differential output to POWERDOWN_GAIN_V_PER_V times the input difference (0.590 to 0.599 at the five corners). This is the DC value. The transistors reach it through the 10 pF loads with a time constant of several hundred nanoseconds, which the model leaves out.
 
 If preset falls before the bias is up, or power_on rises while preset is already low, the outputs keep their last value until BIAS_START_NS has passed, and the loop then starts from that state with no preset. In the transistor circuit such a wake-up starts with Cbat uncharged and the compensation nodes away from their operating points, which no bench covers, so the model's settling in that case is optimistic.
 
 Agreement with the transistors
 ------------------------------
 
-The model bench (``scripts/model_bench.py``, bench ``model`` in ``signoff/driver.toml``) runs four decks under ``benches/model/`` at each corner with the netlist that signoff gives, extracted where the cells are drawn: the loop (DC and ac), the bias start-up, the 2 V slew step and the 1.6 V transistor step. It writes the parameters, runs the model's own 1.6 V step in Icarus (``tests/cases/model_step_tb.sv``) with the transistor step's exact size at the driver pins, and compares the 0.05% settling times, the worse edge of each. Both are read with the settle bench's measurement, from the DC final values. The row ``model_settling_agreement`` bounds the difference at 15%, and the project's row ``model_settling`` holds the model's own settling to the specification's 200 ns. The bench takes about 30 s per corner.
+The model bench (``scripts/model_bench.py``, bench ``model`` in ``signoff/driver.toml``) runs four decks under ``benches/model/`` at each corner with the netlist that signoff gives, extracted where the cells are drawn: the loop (DC and ac), the bias start-up, the 2 V slew step and the 1.6 V transistor step. It writes the parameters, runs the model's own 1.6 V step in Icarus (``tests/cases/model_step_tb.sv``) with the transistor step's exact size at the driver pins, and compares the 0.05% settling times, the worse edge of each. Both are read with the settle bench's measurement, from the DC final values. The row ``model_settling_agreement`` bounds the difference at 15%, and the project's row ``model_settling`` holds the model's own settling to the specification's 200 ns. With every leaf extracted the bench takes about 3.5 CPU minutes a corner.
 
-The figures below come from ``signoff run signoff/driver.toml`` in the clean-clone run that the README names, with the trim DAC connected, which ended SIGNOFF PASS.
+The figures below come from the model bench run.
 
 .. list-table::
    :header-rows: 1
@@ -176,34 +176,34 @@ The figures below come from ``signoff run signoff/driver.toml`` in the clean-clo
      - Phase margin, deg
      - Slew, V/us
    * - tt
-     - 96.71
-     - 85.08
-     - 12.0
-     - 71.4
-     - 31.9
+     - 98.20
+     - 87.70
+     - 10.7
+     - 69.3
+     - 31.6
    * - ss_cold
-     - 101.65
-     - 103.10
-     - 1.4
-     - 76.9
-     - 23.9
+     - 104.03
+     - 105.98
+     - 1.9
+     - 75.0
+     - 23.4
    * - ss_hot
-     - 100.37
-     - 111.28
-     - 10.9
-     - 77.3
-     - 29.2
+     - 102.60
+     - 114.65
+     - 11.7
+     - 75.3
+     - 28.8
    * - ff_cold
-     - 77.42
-     - 67.99
-     - 12.2
-     - 65.3
-     - 37.8
+     - 78.10
+     - 70.22
+     - 10.1
+     - 63.1
+     - 38.0
    * - ff_hot
-     - 78.58
-     - 72.32
-     - 8.0
-     - 65.8
+     - 79.23
+     - 74.23
+     - 6.3
+     - 63.9
      - 44.9
 
 The model is faster than the transistors at tt, ff_cold and ff_hot and slower at ss_cold and ss_hot, so the margin to the 15% limit is thin at tt, ss_hot and ff_cold. The transistors overshoot after slewing by a few mV (2.4 mV at tt, 10.5 mV at ff_cold with a 1.8 kOhm Miller resistor), because the Miller resistor holds a drop while the output slews, and the model has no such term. At ss_hot the transistors' last millivolts settle faster than the model's input pole allows. The model bench at the crossing corners is in Crossing corners.

@@ -1,17 +1,19 @@
 `timescale 1ns/1ps
 
+// The gain, frequency, slew, offset and start-up defaults are the typical corner's, from the model bench
+// (Driver model, Parameters); the trim weights are the nominal ones at an LSB of 50 uV.
 module driver_model #(
     parameter real VDD_V = 1.8,
-    parameter real GAIN_DB = 163.1,
-    parameter real GBW_HZ = 53.70e6,
-    parameter real POLE2_HZ = 79.73e6,
-    parameter real INPUT_POLE_HZ = 16.50e6,
-    parameter real DOUBLET_ZERO_HZ = 71.08e3,
-    parameter real DOUBLET_POLE_HZ = 74.05e3,
-    parameter real SLEW_V_PER_US = 32.92,
-    parameter real OFFSET_V = 0.0,
-    parameter real POWERDOWN_GAIN_V_PER_V = 0.5820,
-    parameter real BIAS_START_NS = 366.1,
+    parameter real GAIN_DB = 166.0,
+    parameter real GBW_HZ = 52.92e6,
+    parameter real POLE2_HZ = 67.85e6,
+    parameter real INPUT_POLE_HZ = 15.00e6,
+    parameter real DOUBLET_ZERO_HZ = 35.68e3,
+    parameter real DOUBLET_POLE_HZ = 37.06e3,
+    parameter real SLEW_V_PER_US = 31.64,
+    parameter real OFFSET_V = 28.81e-6,
+    parameter real POWERDOWN_GAIN_V_PER_V = 0.5942,
+    parameter real BIAS_START_NS = 447.9,
     parameter real STEP_NS = 0.05,
     parameter real TRIM_WEIGHT_T0_V = 50.0e-6,
     parameter real TRIM_WEIGHT_T1_V = 75.0e-6,
