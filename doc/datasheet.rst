@@ -200,7 +200,7 @@ The DAC sources current from vdd into the M nodes. Its unit current is vref_lo o
 
 The trimmed offset of 30 mismatch samples comes from two runs. The trim record (``scripts/trim_record.py``, bench ``trim_record``) reads each sample's untrimmed offset and the weight of each DAC bit from DC runs of the transistor driver and the sense threshold from a transient of the sense cell, all with that sample's mismatch, and runs the search of the control top around the model. ``make trim-sweep`` runs the transistor search itself on the same 30 samples, which takes about four CPU hours and stays outside CI. At tt the record reads a sigma of 15.0 uV and a worst sample of 31.9 uV against 22.3 and 52.2 uV from the transistor search. 19 of the 30 samples end within 5 uV of the search, most on the same code, and 11 end one decision apart (15 to 58 uV), so the record reads about two thirds of the transistors' spread (design notes, Trim DAC, second cut). Both are noiseless, because ngspice's devices are silent in transient. The noise of one decision is an estimate from ``.noise``, printed apart: the summing nodes contribute 10.8 to 13.8 uV rms over an eight-period window at tt and the sense cell's preamplifier 29.5 uV at tt and 48.7 uV at ss_cold over four periods (``trim_sense_decision_noise``, 20.9 uV at tt over eight), which add to the noiseless spread in quadrature.
 
-A part trimmed once keeps its residual within the drift above from -40 C to 125 C, well inside the 0.2 mV bound of the trimmed offset. The system should trim after every reset, because reset returns the code to the reset level, and may trim again at any ready to follow slower changes.
+A part trimmed once keeps its residual within the drift above from -40 C to 125 C at the supply where it was trimmed. A change of supply moves it further: an extracted mismatch sample trimmed at 1.8 V and 27 C leaves the 0.2 mV bound at 1.62 V and -40 C. The system should therefore trim again after the supply changes as well as after every reset, because reset returns the code to the reset level, and may trim again at any ready to follow slower changes.
 
 Figures
 -------

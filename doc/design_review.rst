@@ -532,3 +532,9 @@ The bias block, the output stage, the CMFB, the trim DAC and the sense cell were
      - none yet; with the bias on its schematic both benches pass at ss_hot, and the DAC starts when either the bias or the DAC alone is on its schematic
      - open
      - the clean-clone run; ``signoff sim`` of trim_dac_start and trim_sense at ss_hot with one leaf at a time on its schematic (copies of the configuration); rows in ``signoff/pending``
+   * - W12
+     - the datasheet promised the trimmed residual over temperature at any supply
+     - minor
+     - the sentence names the trim supply and asks for a new trim after a supply change
+     - fixed
+     - none; a change of the datasheet alone
