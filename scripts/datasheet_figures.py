@@ -20,6 +20,11 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 # by bench name prefix, first match wins
 COMMAND_SOURCES = [("sequencer_flow", "routed netlist"), ("sequencer", "RTL in Icarus"), ("model", "model"),
                    ("trim_record", "model")]
+# what the project's own commands read besides the words of their command lines: the model, the logic
+# and its flow, the decks of the model and trim-record benches, their testbenches and the model bench,
+# which the trim record imports
+COMMAND_READS = ["model", "logic", "flow", "benches/model", "benches/trim_record", "tests/cases",
+                 "tests/sequencer_bench.sh", "scripts/model_bench.py"]
 NOISE_FIGURES = ["vn_nv", "vn_feedback_nv", "vn_amplifier_nv", "vn_bench_nv",
                  "vout_uv", "vout_feedback_uv", "vout_amplifier_uv", "vout_bench_uv"]
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed|measured|not measured)\b")
@@ -233,7 +238,7 @@ def run_inputs(report, config):
         for word in shlex.split(bench.get("post", "") + " " + bench.get("command", "")):
             if os.path.isfile(path_of(word)) and word not in paths:
                 paths.append(word)
-    return paths
+    return paths + COMMAND_READS
 
 
 def figure_table(rows, values, judged, source_of):
