@@ -256,6 +256,16 @@ def run_model(overrides, vdd, level, work):
     return measure.settling(time, stimulus, response, band=BAND_V, finals=finals), release
 
 
+def worst_settle_ns(results):
+    """The slower edge's 0.05% settling time, in ns."""
+    return max(result["settle"] for result in results) * 1e9
+
+
+def difference_pct(model_ns, transistor_ns):
+    """The agreement of a model's settling time with the transistors', in % of theirs."""
+    return 100 * abs(model_ns - transistor_ns) / transistor_ns
+
+
 def release_settling(time, stimulus, response, preset, final, band):
     """Settling after preset falls, up to the next edge of the input."""
     falls = np.nonzero((preset[:-1] > 0.5) & (preset[1:] < 0.5))[0]
@@ -300,8 +310,8 @@ def main():
     with open(os.path.join(work, "model_parameters.txt"), "w") as handle:
         handle.write("".join(f"{name} = {float(value):.9g}\n" for name, value in parameters.items()))
     model, release = run_model({"VDD_V": vdd, **parameters}, vdd, level, work)
-    transistor_ns = max(result["settle"] for result in transistor) * 1e9
-    model_ns = max(result["settle"] for result in model) * 1e9
+    transistor_ns = worst_settle_ns(transistor)
+    model_ns = worst_settle_ns(model)
 
     for name, value in parameters.items():
         print(f"{name.lower()} = {value:.6g}")
@@ -314,16 +324,16 @@ def main():
     print(f"model_release_ns = {release * 1e9:.3f}")
     print(f"model_settle_ns = {model_ns:.3f}")
     print(f"transistor_settle_ns = {transistor_ns:.3f}")
-    print(f"settle_error_pct = {100 * abs(model_ns - transistor_ns) / transistor_ns:.3f}")
+    print(f"settle_error_pct = {difference_pct(model_ns, transistor_ns):.3f}")
 
     # the model as it ships, on the same transistor step
     if os.environ.get("SIGNOFF_CORNER") == DEFAULTS_CORNER:
         shipped, _ = run_model({}, vdd, level, os.path.join(work, "defaults"))
-        shipped_ns = max(result["settle"] for result in shipped) * 1e9
+        shipped_ns = worst_settle_ns(shipped)
         for index, ours in enumerate(shipped):
             print(f"defaults_edge{index + 1}_ns = {ours['settle'] * 1e9:.3f}")
         print(f"defaults_settle_ns = {shipped_ns:.3f}")
-        print(f"defaults_error_pct = {100 * abs(shipped_ns - transistor_ns) / transistor_ns:.3f}")
+        print(f"defaults_error_pct = {difference_pct(shipped_ns, transistor_ns):.3f}")
     return 0
 
 
