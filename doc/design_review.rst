@@ -519,7 +519,7 @@ The bias block, the output stage, the CMFB, the trim DAC and the sense cell were
      - serious
      - none yet
      - open
-     - ``.ci/run`` on a clean clone of 3d095da: 78 min 32 s on 8 cores, 500 CPU minutes; the driver's checks of the rows took 3818 s and its faults 841 s. On a clean clone of 0a9dc79, with the same circuits: 106 min 19 s, 689 CPU minutes, rows 5267 s, faults 1045 s
+     - ``.ci/run`` on a clean clone of 3d095da: 78 min 32 s on 8 cores, 500 CPU minutes; the driver's checks of the rows took 3818 s and its faults 841 s. On a clean clone of 0a9dc79, with the same circuits: 106 min 19 s, 689 CPU minutes, rows 5267 s, faults 1045 s; on 57301f4: 137 min 42 s, rows 6728 s, faults 1466 s, above the 120-minute CI stop, cause not found
    * - W10
      - the tool row ``extracted_mark``, signoff's "schematic" label on figures of benches whose cells were partly undrawn
      - minor
