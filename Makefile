@@ -3,6 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/driver.toml
 CELL_CONFIGS := signoff/input_stage.toml signoff/aux_n.toml signoff/aux_p.toml signoff/bias.toml signoff/output_stage.toml signoff/cmfb.toml signoff/trim_dac.toml signoff/trim_sense.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+CELLS := bias input_stage aux_n aux_p output_stage cmfb trim_dac trim_sense
 
 include logic/logic.mk
 
@@ -10,8 +11,12 @@ include logic/logic.mk
 
 all: logic
 
+# the driver's benches simulate Magic's extraction with the parallel fingers merged (signoff/driver.toml)
 layout:
 	for script in $(sort $(wildcard layout/draw_*.py)); do $(PYTHON_EXE) $$script build/gds || exit 1; done
+	$(SIGNOFF) extract $(CONFIG) --to build/extracted
+	@mkdir -p build/merged
+	for cell in $(CELLS); do python3 scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 settle: logic layout
 	@mkdir -p build
