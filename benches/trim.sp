@@ -7,9 +7,11 @@ offset trim of the driver under its control top: wake-up, the search, a settled 
 
 vdd vdd 0 {vdd}
 
-* 50 MHz clock with 0.5 ns edges, reset released at 20 ns, enable at 103 ns off the clock grid,
-* trim requested during the preset, so that the search starts when ready rises
-vclk clk_src 0 pulse(0 {vdd} 5n 0.5n 0.5n 9.5n 20n)
+* 50 MHz clock, reset released at 20 ns, enable at 103 ns off the clock grid, trim requested
+* during the preset, so that the search starts when ready rises. the clock feeds only the logic's
+* input bridge, whose threshold is vdd/2, so its 5 ns ramps cross at 5.25 ns and every 10 ns after,
+* as 0.5 ns edges would, and cost fewer time steps
+vclk clk_src 0 pulse(0 {vdd} 2.75n 5n 5n 5n 20n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 20n 0 21n {vdd})
 rrst rst_src rst_n 50
@@ -46,9 +48,9 @@ rswn outn samn 100
 csn samn 0 10p
 
 * the search ends near 22.3 us; the output is read from 23.4 to 23.9 us, and again over the first
-* microsecond after ready rises on the second wake, near 27.3 us. a 1 ns step reads the same
-* offsets as 0.5 ns to 0.1 uV
-.tran 0.2n 28600n 0 1n
+* microsecond after ready rises on the second wake, near 27.3 us. a 2 ns step reads the same
+* offsets as 1 ns to 0.001 uV at tt
+.tran 0.2n 28600n 0 2n
 
 .control
 save v(vdd) v(trim) v(ready) v(trim_done) v(samp) v(samn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
