@@ -9,9 +9,10 @@ vdd vdd 0 {vdd}
 
 * 50 MHz clock, reset released at 20 ns, enable at 103 ns off the clock grid, trim requested
 * during the preset, so that the search starts when ready rises. the clock feeds only the logic's
-* input bridge, whose threshold is vdd/2, so its 5 ns ramps cross at 5.25 ns and every 10 ns after,
-* as 0.5 ns edges would, and cost fewer time steps
-vclk clk_src 0 pulse(0 {vdd} 2.75n 5n 5n 5n 20n)
+* input bridge, whose threshold is vdd/2, so a sine rising through it at 5.25 ns and every 20 ns
+* after serves as well as a pulse, and sets no breakpoint at each edge. the bridge sees a crossing
+* at the next time step, at most the 2 ns step ceiling late
+vclk clk_src 0 sin({vdd/2} {vdd/2} 50meg 0 0 -94.5)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 20n 0 21n {vdd})
 rrst rst_src rst_n 50
