@@ -11,12 +11,15 @@ include logic/logic.mk
 
 all: logic
 
-# the driver's benches simulate Magic's extraction with the parallel fingers merged (signoff/driver.toml)
+# the driver's benches simulate Magic's extraction with the parallel fingers merged (signoff/driver.toml),
+# taken through each leaf's own configuration, because the driver's names the merged netlists
 layout:
 	for script in $(sort $(wildcard layout/draw_*.py)); do $(PYTHON_EXE) $$script build/gds || exit 1; done
-	$(SIGNOFF) extract $(CONFIG) --to build/extracted
 	@mkdir -p build/merged
-	for cell in $(CELLS); do python3 scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
+	for cell in $(CELLS); do \
+		$(SIGNOFF) extract signoff/$$cell.toml --to build/extracted > /dev/null || exit 1; \
+		python3 scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 settle: logic layout
 	@mkdir -p build
