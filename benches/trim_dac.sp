@@ -71,6 +71,13 @@ xdac_off dac_supply 0 mp_off mn_off t_off t_off t_off t_off t_off t_off t_off t_
 rt_off vdd_off t_off 1k
 
 .control
+* klu at 27 C, where it runs these ops in about a third of sparse's time; at ss_cold the first op
+* under klu fell through gmin and source stepping to the transient op, where sparse converged
+* directly, so the corners of -40 C and 125 C keep sparse
+if $temp = 27
+  option klu
+end
+
 * the driver's gain is -1, so its input offset is minus the output offset; a bit's weight is the
 * offset with its pin low minus the offset with it high
 op
@@ -79,12 +86,13 @@ set vhigh = $&vhigh
 let now = -(v(outp) - v(outn))
 set reset = $&now
 
-* each pin toggled from the reset code
+* each pin toggled from the reset code; at a corner of 27 C these are the weights of the trim too
 foreach pin t0 t1 t3 t4 t6 t7 t8
   alter v$pin dc = $vhigh
   op
   let now = ($reset) + (v(outp) - v(outn))
   set weight_$pin = $&now
+  set warm_$pin = $&now
   alter v$pin dc = 0
 end
 foreach pin t2 t5 t9 t_half
@@ -92,6 +100,7 @@ foreach pin t2 t5 t9 t_half
   op
   let now = -(v(outp) - v(outn)) - ($reset)
   set weight_$pin = $&now
+  set warm_$pin = $&now
   alter v$pin dc = $vhigh
 end
 
@@ -163,24 +172,27 @@ echo "trim_range_mv = $&range"
 
 * trim at 27 C: the weights at 27 C, then the code of the ten search bits whose level, from
 * those weights, is nearest zero, with t_half high as the search leaves it
+if $temp <> 27
+  option temp = 27
+  op
+  let now = -(v(outp) - v(outn))
+  set reset = $&now
+  foreach pin t0 t1 t3 t4 t6 t7 t8
+    alter v$pin dc = $vhigh
+    op
+    let now = ($reset) + (v(outp) - v(outn))
+    set warm_$pin = $&now
+    alter v$pin dc = 0
+  end
+  foreach pin t2 t5 t9
+    alter v$pin dc = 0
+    op
+    let now = -(v(outp) - v(outn)) - ($reset)
+    set warm_$pin = $&now
+    alter v$pin dc = $vhigh
+  end
+end
 option temp = 27
-op
-let now = -(v(outp) - v(outn))
-set reset = $&now
-foreach pin t0 t1 t3 t4 t6 t7 t8
-  alter v$pin dc = $vhigh
-  op
-  let now = ($reset) + (v(outp) - v(outn))
-  set warm_$pin = $&now
-  alter v$pin dc = 0
-end
-foreach pin t2 t5 t9
-  alter v$pin dc = 0
-  op
-  let now = -(v(outp) - v(outn)) - ($reset)
-  set warm_$pin = $&now
-  alter v$pin dc = $vhigh
-end
 let code = vector(1024)
 let level = ($reset) + ($warm_t2) + ($warm_t5) + ($warm_t9)
 let level = level - ($warm_t0) * (floor(code / 1) - 2 * floor(code / 2))
