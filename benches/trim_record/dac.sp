@@ -59,6 +59,13 @@ rswn outn samn 100
 csn samn 0 10p
 
 .control
+* klu at 27 C, where it runs these ops in about 60% of sparse's time; the corners of -40 C and
+* 125 C keep sparse, which found the first op of the trim_dac bench at ss_cold without the
+* transient fallback that klu needed
+if $temp = 27
+  option klu
+end
+
 * the driver's gain is -1, so its input-referred offset is minus the output offset
 op
 let level = v(vdd)
