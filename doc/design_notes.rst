@@ -581,3 +581,12 @@ Model defaults behind the circuit
 ---------------------------------
 
 The model's defaults, the parameters that ``make model-record`` and every testbench that leaves them out run on, were the tt values of the run at commit b871ffc. The lead capacitors, the trim cells and the drawn leaves have since lowered the second pole from 79.7 to 67.8 MHz and the slow pair from 71 to 36 kHz and raised the DC gain from 163 to 166 dB, and nothing took the defaults again, because the model bench hands the model its own run's parameters. With the shipped defaults the model settled in 81.3 ns against the transistors' 98.2 ns at tt, 17.2% against the specification's 15% (``signoff sim signoff/driver.toml model --corner tt`` on the circuits of commit 03090ac, every leaf extracted). The model bench now also runs the model with its defaults alone at tt, and the project's row ``model_defaults_agreement`` holds that difference to 15%. The defaults were taken again from that run's tt parameters, rounded to four digits, and the row reads 10.7%, the same as ``model_settling_agreement`` at tt. The circuits were not changed.
+
+Simulation time of the extracted driver
+---------------------------------------
+
+The clean-clone run of 57301f4 took 137 min 42 s on 8 cores, and CI stops at 120 minutes. Each run folder's file times showed where the time went: the eight transistor searches of the ``trim`` bench took 427 of the 869 run-minutes, 55 minutes each with the eight cores loaded, against about 17 minutes for one search alone. Magic writes every finger of a drawn transistor as a device of its own, so the extracted driver evaluated 1094 transistors at each time step, where the schematic has about 430. The output stage alone gave 402.
+
+``scripts/merge_fingers.py`` joins the fingers that share model, width, length and nets into one instance with ``m`` and ``mult`` set to their count, and ``make layout`` writes these netlists after ``signoff extract``. Every leaf of ``signoff/driver.toml`` names its merged netlist as its extraction. The wiring capacitance is kept as Magic extracted it. The merge is exact for the nominal part. For mismatch samples the kit's threshold term, which scales with 1/sqrt(l w mult), draws once for the whole device with the spread of its fingers together, so sample numbers before and after the merge are different parts. At tt the settle bench took 72 s instead of 139 s alone and read the same 98.195 ns, and the search ended on the same code with -69.5355 uV against -69.5354 uV.
+
+The search itself spent most of its time steps at the clock's edges, because every corner of a pulse is a breakpoint where ngspice cuts the step. The clock feeds only the logic's input bridge, so the bench now drives it with a sine through vdd/2 at the same instants and allows a 2 ns step. That took the search at tt from 86666 to 54523 time points, with the same code, trim time and offsets to 0.001 uV. A clock made inside the logic's co-simulation was also tried, and dropped, because the logic ran ahead of rejected analog steps and d_cosim reported 202 time reversals.
