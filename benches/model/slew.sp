@@ -29,7 +29,7 @@ csp samp 0 10p
 rswn outn samn 100
 csn samn 0 10p
 
-.tran 0.1n 550n 0 0.2n
+.tran 0.1n 550n 0 0.5n
 
 .control
 save v(inp) v(inn) v(samp) v(samn)
