@@ -40,6 +40,10 @@ istepyp xamp.yp 0 dc 0 pulse(0 0 50n 1n 1n 1 2)
 istepyn 0 xamp.yn dc 0 pulse(0 0 50n 1n 1n 1 2)
 
 .control
+* only the probed nodes are saved, because the crossing loops below crawl in a plot of every node
+save v(xamp.xp) v(xamp.xn) v(xamp.yp) v(xamp.yn) v(xamp.vref_hi) v(xamp.vref_lo) v(xamp.gcn_p) v(xamp.gcp_p)
++ v(xamp.xauxn.d1) v(xamp.xauxn.p) v(xamp.xauxn.gs) v(xamp.xauxp.d1) v(xamp.xauxp.p) v(xamp.xauxp.gs)
++ v(gcn_n) v(gcn_n_gate) v(gcp_n) v(gcp_n_gate) i(vinjn) i(vinjp)
 op
 
 * regulation error, worse side
