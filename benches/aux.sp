@@ -34,10 +34,10 @@ ifvfpg 0 xamp.xauxp.gs dc 0 ac 0
 ifvfpp 0 xamp.xauxp.p dc 0 ac 0
 
 * doublet steps, switched on one case at a time
-istepxp 0 xamp.xp dc 0 pulse(0 0 50n 1n 1n 1 2)
-istepxn xamp.xn 0 dc 0 pulse(0 0 50n 1n 1n 1 2)
-istepyp xamp.yp 0 dc 0 pulse(0 0 50n 1n 1n 1 2)
-istepyn 0 xamp.yn dc 0 pulse(0 0 50n 1n 1n 1 2)
+istepxp 0 xamp.xp dc 0 pulse(0 0 10n 1n 1n 1 2)
+istepxn xamp.xn 0 dc 0 pulse(0 0 10n 1n 1n 1 2)
+istepyp xamp.yp 0 dc 0 pulse(0 0 10n 1n 1n 1 2)
+istepyn 0 xamp.yn dc 0 pulse(0 0 10n 1n 1n 1 2)
 
 .control
 * only the probed nodes are saved, because the crossing loops below crawl in a plot of every node
@@ -205,31 +205,31 @@ let doublet = 1e9*ln(2000)/(2*pi*ugf_aux_p)
 echo "aux_p_doublet_formula_ns = $&doublet"
 
 * doublet from the transient
-* a 1 uA step, about 3% of the stage-2 branch current, at 50 ns: differential into x, then into y,
+* a 1 uA step, about 3% of the stage-2 branch current, at 10 ns: differential into x, then into y,
 * then into xp alone and yp alone. Each node must come back within 1/2000 of its peak excursion, and
 * its final value is the mean of the last 20 ns of the run.
 set figures = ( aux_n_doublet aux_p_doublet aux_n_doublet_single aux_p_doublet_single )
-alter @istepxp[pulse] = [ 0 1u 50n 1n 1n 1 2 ]
-alter @istepxn[pulse] = [ 0 1u 50n 1n 1n 1 2 ]
-tran 0.1n 550n 0 0.2n
+alter @istepxp[pulse] = [ 0 1u 10n 1n 1n 1 2 ]
+alter @istepxn[pulse] = [ 0 1u 10n 1n 1n 1 2 ]
+tran 0.1n 510n 0 0.2n
 let wave = v(xamp.xp)-v(xamp.xn)
 set runs = ( $curplot )
-alter @istepxp[pulse] = [ 0 0 50n 1n 1n 1 2 ]
-alter @istepxn[pulse] = [ 0 0 50n 1n 1n 1 2 ]
-alter @istepyp[pulse] = [ 0 1u 50n 1n 1n 1 2 ]
-alter @istepyn[pulse] = [ 0 1u 50n 1n 1n 1 2 ]
-tran 0.1n 550n 0 0.2n
+alter @istepxp[pulse] = [ 0 0 10n 1n 1n 1 2 ]
+alter @istepxn[pulse] = [ 0 0 10n 1n 1n 1 2 ]
+alter @istepyp[pulse] = [ 0 1u 10n 1n 1n 1 2 ]
+alter @istepyn[pulse] = [ 0 1u 10n 1n 1n 1 2 ]
+tran 0.1n 510n 0 0.2n
 let wave = v(xamp.yp)-v(xamp.yn)
 set runs = ( $runs $curplot )
-alter @istepyp[pulse] = [ 0 0 50n 1n 1n 1 2 ]
-alter @istepyn[pulse] = [ 0 0 50n 1n 1n 1 2 ]
-alter @istepxp[pulse] = [ 0 1u 50n 1n 1n 1 2 ]
-tran 0.1n 550n 0 0.2n
+alter @istepyp[pulse] = [ 0 0 10n 1n 1n 1 2 ]
+alter @istepyn[pulse] = [ 0 0 10n 1n 1n 1 2 ]
+alter @istepxp[pulse] = [ 0 1u 10n 1n 1n 1 2 ]
+tran 0.1n 510n 0 0.2n
 let wave = v(xamp.xp)
 set runs = ( $runs $curplot )
-alter @istepxp[pulse] = [ 0 0 50n 1n 1n 1 2 ]
-alter @istepyp[pulse] = [ 0 1u 50n 1n 1n 1 2 ]
-tran 0.1n 550n 0 0.2n
+alter @istepxp[pulse] = [ 0 0 10n 1n 1n 1 2 ]
+alter @istepyp[pulse] = [ 0 1u 10n 1n 1n 1 2 ]
+tran 0.1n 510n 0 0.2n
 let wave = v(xamp.yp)
 set runs = ( $runs $curplot )
 
@@ -237,12 +237,12 @@ set runs = ( $runs $curplot )
 foreach k 1 2 3 4
   setplot $runs[$k]
   unlet final peak last
-  meas tran final avg wave from=525n to=545n
+  meas tran final avg wave from=485n to=505n
   let deviation = abs(wave-final)
-  meas tran peak max deviation from=50n to=545n
+  meas tran peak max deviation from=10n to=505n
   let relative = 2000*deviation/peak
-  meas tran last when relative=1 cross=last from=50n to=545n
-  let settle = 1e9*(last-50n)
+  meas tran last when relative=1 cross=last from=10n to=505n
+  let settle = 1e9*(last-10n)
   let peak_uv = 1e6*peak
   echo "$figures[$k]_peak_uv = $&peak_uv"
   echo "$figures[$k]_ns = $&settle"
