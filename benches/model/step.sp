@@ -11,12 +11,12 @@ vdd vdd 0 {vdd}
 vpon pon 0 {vdd}
 vpre pre 0 0
 
-* bridge source about vdd/2, -0.8 V to +0.8 V at 100 ns and back at 600 ns, 1 ns edges
+* bridge source about vdd/2, -0.8 V to +0.8 V at 10 ns and back at 510 ns, 1 ns edges
 vcm src_cm 0 {vdd/2}
 einp src_p src_cm dif 0 0.5
 einn src_n src_cm dif 0 -0.5
 vbase dif step 0
-vstep step 0 pwl(0 -0.8 100n -0.8 101n 0.8 600n 0.8 601n -0.8)
+vstep step 0 pwl(0 -0.8 10n -0.8 11n 0.8 510n 0.8 511n -0.8)
 rsp src_p inp 100
 rsn src_n inn 100
 
@@ -30,7 +30,7 @@ csp samp 0 10p
 rswn outn samn 100
 csn samn 0 10p
 
-.tran 0.1n 1100n 0 0.2n
+.tran 0.1n 1010n 0 0.2n
 
 .control
 * final values from the DC solution at either input level, as the settle bench takes them
