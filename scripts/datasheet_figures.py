@@ -25,6 +25,8 @@ COMMAND_SOURCES = [("sequencer_flow", "routed netlist"), ("sequencer", "RTL in I
 # which the trim record imports
 COMMAND_READS = ["model", "logic", "flow", "benches/model", "benches/trim_record", "tests/cases",
                  "tests/sequencer_bench.sh", "scripts/model_bench.py"]
+# what make layout reads to write the merged netlists, besides each merged leaf's own configuration
+LAYOUT_READS = ["layout", "Makefile", "scripts/merge_fingers.py"]
 NOISE_FIGURES = ["vn_nv", "vn_feedback_nv", "vn_amplifier_nv", "vn_bench_nv",
                  "vout_uv", "vout_feedback_uv", "vout_amplifier_uv", "vout_bench_uv"]
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed|measured|not measured)\b")
@@ -186,13 +188,17 @@ def sources(config, rows, read=read_text):
 
 def check_extracted(config, read=read_text):
     """The source column rests on the configuration, so the run's own netlists must show that each
-    drawn cell was simulated as Magic extracted it."""
+    drawn cell was simulated as Magic extracted it, or as make layout merged Magic's fingers."""
     for cell in config.get("cell", []):
         if not cell.get("layout"):
             continue
         name = f"{RUN}/netlists/{cell['name']}.spice"
         lines = read(name).splitlines()
-        if not lines or "extracted by Magic" not in lines[0]:
+        merged = f"build/merged/{cell['name']}.spice"
+        if cell.get("extracted") not in (None, merged):
+            raise DatasheetError(f"{cell['name']}: the extraction {cell['extracted']} is not the merged one, {merged}")
+        mark = "extracted by the project" if cell.get("extracted") else "extracted by Magic"
+        if not lines or mark not in lines[0]:
             raise DatasheetError(f"{name}: not an extracted netlist, so the mark 'extracted' would be wrong")
 
 
@@ -238,7 +244,8 @@ def run_inputs(report, config):
         for word in shlex.split(bench.get("post", "") + " " + bench.get("command", "")):
             if os.path.isfile(path_of(word)) and word not in paths:
                 paths.append(word)
-    return paths + COMMAND_READS
+    merged = [f"signoff/{cell['name']}.toml" for cell in config.get("cell", []) if cell.get("extracted")]
+    return paths + COMMAND_READS + (LAYOUT_READS + merged if merged else [])
 
 
 def figure_table(rows, values, judged, source_of):

@@ -202,3 +202,27 @@ def test_rows_that_gave_no_value():
     judged = {"settling": ("met", None, ""), "agreement": ("not measured", None, "")}
     text = "\n".join(sheet.figure_table(ROWS, {"settling": [("tt", 99.3, "ns")]}, judged, SOURCES))
     assert "     - not measured\n     - \n     - not measured" in text
+
+
+def netlists(first_line):
+    return lambda name: f"{first_line}\n.subckt bias vdd vss\n.ends\n"
+
+
+def test_merged_extraction_counts_as_extracted():
+    cell = {"name": "bias", "layout": "build/gds/bias.gds", "extracted": "build/merged/bias.spice"}
+    sheet.check_extracted({"cell": [cell]}, read=netlists("* bias, extracted by the project"))
+    plain = {"name": "bias", "layout": "build/gds/bias.gds"}
+    sheet.check_extracted({"cell": [plain]}, read=netlists("* bias, extracted by Magic"))
+
+
+@pytest.mark.parametrize("cell, first_line", [
+    ({"name": "bias", "layout": "build/gds/bias.gds", "extracted": "build/merged/bias.spice"},
+     "* bias, extracted by Magic"),
+    ({"name": "bias", "layout": "build/gds/bias.gds", "extracted": "netlists/bias_by_hand.spice"},
+     "* bias, extracted by the project"),
+    ({"name": "bias", "layout": "build/gds/bias.gds"}, "* bias, extracted by the project"),
+    ({"name": "bias", "layout": "build/gds/bias.gds"}, "* bias"),
+])
+def test_other_netlists_are_not_extracted(cell, first_line):
+    with pytest.raises(sheet.DatasheetError):
+        sheet.check_extracted({"cell": [cell]}, read=netlists(first_line))
