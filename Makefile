@@ -7,21 +7,24 @@ CELLS := bias input_stage aux_n aux_p output_stage cmfb trim_dac trim_sense
 
 include logic/logic.mk
 
-.PHONY: all layout settle test unit signoff op-table offset-split crossings results-table corners clean model-record trim-record trim-sweep placement
+.PHONY: all layout merged settle test unit signoff op-table offset-split crossings results-table corners clean model-record trim-record trim-sweep placement
 
 all: logic
 
-# the driver's benches simulate Magic's extraction with the parallel fingers merged (signoff/driver.toml),
-# taken through each leaf's own configuration, because the driver's names the merged netlists
 layout:
 	for script in $(sort $(wildcard layout/draw_*.py)); do $(PYTHON_EXE) $$script build/gds || exit 1; done
+
+# the driver's benches simulate Magic's extraction with the parallel fingers merged (signoff/driver.toml),
+# taken through each leaf's own configuration, because the driver's names the merged netlists. kept
+# apart from layout, because the leaves' planted layout faults must build and then fail their lvs
+merged: layout
 	@mkdir -p build/merged
 	for cell in $(CELLS); do \
-		$(SIGNOFF) extract signoff/$$cell.toml --to build/extracted > /dev/null || exit 1; \
+		$(SIGNOFF) extract signoff/$$cell.toml --to build/extracted || exit 1; \
 		python3 scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
-settle: logic layout
+settle: logic merged
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) settle --corner tt > build/settle.log
 	@cat build/settle.log
@@ -33,7 +36,7 @@ unit: logic
 
 # the leaves' configurations run one core at a time beside the driver's, whose last checks leave
 # cores idle; their logs are printed after it
-signoff: logic layout
+signoff: logic merged
 	@mkdir -p build/cells
 	@rm -f build/cells/status
 	status=0; \
@@ -62,7 +65,7 @@ crossings: logic layout
 
 # the extracted side is the last make signoff (or .ci/run); the schematic side runs here, about
 # three CPU hours
-results-table: logic layout
+results-table: logic merged
 	@mkdir -p build
 	python3 scripts/results_table.py > build/results_table.md
 	mv build/results_table.md doc/results_table.md
@@ -70,7 +73,7 @@ results-table: logic layout
 placement: plot-tools layout
 	python3 layout/place_driver.py build/gds
 
-corners: logic layout
+corners: logic merged
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) settle --corner $$corner; done
 
 clean:
@@ -85,10 +88,10 @@ plot-tools:
 		python3 -m pip install -q matplotlib numpy; }
 	@python3 -c "import matplotlib, numpy" || { echo "make plots: no matplotlib after the install" >&2; exit 1; }
 
-plots: plot-tools logic layout
+plots: plot-tools logic merged
 	python3 scripts/plots.py
 
-datasheet: logic layout
+datasheet: logic merged
 	$(SIGNOFF) sim design/design.toml thd_floor --corner tt
 	python3 scripts/datasheet_figures.py doc/datasheet_figures.rst
 
@@ -101,13 +104,13 @@ model-record:
 
 # the trim record on 30 mismatch samples at every corner, and the transistor search on the same
 # 30 samples at tt (about four CPU hours), outside CI
-trim-record: logic layout
+trim-record: logic merged
 	@mkdir -p build
 	rm -f build/trim_record.log
 	status=0; for corner in $(CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) trim_record --corner $$corner --samples 30 >> build/trim_record.log || status=1; \
 	done; cat build/trim_record.log; exit $$status
 
-trim-sweep: logic layout
+trim-sweep: logic merged
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 30 > build/trim_sweep.log; status=$$?; cat build/trim_sweep.log; exit $$status

@@ -587,6 +587,8 @@ Simulation time of the extracted driver
 
 The clean-clone run of 57301f4 took 137 min 42 s on 8 cores, and CI stops at 120 minutes. Each run folder's file times showed where the time went: the eight transistor searches of the ``trim`` bench took 427 of the 869 run-minutes, 55 minutes each with the eight cores loaded, against about 17 minutes for one search alone. Magic writes every finger of a drawn transistor as a device of its own, so the extracted driver evaluated 1094 transistors at each time step, where the schematic has about 430. The output stage alone gave 402.
 
-``scripts/merge_fingers.py`` joins the fingers that share model, width, length and nets into one instance with ``m`` and ``mult`` set to their count, and ``make layout`` writes these netlists after ``signoff extract``. Every leaf of ``signoff/driver.toml`` names its merged netlist as its extraction. The wiring capacitance is kept as Magic extracted it. The merge is exact for the nominal part. For mismatch samples the kit's threshold term, which scales with 1/sqrt(l w mult), draws once for the whole device with the spread of its fingers together, so sample numbers before and after the merge are different parts. At tt the settle bench took 72 s instead of 139 s alone and read the same 98.195 ns, and the search ended on the same code with -69.5355 uV against -69.5354 uV.
+``scripts/merge_fingers.py`` joins the fingers that share model, width, length and nets into one instance with ``m`` and ``mult`` set to their count, and ``make merged`` writes these netlists after ``signoff extract``, apart from ``make layout``, because the leaves' planted layout faults must still build and then fail their LVS. Every leaf of ``signoff/driver.toml`` names its merged netlist as its extraction. The wiring capacitance is kept as Magic extracted it. The merge is exact for the nominal part. For mismatch samples the kit's threshold term, which scales with 1/sqrt(l w mult), draws once for the whole device with the spread of its fingers together, so sample numbers before and after the merge are different parts. At tt the settle bench took 72 s instead of 139 s alone and read the same 98.195 ns, and the search ended on the same code with -69.5355 uV against -69.5354 uV.
 
 The search itself spent most of its time steps at the clock's edges, because every corner of a pulse is a breakpoint where ngspice cuts the step. The clock feeds only the logic's input bridge, so the bench now drives it with a sine through vdd/2 at the same instants and allows a 2 ns step. That took the search at tt from 86666 to 54523 time points, with the same code, trim time and offsets to 0.001 uV. A clock made inside the logic's co-simulation was also tried, and dropped, because the logic ran ahead of rejected analog steps and d_cosim reported 202 time reversals.
+
+The other long benches were made cheaper without changing what they read. The trim DAC bench and the trim record's DAC deck solve their operating points at 27 C under ngspice's KLU solver, in about a third of the time there, and at a corner of 27 C the DAC bench takes the trim weights from the corner's own operating points instead of solving them twice. Their figures moved by 0.08 uV or less, and every searched code stayed the same. At ss_cold the first operating point under KLU fell through to the transient fallback, so the corners at -40 C and 125 C keep the default solver. The aux bench saves only the nodes it probes, because the crossing search in the control language slowed with every saved vector, and its doublet runs start 10 ns after their operating point instead of 50 ns. The model bench's slew run takes a 0.5 ns step ceiling, which moves the slew rates in the fifth digit, and its step starts at 10 ns. The wake bench was left as it was, because a 1 ns step ceiling moved the wake-up time by 0.2 ns. The sense bench also stays, because a 1 ns ceiling moved its threshold by 0.16 uV and KLU started its ss_hot transient from another operating point.
