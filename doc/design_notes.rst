@@ -592,3 +592,5 @@ The clean-clone run of 57301f4 took 137 min 42 s on 8 cores, and CI stops at 120
 The search itself spent most of its time steps at the clock's edges, because every corner of a pulse is a breakpoint where ngspice cuts the step. The clock feeds only the logic's input bridge, so the bench now drives it with a sine through vdd/2 at the same instants and allows a 2 ns step. That took the search at tt from 86666 to 54523 time points, with the same code, trim time and offsets to 0.001 uV. A clock made inside the logic's co-simulation was also tried, and dropped, because the logic ran ahead of rejected analog steps and d_cosim reported 202 time reversals.
 
 The other long benches were made cheaper without changing what they read. The trim DAC bench and the trim record's DAC deck solve their operating points at 27 C under ngspice's KLU solver, in about a third of the time there, and at a corner of 27 C the DAC bench takes the trim weights from the corner's own operating points instead of solving them twice. Their figures moved by 0.08 uV or less, and every searched code stayed the same. At ss_cold the first operating point under KLU fell through to the transient fallback, so the corners at -40 C and 125 C keep the default solver. The aux bench saves only the nodes it probes, because the crossing search in the control language slowed with every saved vector, and its doublet runs start 10 ns after their operating point instead of 50 ns. The model bench's slew run takes a 0.5 ns step ceiling, which moves the slew rates in the fifth digit, and its step starts at 10 ns. The wake bench was left as it was, because a 1 ns step ceiling moved the wake-up time by 0.2 ns. The sense bench also stays, because a 1 ns ceiling moved its threshold by 0.16 uV and KLU started its ss_hot transient from another operating point.
+
+With all of this the clean-clone run of 2366ded took 69 min 51 s on 8 cores and 443 CPU minutes, with the rows in 3390 s and the faults in 693 s, and the same rows met and missed as in the run of 57301f4. The eight searches are still 45% of the run, so a machine of 2 cores would not finish within CI's 120 minutes.

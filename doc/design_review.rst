@@ -517,9 +517,9 @@ The bias block, the output stage, the CMFB, the trim DAC and the sense cell were
    * - W9
      - with every leaf extracted the clean-clone run takes 78 min 32 s, above the 30 minutes asked of it, because each transistor search takes about 25 CPU minutes and the eight searches hold the cores
      - serious
-     - none yet
-     - open
-     - ``.ci/run`` on a clean clone of 3d095da: 78 min 32 s on 8 cores, 500 CPU minutes; the driver's checks of the rows took 3818 s and its faults 841 s. On a clean clone of 0a9dc79, with the same circuits: 106 min 19 s, 689 CPU minutes, rows 5267 s, faults 1045 s; on 57301f4: 137 min 42 s, rows 6728 s, faults 1466 s, above the 120-minute CI stop, cause not found
+     - the driver's leaves simulated with their parallel fingers merged (``make merged``), the search's clock a sine with a 2 ns step ceiling, KLU at 27 C in the DAC decks, lighter aux and model decks
+     - open: within 120 minutes on 8 cores, not on 2
+     - ``.ci/run`` on a clean clone of 3d095da: 78 min 32 s on 8 cores, 500 CPU minutes; the driver's checks of the rows took 3818 s and its faults 841 s. On a clean clone of 0a9dc79, with the same circuits: 106 min 19 s, 689 CPU minutes, rows 5267 s, faults 1045 s; on 57301f4: 137 min 42 s, rows 6728 s, faults 1466 s, above the 120-minute CI stop. On 2366ded, with the fix: 69 min 51 s, 443 CPU minutes, rows 3390 s, faults 693 s, the eight searches 45% of the run
    * - W10
      - the tool row ``extracted_mark``, signoff's "schematic" label on figures of benches whose cells were partly undrawn
      - minor

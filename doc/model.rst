@@ -162,7 +162,7 @@ If preset falls before the bias is up, or power_on rises while preset is already
 Agreement with the transistors
 ------------------------------
 
-The model bench (``scripts/model_bench.py``, bench ``model`` in ``signoff/driver.toml``) runs four decks under ``benches/model/`` at each corner with the netlist that signoff gives, extracted where the cells are drawn: the loop (DC and ac), the bias start-up, the 2 V slew step and the 1.6 V transistor step. It writes the parameters, runs the model's own 1.6 V step in Icarus (``tests/cases/model_step_tb.sv``) with the transistor step's exact size at the driver pins, and compares the 0.05% settling times, the worse edge of each. Both are read with the settle bench's measurement, from the DC final values. The row ``model_settling_agreement`` bounds the difference at 15%, and the project's row ``model_settling`` holds the model's own settling to the specification's 200 ns. With every leaf extracted the bench takes about 3.5 CPU minutes a corner.
+The model bench (``scripts/model_bench.py``, bench ``model`` in ``signoff/driver.toml``) runs four decks under ``benches/model/`` at each corner with the netlist that signoff gives, extracted where the cells are drawn: the loop (DC and ac), the bias start-up, the 2 V slew step and the 1.6 V transistor step. It writes the parameters, runs the model's own 1.6 V step in Icarus (``tests/cases/model_step_tb.sv``) with the transistor step's exact size at the driver pins, and compares the 0.05% settling times, the worse edge of each. Both are read with the settle bench's measurement, from the DC final values. The row ``model_settling_agreement`` bounds the difference at 15%, and the project's row ``model_settling`` holds the model's own settling to the specification's 200 ns. With every leaf extracted the bench takes about 2 to 3 minutes of one core a corner.
 
 The figures below come from the model bench run.
 
