@@ -1,9 +1,9 @@
 SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIG := signoff/driver.toml
-CELL_CONFIGS := signoff/input_stage.toml signoff/aux_n.toml signoff/aux_p.toml signoff/bias.toml signoff/output_stage.toml signoff/cmfb.toml signoff/trim_dac.toml signoff/trim_sense.toml
+CELLS := input_stage aux_n aux_p bias output_stage cmfb trim_dac trim_sense
+CELL_CONFIGS := $(foreach cell,$(CELLS),signoff/$(cell).toml)
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-CELLS := bias input_stage aux_n aux_p output_stage cmfb trim_dac trim_sense
 
 include logic/logic.mk
 

@@ -25,7 +25,7 @@ COMMAND_SOURCES = [("sequencer_flow", "routed netlist"), ("sequencer", "RTL in I
 # which the trim record imports
 COMMAND_READS = ["model", "logic", "flow", "benches/model", "benches/trim_record", "tests/cases",
                  "tests/sequencer_bench.sh", "scripts/model_bench.py"]
-# what make layout reads to write the merged netlists, besides each merged leaf's own configuration
+# what make merged reads to write the merged netlists, besides each merged leaf's own configuration
 LAYOUT_READS = ["layout", "Makefile", "scripts/merge_fingers.py"]
 NOISE_FIGURES = ["vn_nv", "vn_feedback_nv", "vn_amplifier_nv", "vn_bench_nv",
                  "vout_uv", "vout_feedback_uv", "vout_amplifier_uv", "vout_bench_uv"]
@@ -188,7 +188,7 @@ def sources(config, rows, read=read_text):
 
 def check_extracted(config, read=read_text):
     """The source column rests on the configuration, so the run's own netlists must show that each
-    drawn cell was simulated as Magic extracted it, or as make layout merged Magic's fingers."""
+    drawn cell was simulated as Magic extracted it, or with Magic's fingers merged by make merged."""
     for cell in config.get("cell", []):
         if not cell.get("layout"):
             continue
